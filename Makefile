@@ -1,0 +1,51 @@
+# Nowla: build, benches and checks.
+#   make            builds what the benches need (the logic's Icarus image) and the Python env
+#   make whole      the main job: the whole circuit at typical (power-up, calibration by the
+#                   logic, a 5.5 GHz tone), printing the code and the gain
+#   make check      the tests: unit tests, then `signoff run` on every configuration in signoff/
+#   make sizing     the inversion-coefficient sizing tables (doc/sizing.md), not a CI row
+#   make crossings  the cal bench at the crossings of the specification's ranges, not a CI row
+#   make cal-offset the calibration with one comparator input shifted by +-5 mV, not a CI row
+# The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export PYTHONPATH := $(abspath meas)
+
+LOGIC_PYTHON := $(PYTHON)
+include Makefile.logic
+
+.PHONY: all venv whole check unit signoff sizing crossings cal-offset clean
+
+all: venv rtl
+
+venv: $(VENV)/.done
+$(VENV)/.done: meas/requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r meas/requirements.txt
+	touch $@
+
+whole: all
+	signoff sim signoff/nowla.toml whole --corner tt
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+
+check: unit signoff
+
+sizing: all
+	$(PYTHON) benches/sizing/ic_sizing.py
+
+crossings: all
+	$(PYTHON) benches/crossings.py
+
+cal-offset: all
+	$(PYTHON) benches/cal_offset.py
+
+clean:
+	rm -rf build

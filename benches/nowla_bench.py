@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""Command benches of Nowla that calibrate on transistors, then measure with the code held.
+
+    python3 benches/nowla_bench.py rf     S21, S11, Rollett K, NF after calibration
+    python3 benches/nowla_bench.py cal    settling clocks, codes, and the calibrated gm
+
+Run by signoff (signoff/nowla.toml), which sets SIGNOFF_HEADER (models, temperature, vdd),
+SIGNOFF_NETLIST (the listed cells: schematic or extracted), SIGNOFF_DIR (the run's folder),
+SIGNOFF_CORNER and SIGNOFF_VDD. Each bench runs two ngspice decks on the same netlist:
+
+1. calibration: vdd ramps from 0 over 1 us (every node at 0 V), rst_n is released 2 us after
+   vdd reaches 1.08 V, and the logic (rtl/nowla_cal.sv in Icarus through d_cosim) runs its
+   chopped search on the transistors; the deck prints the codes, clip, the clocks to done and
+   V(vb) at the end.
+2. measurement: the same netlist with the logic's outputs replaced, through the same kit
+   buffers, by levels that hold the final code (cal_en = 0, chop = 0, strobe low): the state
+   after done. Its operating point must give the same V(vb) as the end of the calibration
+   (within 2 mV), or the bench fails. Then .sp (0.5 to 15 GHz), .noise and .ac as the bench needs.
+
+Figures are printed as `name = number`. Any simulation failure, missing figure or unparsed
+value exits non-zero.
+"""
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "meas"))
+
+import nowla_meas as meas  # noqa: E402
+
+N_REPLICA = 10           # replica = core pair / N
+F0 = 5.5e9
+CLOCK = 25e-9            # 40 MHz from the bench
+BAND = (5.3e9, 5.7e9)    # S11 band
+K_BAND = (1e9, 15e9)     # Rollett K band
+LS_NH = 0.4              # the source coil (cells/nowla_top.spice), for the gm measurement
+Q_COIL = 10.0
+K_B = 1.380649e-23
+T0 = 290.0
+BITS = ["b0", "b1", "b2", "b3", "b4", "b5"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"{name} is not set: this bench runs under signoff")
+    return val
+
+
+def setup(run_dir):
+    """.spiceinit with the kit's OSDI models, and the logic include with $ROOT resolved."""
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    osdi = pdk / "libs.tech" / "ngspice" / "osdi"
+    (run_dir / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+        + "".join(f"osdi {osdi / m}\n" for m in
+                  ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
+    inc = (ROOT / "benches" / "nowla_logic.inc").read_text().replace("$ROOT", str(ROOT))
+    (run_dir / "nowla_logic.inc").write_text(inc)
+    vvp = ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp"
+    if not vvp.exists():
+        raise BenchError(f"{vvp} is missing: run `make rtl` first")
+    header = Path(env("SIGNOFF_HEADER")).read_text()
+    std = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+    extra = "" if "sg13g2_stdcell" in header else f".include {std}\n"
+    return (f".include {env('SIGNOFF_HEADER')}\n{extra}.include {env('SIGNOFF_NETLIST')}\n"
+            f".include {ROOT / 'cells' / 'nowla_top.spice'}\n")
+
+
+def run_ngspice(run_dir, name, deck, minutes=20):
+    (run_dir / f"{name}.sp").write_text(deck)
+    try:
+        r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
+                           text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired as e:
+        raise BenchError(f"ngspice {name}: time-out after {minutes} min") from e
+    log = r.stdout + "\n" + r.stderr
+    (run_dir / f"{name}.log").write_text(log)
+    bad = [ln for ln in log.splitlines()
+           if re.search(r"\berror\b|fatal|timestep too small|singular matrix", ln, re.I)]
+    if r.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {r.returncode}): "
+                         + "; ".join(bad[:3]) + f" (log: {run_dir / (name + '.log')})")
+    return log
+
+
+def figures(log, names):
+    """The `name = number` lines that the deck echoed; every name must be there once."""
+    out = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if m and m.group(1) in names:
+            try:
+                out[m.group(1)] = float(m.group(2))
+            except ValueError as e:
+                raise BenchError(f"unparsed value in line {line!r}") from e
+    missing = [n for n in names if n not in out or not math.isfinite(out[n])]
+    if missing:
+        raise BenchError(f"figures missing or not finite: {missing}")
+    return out
+
+
+def sources(hold):
+    """Supply, clock, reset and the logic path (bridges or held levels) into nowla_top."""
+    s = ["Vss vss 0 0",
+         "Vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)",
+         "Rclk clk_s clk 50", "Cclk clk 0 5f",
+         "Ccmp cmp 0 5f"]
+    logic = BITS + ["cal_en", "chop", "strobe"]
+    if hold is None:
+        s += ["Vdd vdd 0 pwl(0 0 1u {vdd})",
+              "Vrst rst_s 0 pwl(0 0 {t_rel} 0 {t_rel+100p} {vdd})",
+              "Rrst rst_s rst_n 50", "Crst rst_n 0 5f",
+              ".include nowla_logic.inc"]
+        for n in logic:
+            s.append(f"Rlg_{n} l_{n} p_{n} 1")
+    else:
+        s += ["Vdd vdd 0 {vdd}", "Vrst rst_n 0 0"]
+        for n in logic:
+            s.append(f"Vh_{n} p_{n} 0 {{{hold.get(n, 0)}*vdd}}")
+    s.append("Xtop rfin rfout p_strobe p_b0 p_b1 p_b2 p_b3 p_b4 p_b5 p_cal_en p_chop cmp "
+             "vdd vss nowla_top")
+    return "\n".join(s) + "\n"
+
+
+CAL_CONTROL = """.option method=gear
+.control
+save v(xtop.vb) v(l_done) v(l_clip) v(l_b0) v(l_b1) v(l_b2) v(l_b3) v(l_b4) v(l_b5)
++ v(l_a0) v(l_a1) v(l_a2) v(l_a3) v(l_a4) v(l_a5)
++ v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5)
+tran 100p $&c_stop 0 2n uic
+let half = $&c_vdd/2
+let nend = length(time) - 1
+let code = 0
+let code_a = 0
+let code_b = 0
+let w = 1
+foreach bit 0 1 2 3 4 5
+  let code = code + w*(v(l_b$bit)[nend] gt half)
+  let code_a = code_a + w*(v(l_a$bit)[nend] gt half)
+  let code_b = code_b + w*(v(l_bb$bit)[nend] gt half)
+  let w = w*2
+end
+let done = v(l_done)[nend] gt half
+let clip = v(l_clip)[nend] gt half
+let vb_end = v(xtop.vb)[nend]
+echo "code = $&code"
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
+echo "clip = $&clip"
+echo "done = $&done"
+echo "vb_end = $&vb_end"
+meas tran t_done when v(l_done)=$&half rise=1
+let settle_clocks = ceil((t_done - $&c_rel)/25n - 0.01)
+echo "settle_clocks = $&settle_clocks"
+.endc
+.end
+"""
+
+
+def calibrate(run_dir, inc):
+    deck = ("* Nowla: calibration by the logic on transistors\n" + inc +
+            ".param t_rel = {1u*1.08/vdd + 2u}\n"
+            ".param t_stop = {t_rel + 40*25n}\n"
+            ".csparam c_rel = {t_rel}\n.csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n"
+            "Vp1 rfin 0 dc 0 portnum 1 z0 50\nVp2 rfout 0 dc 0 portnum 2 z0 50\n"
+            + sources(None) + CAL_CONTROL)
+    log = run_ngspice(run_dir, "calibrate", deck)
+    f = figures(log, ["code", "code_a", "code_b", "clip", "done", "vb_end", "settle_clocks"])
+    if f["done"] != 1:
+        raise BenchError("the calibration did not finish (done = 0)")
+    return f
+
+
+def held_levels(code):
+    code = int(round(code))
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} out of 0..63")
+    hold = {b: (code >> i) & 1 for i, b in enumerate(BITS)}
+    hold.update(cal_en=0, chop=0, strobe=0)
+    return hold
+
+
+def held_deck(inc, code, body):
+    return ("* Nowla: the code held after calibration\n" + inc +
+            "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nVp2 rfout 0 dc 0 portnum 2 z0 50\n"
+            + sources(held_levels(code)) + ".control\nop\nlet vb_op = v(xtop.vb)\n"
+            'echo "vb_op = $&vb_op"\n' + body + ".endc\n.end\n")
+
+
+def check_held(cal, held):
+    if abs(held["vb_op"] - cal["vb_end"]) > 2e-3:
+        raise BenchError(f"the held state is not the calibrated one: V(vb) {held['vb_op']:.4f} V "
+                         f"against {cal['vb_end']:.4f} V at the end of the calibration")
+
+
+def print_figs(d, names):
+    for n in names:
+        print(f"{n} = {d[n]:.6g}")
+
+
+def bench_rf(run_dir, inc):
+    cal = calibrate(run_dir, inc)
+    body = f"""sp lin 146 0.5e9 15e9
+set wr_vecnames
+wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+noise v(rfout) Vp1 lin 2 {F0} {F0 * 1.001}
+setplot noise1
+let in2 = inoise_spectrum[0]^2
+echo "in2 = $&in2"
+"""
+    log = run_ngspice(run_dir, "rf", held_deck(inc, cal["code"], body))
+    held = figures(log, ["vb_op", "in2"])
+    check_held(cal, held)
+    net = meas.read_sparams(run_dir / "sp.txt")
+    out = dict(cal)
+    out["s21_db"] = meas.s21_db(net, F0)
+    out["s11_max_db"] = meas.s11_max_db(net, *BAND)
+    out["k_min"] = meas.k_min(net, *K_BAND)
+    # ngspice's port resistance (z0) makes no noise, so the input-referred noise is the
+    # circuit's own; adding the source's 4kTRs at the simulated temperature and letting
+    # nf_db replace it by 4kT0Rs gives F = 1 + vn^2/(4 k T0 Rs) (IEEE)
+    temp_k = float(env("SIGNOFF_TEMP")) + 273.15
+    nsrc = 4 * K_B * temp_k * 50.0
+    out["nf_db"] = meas.nf_db(held["in2"] + nsrc, nsrc, temp_k, T0)
+    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks",
+                     "s21_db", "s11_max_db", "k_min", "nf_db"])
+
+
+def rref_ohm(run_dir, inc):
+    """Rref at this corner: a copy of nowla_gmref's two rppd halves, measured in the run."""
+    txt = (ROOT / "cells" / "nowla_gmref.spice").read_text()
+    halves = re.findall(r"^XRR\d\s+\S+\s+\S+\s+\S+\s+rppd\s+(.*)$", txt, re.M)
+    if len(halves) != 2:
+        raise BenchError("cells/nowla_gmref.spice: the two rppd halves of Rref were not found")
+    params = re.findall(r"^\.param\s+(.*)$", txt, re.M)
+    deck = ("* Rref copy\n" + inc + "".join(f".param {p}\n" for p in params) +
+            "Vdd vdd 0 {vdd}\nI1 0 a dc 1m\n"
+            f"XR1 a m 0 rppd {halves[0]}\nXR2 m 0 0 rppd {halves[1]}\n"
+            ".control\nop\nlet rref = v(a)/1m\necho \"rref = $&rref\"\n.endc\n.end\n")
+    log = run_ngspice(run_dir, "rref", deck)
+    return figures(log, ["rref"])["rref"]
+
+
+def bench_cal(run_dir, inc):
+    cal = calibrate(run_dir, inc)
+    ls = LS_NH * 1e-9
+    fm = 100e6
+    r_ls = 2 * math.pi * F0 * ls / Q_COIL
+    # the core's gm at its calibrated bias: AC from the input port at 100 MHz, where Cgs
+    # draws 0.1 % of the drain current; i_s = v(s)/Z(Ls) (the coil's series L and R) and
+    # gm = Re(i_s / (v(gi) - v(s)))
+    body = f"""ac lin 1 {fm} {fm}
+let zls = {r_ls} + j({2 * math.pi * fm * ls})
+let vgs = v(xtop.xcore.xcas.gi) - v(xtop.s)
+let gm_core = real((v(xtop.s)/zls)/vgs)
+echo "gm_core = $&gm_core"
+"""
+    log = run_ngspice(run_dir, "cal", held_deck(inc, cal["code"], body))
+    held = figures(log, ["vb_op", "gm_core"])
+    check_held(cal, held)
+    rref = rref_ohm(run_dir, inc)
+    out = dict(cal)
+    out["gm_core_ms"] = held["gm_core"] * 1e3
+    out["rref_ohm"] = rref
+    out["gm_err_pct"] = 100.0 * (held["gm_core"] * rref / N_REPLICA - 1.0)
+    out["replica_gm_err_pct"] = abs(out["gm_err_pct"])
+    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "gm_core_ms",
+                     "rref_ohm", "gm_err_pct", "replica_gm_err_pct"])
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("rf", "cal"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run_dir = Path(env("SIGNOFF_DIR"))
+    run_dir.mkdir(parents=True, exist_ok=True)
+    inc = setup(run_dir)
+    try:
+        {"rf": bench_rf, "cal": bench_cal}[argv[1]](run_dir, inc)
+    except BenchError as e:
+        print(f"nowla_bench {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

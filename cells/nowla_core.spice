@@ -1,0 +1,17 @@
+* nowla_core: the drawn core of Nowla: cascode, follower, bias mirror, gm replica and bias DAC.
+* Ports: g s d (the cascode's gate side, source and drain, to the off-core coils Lg, Ls, Ld),
+* rfout (follower output, AC coupled), vb (bias node, to nowla_gmref's centre tap), ga gb xa xb
+* (replica gates and drains), b0..b5 (DAC code, b5 the MSB), cal_en, chop (logic, full swing),
+* pb (DAC unit bias from nowla_iref), vdd, vss.
+.include nowla_cascode.spice
+.include nowla_follower.spice
+.include nowla_mirror.spice
+.include nowla_replica.spice
+.include nowla_dac.spice
+.subckt nowla_core g s d rfout vb ga gb xa xb b0 b1 b2 b3 b4 b5 cal_en chop pb vdd vss
+Xcas g s d vb vdd vss nowla_cascode
+Xfol d rfout vb vdd vss nowla_follower
+Xmir vb vss nowla_mirror
+Xrep ga gb xa xb cal_en chop vdd vss nowla_replica
+Xdac b0 b1 b2 b3 b4 b5 pb vb vdd vss nowla_dac
+.ends nowla_core

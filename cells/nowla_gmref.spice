@@ -1,0 +1,96 @@
+* nowla_gmref: reference resistor Rref = 250 ohm (rppd, two 125 ohm halves, centre tap vb) carrying
+* Iref from a cascoded PMOS source (500 units at pb) into gb, through both halves to ga, into a
+* cascoded NMOS sink (125 units at nb). Always on: dV = V(gb) - V(ga) = Iref*Rref.
+* Iref' is a second cascoded NMOS sink, a copy of the Iref sink (same units, same cascode gate,
+* so the mirror devices sit at the same VDS): with cal_en = 1 it sinks from xa (chop = 0) or from
+* xb (chop = 1) through a switch in its drain path (NMOS, between the mirror devices and the
+* cascode of that side; the Iref sink has an always-on copy of it); with cal_en = 0 both switches
+* are open and Iref' draws nothing (the Rref string keeps flowing, so vb does not move).
+*
+* Ports: vb ga gb xa xb chop cal_en pb nb vdd vss
+*   vb      centre tap (driven by the core's mirror diode M3)
+*   ga, gb  bottom and top ends of Rref (vb -+ dV/2)
+*   xa, xb  replica drains; Iref' is sunk from one of them while cal_en = 1
+*   chop, cal_en   full-swing logic (complements made here with kit cells)
+*   pb, nb  from nowla_iref (units: PMOS w=2u l=1u ~1 uA, NMOS w=1u l=1u ~4 uA at tt)
+* Currents at tt, 1.2 V (benches/bias/dc.sp): Iref 0.50 mA (dV 126 mV), Iref' 0.50 mA while cal_en = 1
+*   cascode-bias stacks 4 + 5 uA, logic leakage only.
+.subckt nowla_gmref vb ga gb xa xb chop cal_en pb nb vdd vss
+* ---- Iref source: 500 PMOS units (10 x 50 fingers of the unit w=2u l=1u), VSD held at ~0.15 V
+XMPS0 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS1 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS2 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS3 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS4 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS5 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS6 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS7 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS8 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+XMPS9 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
+* PMOS cascode (l=0.5u at 2 uA/um like the stack diode: low VDsat, gb reaches ~0.8 V at 1.08 V)
+XMPSC0 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC1 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC2 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC3 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC4 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC5 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC6 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC7 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC8 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+XMPSC9 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
+* PMOS cascode bias: vdd - 4 uA * 37.5 kohm - VSG(diode), as the pc stack inside nowla_iref; its
+* 4 uA sink mirrors the NMOS stack's diode ncd below, as there
+XRPC  vdd pcd vss rppd w=0.5u l=72u
+XMDP  pcs pcs pcd vdd sg13_lv_pmos w=2u l=0.5u ng=1
+XMNP  pcs ncd vss vss sg13_lv_nmos w=3.04u l=0.5u ng=1
+* ---- Rref: two rppd halves of 125 ohm (w = 4 um: 125 uA/um, wide for matching), centre tap vb
+XRR1  gb vb vss rppd w=4u l=1.66u
+XRR2  vb ga vss rppd w=4u l=1.66u
+* ---- NMOS cascode bias: VGS(diode, l=0.5u at the cascodes' density) + 5 uA * 60 kohm, as the nc
+* stack inside nowla_iref (mirror VDS ~0.3 V at tt)
+XMPN  ncs pb vdd vdd sg13_lv_pmos w=10u l=1u ng=5
+XRNC  ncs ncd vss rppd w=0.5u l=116u
+XMDN  ncd ncd vss vss sg13_lv_nmos w=3.8u l=0.5u ng=1
+* ---- Iref sink: 125 NMOS units (5 x 25 fingers of the unit w=1u l=1u)
+XMNS0 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNS1 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNS2 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNS3 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNS4 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+* dummy switch, always on: the same drop as the Iref' switches, so all mirror devices see one VDS
+XSWD  nsw vdd ns vss sg13_lv_nmos w=20u l=0.13u ng=4
+* NMOS cascodes: l=0.5u (little DIBL: ga and xa differ by ~0.3 V) at the stack diode's density
+XMNSC0 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNSC1 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNSC2 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNSC3 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNSC4 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
+* ---- Iref': the same 125 units again
+XMNX0 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNX1 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNX2 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNX3 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNX4 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+* source-side switches under the cascodes (at ~0.25 V an NMOS with its gate at vdd is a strong
+* switch; near vdd - 0.3 V, at xa, neither type would be): w=20u l=0.13u, ~20-35 mV at 0.5 mA.
+* Open (cal_en = 0): nx falls to vss and Iref' stops; the cascodes and xa, xb carry nothing.
+XSWA  nx sa nxa vss sg13_lv_nmos w=20u l=0.13u ng=4
+XSWB  nx sb nxb vss sg13_lv_nmos w=20u l=0.13u ng=4
+* one cascode (copy of the sink's) for each side, so each side sees one switch and one cascode
+XMNXA0 xa ncs nxa vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXA1 xa ncs nxa vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXA2 xa ncs nxa vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXA3 xa ncs nxa vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXA4 xa ncs nxa vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXB0 xb ncs nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXB1 xb ncs nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXB2 xb ncs nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXB3 xb ncs nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
+XMNXB4 xb ncs nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
+* select logic (kit cells): sa = cal_en & !chop, sb = cal_en & chop
+XICH  chop_n chop vdd vss sg13g2_inv_1
+XNDA  sa_n cal_en chop_n vdd vss sg13g2_nand2_1
+XNDB  sb_n cal_en chop vdd vss sg13g2_nand2_1
+XIA   sa sa_n vdd vss sg13g2_inv_1
+XIB   sb sb_n vdd vss sg13g2_inv_1
+.ends nowla_gmref

@@ -1,0 +1,41 @@
+* nowla_top: the whole Nowla IP for the benches (included by the decks, never listed as a cell,
+* so that the core's layout, once drawn, is what the benches simulate).
+* Ports: rfin (50 ohm source), rfout (50 ohm load, AC coupled), clk_cmp (comparator strobe),
+* b0..b5 (DAC code, b5 the MSB), cal_en, chop (logic inputs from nowla_cal), cmp (comparator
+* decision to nowla_cal), vdd, vss.
+* Every logic input passes a kit buffer (sg13g2_buf_1) so the analog blocks see the kit's real
+* edges and drive, whatever drives the port.
+* Port contract: rst_n of nowla_cal stays low until at least 2 us after vdd has reached 1.08 V
+* (the reference's start-up time, benches/startup.sp); a search run earlier freezes a code
+* for a reference that has not settled.
+.include nowla_coil.spice
+* nowla_core, nowla_iref, nowla_gmref and nowla_comparator are the listed cells: signoff
+* supplies them (schematic or extracted layout) to every deck that includes this file.
+.subckt nowla_top rfin rfout clk_cmp b0 b1 b2 b3 b4 b5 cal_en chop cmp vdd vss
+* off-core coils, lumped with Q = 10 at 5.5 GHz (nowla_coil). Lg and Ls set the input match:
+* Re(Zin) = wT*Ls = 50 ohm and (Lg + Ls)*Cgs resonates at 5.5 GHz; Ld resonates the drain node.
+XLg rfin g nowla_coil l=3.3n q=10
+XLs s vss nowla_coil l=0.4n q=10
+XLd d vdd nowla_coil l=3.3n q=10
+* estimated wire loads of the routes from the core's pads to the coils and to the ports
+* (plain capacitors standing for wires, not design parts)
+Cw_g g vss 30f
+Cw_s s vss 20f
+Cw_d d vss 20f
+Cw_out rfout vss 30f
+Xcore g s d rfout vb ga gb xa xb kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd vss nowla_core
+Xiref pb nb vdd vss nowla_iref
+Xgmref vb ga gb xa xb kchop kcal_en pb nb vdd vss nowla_gmref
+Xcmp xa xb kclk q vdd vss nowla_comparator
+* kit buffers on every logic input, and one after the comparator's output
+Xbuf0 kb0 b0 vdd vss sg13g2_buf_1
+Xbuf1 kb1 b1 vdd vss sg13g2_buf_1
+Xbuf2 kb2 b2 vdd vss sg13g2_buf_1
+Xbuf3 kb3 b3 vdd vss sg13g2_buf_1
+Xbuf4 kb4 b4 vdd vss sg13g2_buf_1
+Xbuf5 kb5 b5 vdd vss sg13g2_buf_1
+Xbufe kcal_en cal_en vdd vss sg13g2_buf_1
+Xbufc kchop chop vdd vss sg13g2_buf_1
+Xbufk kclk clk_cmp vdd vss sg13g2_buf_2
+Xbufq cmp q vdd vss sg13g2_buf_1
+.ends nowla_top
