@@ -3,6 +3,8 @@
 
     python3 benches/nowla_bench.py rf     S21, S11, Rollett K, NF after calibration
     python3 benches/nowla_bench.py cal    settling clocks, codes, and the calibrated gm
+    python3 benches/nowla_bench.py mismatch   one mismatch sample: codes, clip, gm error
+    python3 benches/nowla_bench.py iip3   two-tone IIP3 after calibration
 
 Run by signoff (signoff/nowla.toml), which sets SIGNOFF_HEADER (models, temperature, vdd),
 SIGNOFF_NETLIST (the listed cells: schematic or extracted), SIGNOFF_DIR (the run's folder),
@@ -109,15 +111,16 @@ def figures(log, names):
     return out
 
 
-def sources(hold):
-    """Supply, clock, reset and the logic path (bridges or held levels) into nowla_top."""
+def sources(hold, ramp=True):
+    """Supply, clock, reset and the logic path (bridges or held levels) into nowla_top.
+    ramp: vdd ramps from 0 over 1 us (else it is on from the operating point)."""
     s = ["Vss vss 0 0",
          "Vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)",
          "Rclk clk_s clk 50", "Cclk clk 0 5f",
          "Ccmp cmp 0 5f"]
     logic = BITS + ["cal_en", "chop", "strobe"]
     if hold is None:
-        s += ["Vdd vdd 0 pwl(0 0 1u {vdd})",
+        s += ["Vdd vdd 0 pwl(0 0 1u {vdd})" if ramp else "Vdd vdd 0 {vdd}",
               "Vrst rst_s 0 pwl(0 0 {t_rel} 0 {t_rel+100p} {vdd})",
               "Rrst rst_s rst_n 50", "Crst rst_n 0 5f",
               ".include nowla_logic.inc"]
@@ -190,9 +193,11 @@ def held_levels(code):
     return hold
 
 
-def held_deck(inc, code, body):
-    return ("* Nowla: the code held after calibration\n" + inc +
-            "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nVp2 rfout 0 dc 0 portnum 2 z0 50\n"
+PORTS = "Vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nVp2 rfout 0 dc 0 portnum 2 z0 50\n"
+
+
+def held_deck(inc, code, body, rf=PORTS):
+    return ("* Nowla: the code held after calibration\n" + inc + rf
             + sources(held_levels(code)) + ".control\nop\nlet vb_op = v(xtop.vb)\n"
             'echo "vb_op = $&vb_op"\n' + body + ".endc\n.end\n")
 
@@ -278,16 +283,134 @@ echo "gm_core = $&gm_core"
                      "rref_ohm", "gm_err_pct", "replica_gm_err_pct"])
 
 
+MISMATCH_CONTROL = """.option method=gear
+.control
+save v(l_done) v(l_clip) v(l_b0) v(l_b1) v(l_b2) v(l_b3) v(l_b4) v(l_b5)
++ v(l_a0) v(l_a1) v(l_a2) v(l_a3) v(l_a4) v(l_a5)
++ v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5) v(xtop.s) v(xtop.xcore.xcas.gi)
+tran 100p $&c_stop 0 1n
+let half = $&c_vdd/2
+let nend = length(time) - 1
+let code = 0
+let code_a = 0
+let code_b = 0
+let w = 1
+foreach bit 0 1 2 3 4 5
+  let code = code + w*(v(l_b$bit)[nend] gt half)
+  let code_a = code_a + w*(v(l_a$bit)[nend] gt half)
+  let code_b = code_b + w*(v(l_bb$bit)[nend] gt half)
+  let w = w*2
+end
+let done = v(l_done)[nend] gt half
+let clip = v(l_clip)[nend] gt half
+echo "code = $&code"
+echo "code_a = $&code_a"
+echo "code_b = $&code_b"
+echo "clip = $&clip"
+echo "done = $&done"
+set wr_vecnames
+wrdata probe.txt v(xtop.s) v(xtop.xcore.xcas.gi)
+.endc
+.end
+"""
+
+
+def gm_from_probe(path, t_start, f_probe, periods):
+    """The core's gm from a small low-frequency tone: single-bin DFT phasors of V(s) and V(gi)
+    over whole periods from t_start; i_s = V(s)/Z(Ls), gm = Re(i_s/(V(gi) - V(s)))."""
+    _, vec = meas.read_wrdata(path)
+    t = None
+    for k in vec:
+        if k.lower() == "time":
+            t = vec[k].real
+    vs = vec.get("v(xtop.s)")
+    vg = vec.get("v(xtop.xcore.xcas.gi)")
+    if t is None or vs is None or vg is None:
+        raise BenchError(f"{path}: time, v(xtop.s) or v(xtop.xcore.xcas.gi) missing")
+    vs, vg = vs.real, vg.real
+    period = periods / f_probe
+    a_s = meas.tone_phasor(t, vs, f_probe, period=period, t_start=t_start)
+    a_g = meas.tone_phasor(t, vg, f_probe, period=period, t_start=t_start)
+    ls = LS_NH * 1e-9
+    z = 2 * math.pi * F0 * ls / Q_COIL + 1j * 2 * math.pi * f_probe * ls
+    return float(((a_s / z) / (a_g - a_s)).real)
+
+
+def bench_mismatch(run_dir, inc):
+    """One mismatch sample: the calibration by the logic on the sample's transistors (real
+    comparator, chop switches, DAC and clipping), from the operating point with rst_n
+    released at 100 ns; then a 2 mV, 100 MHz tone at the input after done gives the core's
+    gm, which is held against N/Rref (Rref from a copy in the same sample)."""
+    f_probe = 100e6
+    deck = ("* Nowla: one mismatch sample of the calibration\n" + inc +
+            ".param t_rel = 100n\n"
+            ".param t_probe = {t_rel + 28*25n + 150n}\n"
+            ".param t_stop = {t_probe + 60n}\n"
+            ".csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n.csparam c_probe = {t_probe}\n"
+            f"Vrf rf_s 0 dc 0 sin(0 2m {f_probe:g} {{t_probe}})\nRsrc rf_s rfin 50\n"
+            "Rload rfout 0 50\n"
+            + sources(None, ramp=False).replace("{t_rel}", "{t_rel}") + MISMATCH_CONTROL)
+    log = run_ngspice(run_dir, "mismatch", deck)
+    f = figures(log, ["code", "code_a", "code_b", "clip", "done"])
+    if f["done"] != 1:
+        raise BenchError("the calibration did not finish (done = 0)")
+    t_probe = 100e-9 + 28 * CLOCK + 150e-9
+    gm = gm_from_probe(run_dir / "probe.txt", t_probe + 30e-9, f_probe, 3)
+    rref = rref_ohm(run_dir, inc)
+    out = dict(f)
+    out["gm_core_ms"] = gm * 1e3
+    out["rref_ohm"] = rref
+    out["gm_err_pct"] = 100.0 * (gm * rref / N_REPLICA - 1.0)
+    out["gm_within_8pct"] = 1.0 if abs(out["gm_err_pct"]) <= 8.0 else 0.0
+    print_figs(out, ["code", "code_a", "code_b", "clip", "gm_core_ms", "rref_ohm",
+                     "gm_err_pct", "gm_within_8pct"])
+
+
+def bench_iip3(run_dir, inc):
+    """Two-tone IIP3 at 5.5 GHz after calibration: tones at 5.50 and 5.51 GHz, -35 dBm
+    each from 50 ohm (small signal: -25 dBm compressed the output by 1 dB), into 50 ohm;
+    the fundamentals and the IM3 products (5.49, 5.52 GHz) by single-bin DFTs over 100 ns
+    after 60 ns of settling."""
+    cal = calibrate(run_dir, inc)
+    pin = -35.0
+    emf = math.sqrt(8 * 50.0 * 10 ** (pin / 10) * 1e-3)
+    f1, f2 = 5.50e9, 5.51e9
+    rf = (f"V1 s1 0 dc 0 sin(0 {emf:.6g} {f1:g})\nV2 s2 s1 dc 0 sin(0 {emf:.6g} {f2:g})\n"
+          "Rsrc s2 rfin 50\nRload rfout 0 50\n")
+    body = """tran 2p 160n 0 4p
+set wr_vecnames
+wrdata two_tone.txt v(rfout)
+"""
+    log = run_ngspice(run_dir, "iip3", held_deck(inc, cal["code"], body, rf=rf), minutes=40)
+    held = figures(log, ["vb_op"])
+    check_held(cal, held)
+    _, vec = meas.read_wrdata(run_dir / "two_tone.txt")
+    t = vec.get("time")
+    v = vec.get("v(rfout)")
+    if t is None or v is None:
+        raise BenchError("two_tone.txt: time or v(rfout) missing")
+    t, v = t.real, v.real
+    amp = {f: meas.tone_amplitude(t, v, f, period=100e-9, t_start=60e-9)
+           for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+    p = {f: meas.power_dbm(a, 50.0) for f, a in amp.items()}
+    out = dict(cal)
+    out["pfund_dbm"] = min(p[f1], p[f2])
+    out["pim3_dbm"] = max(p[2 * f1 - f2], p[2 * f2 - f1])
+    out["iip3_dbm"] = meas.iip3_dbm(pin, (p[f1], p[f2]), (p[2 * f1 - f2], p[2 * f2 - f1]))
+    print_figs(out, ["code", "pfund_dbm", "pim3_dbm", "iip3_dbm"])
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("rf", "cal"):
+    if len(argv) != 2 or argv[1] not in ("rf", "cal", "mismatch", "iip3"):
         print(__doc__, file=sys.stderr)
         return 2
     run_dir = Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
     inc = setup(run_dir)
     try:
-        {"rf": bench_rf, "cal": bench_cal}[argv[1]](run_dir, inc)
-    except BenchError as e:
+        {"rf": bench_rf, "cal": bench_cal, "mismatch": bench_mismatch,
+         "iip3": bench_iip3}[argv[1]](run_dir, inc)
+    except (BenchError, ValueError, OSError) as e:
         print(f"nowla_bench {argv[1]}: {e}", file=sys.stderr)
         return 1
     return 0

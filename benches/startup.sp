@@ -1,8 +1,8 @@
 * Start-up of nowla_iref with its real consumers.
 * Supply ramps 0 -> vdd over 1 us with every node at 0 V (uic). Loads: nowla_gmref (cal_en = 0,
 * replica drains xa, xb through 2 kohm rppd loads to vdd), nowla_dac at code 32, and the core's
-* mirror diode at vb (L = 0.13 um NMOS, W = 160/48 um). Logic levels through kit buffers
-* whose supply ramps with vdd.
+* mirror diode at vb (L = 0.13 um NMOS, W = 2.8 um, as in benches/bias/dc.sp). Logic levels
+* through kit buffers whose supply ramps with vdd.
 * Prints:
 *   iref_start_pct  current of the reference's gm branch (MN1) at 2 us after the end of the ramp,
 *                   as a per cent of its operating-point value at the same corner
@@ -14,7 +14,7 @@ xir pb nb vdd 0 nowla_iref
 xgm vb ga gb xa xb chop cal_en pb nb vdd 0 nowla_gmref
 xda b0 b1 b2 b3 b4 b5 pb vdac vdd 0 nowla_dac
 vvda vdac vb 0
-xm3 vb vb 0 0 sg13_lv_nmos w=3.3333u l=0.13u ng=1
+xm3 vb vb 0 0 sg13_lv_nmos w=2.8u l=0.13u ng=1
 xrla vdd xa 0 rppd w=1u l=7.5u
 xrlb vdd xb 0 rppd w=1u l=7.5u
 * code 32 (b5 = 1), cal_en = 0, chop = 0, through kit buffers

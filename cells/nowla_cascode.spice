@@ -43,9 +43,9 @@ XM2a  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2b  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2c  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2d  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
-* RD: in parallel with Ld's loss it sets the drain load (gain) and damps the drain resonance,
-* which keeps Rollett K above 1 out of band.
-XRD d vdd vss rppd w=2u l=2.33u
+* RD: 210 ohm in parallel with Ld's loss (Rp near 1.2 kOhm) sets the drain load for S21 near
+* 17 dB (more gain costs IIP3: 19 dB gave -13 dBm) and damps the drain resonance for Rollett K.
+XRD d vdd vss rppd w=2u l=1.48u
 * estimated wire loads (plain capacitors standing for wires, not design parts; the extracted
 * layout replaces them): gate bus over 20 instances, drain bus, M1-M2 strap
 Cw_gi gi vss 20f

@@ -12,11 +12,14 @@
 *   ga, gb  bottom and top ends of Rref (vb -+ dV/2)
 *   xa, xb  replica drains; Iref' is sunk from one of them while cal_en = 1
 *   chop, cal_en   full-swing logic (complements made here with kit cells)
-*   pb, nb  from nowla_iref (units: PMOS w=2u l=1u ~1 uA, NMOS w=1u l=1u ~4 uA at tt)
-* Currents at tt, 1.2 V (benches/bias/dc.sp): Iref 0.50 mA (dV 126 mV), Iref' 0.50 mA while cal_en = 1
-*   cascode-bias stacks 4 + 5 uA, logic leakage only.
+*   pb, nb  from nowla_iref (units: PMOS w=2u l=1u ~1 uA, NMOS w=2u l=4u ~4 uA at tt)
+* Currents at tt, 1.2 V (benches/bias/dc.sp): Iref 0.51 mA (dV 127 mV), Iref' 0.51 mA while
+*   cal_en = 1, cascode-bias stacks 4.7 + 5.6 uA, logic leakage only.
+* Source minus sink (the error current into vb, cal_en = 0): within 0.5 % of Iref at the corners
+*   without mismatch, sigma 0.55 % over 20 seeds at tt (the nb diode and its feeder in nowla_iref,
+*   then the bias stacks below, whose devices are large for that reason).
 .subckt nowla_gmref vb ga gb xa xb chop cal_en pb nb vdd vss
-* ---- Iref source: 500 PMOS units (10 x 50 fingers of the unit w=2u l=1u), VSD held at ~0.15 V
+* ---- Iref source: 500 PMOS units (10 x 50 fingers of the unit w=2u l=1u), VSD held at ~0.17 V
 XMPS0 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
 XMPS1 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
 XMPS2 ps pb vdd vdd sg13_lv_pmos w=100u l=1u ng=50
@@ -38,25 +41,27 @@ XMPSC6 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPSC7 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPSC8 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
 XMPSC9 gb pcs ps vdd sg13_lv_pmos w=25u l=0.5u ng=5
-* PMOS cascode bias: vdd - 4 uA * 37.5 kohm - VSG(diode), as the pc stack inside nowla_iref; its
-* 4 uA sink mirrors the NMOS stack's diode ncd below, as there
-XRPC  vdd pcd vss rppd w=0.5u l=72u
-XMDP  pcs pcs pcd vdd sg13_lv_pmos w=2u l=0.5u ng=1
-XMNP  pcs ncd vss vss sg13_lv_nmos w=3.04u l=0.5u ng=1
+* PMOS cascode bias: vdd - 4.7 uA * 37.5 kohm - VSG(diode), the pc stack inside nowla_iref with
+* the same devices; its sink mirrors the NMOS stack's diode ncd below, as there. Large devices
+* (sigma of pcs ~2 mV): 1 mV of VSD moves the source current by ~0.035 %
+XRPC  vdd pcd vss rppd w=1u l=144u
+XMDP  pcs pcs pcd vdd sg13_lv_pmos w=6u l=1.5u ng=1
+XMNP  pcs ncd vss vss sg13_lv_nmos w=15.2u l=2.5u ng=2
 * ---- Rref: two rppd halves of 125 ohm (w = 4 um: 125 uA/um, wide for matching), centre tap vb
 XRR1  gb vb vss rppd w=4u l=1.66u
 XRR2  vb ga vss rppd w=4u l=1.66u
-* ---- NMOS cascode bias: VGS(diode, l=0.5u at the cascodes' density) + 5 uA * 60 kohm, as the nc
-* stack inside nowla_iref (mirror VDS ~0.3 V at tt)
-XMPN  ncs pb vdd vdd sg13_lv_pmos w=10u l=1u ng=5
-XRNC  ncs ncd vss rppd w=0.5u l=116u
-XMDN  ncd ncd vss vss sg13_lv_nmos w=3.8u l=0.5u ng=1
-* ---- Iref sink: 125 NMOS units (5 x 25 fingers of the unit w=1u l=1u)
-XMNS0 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNS1 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNS2 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNS3 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNS4 ns nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+* ---- NMOS cascode bias: VGS(diode) + 5.6 uA * 68 kohm, the ncb stack inside nowla_iref with the
+* same devices (mirror VDS ~0.23 V at tt); PMOS 90 um2, diode 48 um2 and a 260 um2 rppd, since
+* 1 mV on ncs moves the sink current by ~0.035 %
+XMPN  ncs pb vdd vdd sg13_lv_pmos w=30u l=3u ng=5
+XRNC  ncs ncd vss rppd w=1u l=260u
+XMDN  ncd ncd vss vss sg13_lv_nmos w=19u l=2.5u ng=2
+* ---- Iref sink: 125 NMOS units (5 x 25 fingers of the unit w=2u l=4u: l=4u for area, 1000 um2)
+XMNS0 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNS1 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNS2 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNS3 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNS4 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
 * dummy switch, always on: the same drop as the Iref' switches, so all mirror devices see one VDS
 XSWD  nsw vdd ns vss sg13_lv_nmos w=20u l=0.13u ng=4
 * NMOS cascodes: l=0.5u (little DIBL: ga and xa differ by ~0.3 V) at the stack diode's density
@@ -66,11 +71,11 @@ XMNSC2 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNSC3 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNSC4 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 * ---- Iref': the same 125 units again
-XMNX0 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNX1 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNX2 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNX3 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
-XMNX4 nx nb vss vss sg13_lv_nmos w=25u l=1u ng=25
+XMNX0 nx nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNX1 nx nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNX2 nx nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNX3 nx nb vss vss sg13_lv_nmos w=50u l=4u ng=25
+XMNX4 nx nb vss vss sg13_lv_nmos w=50u l=4u ng=25
 * source-side switches under the cascodes (at ~0.25 V an NMOS with its gate at vdd is a strong
 * switch; near vdd - 0.3 V, at xa, neither type would be): w=20u l=0.13u, ~20-35 mV at 0.5 mA.
 * Open (cal_en = 0): nx falls to vss and Iref' stops; the cascodes and xa, xb carry nothing.

@@ -30,7 +30,7 @@ XMB2 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 * shared source resistor: both currents through one resistor of N*R(Ls)/2 = 6.9 ohm give the
 * same DC drop as the core's Ls loss (1.38 ohm at 4.3 mA) while the difference current, which
 * carries gm, sees no degeneration (the pair's sum does not move with dV to first order).
-* rsil (7 ohm/sq): 1 square of 10 um; its heads (rzspec) add a little; tolerance is harmless here.
+* rsil (7 ohm/sq): 0.8 square of 10 um (5.6 ohm) plus its heads; a 20 % error moves gm under 1 %.
 XRs sr vss vss rsil w=10u l=8u
 * cascodes: 16 um of M2's density, as in the core. Their gates are the cut switch: a CMOS
 * driver puts them at vdd while cal_en = 1 (its PMOS carries no DC current, so the gate sits at
@@ -41,8 +41,15 @@ XMA2c xa cg ma vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMB2c xb cg mb vss sg13_lv_nmos w=16u l=0.13u ng=8
 XIg1 cg cal_enb vdd vdd sg13_lv_pmos w=2u l=0.13u
 XIg2 cg cal_enb vss vss sg13_lv_nmos w=1u l=0.13u
-* loads: RL = 400 ohm each (rppd 1.5 sq of 2 um plus heads). RL*Iref = 200 mV at tt is the
-* comparator's full scale, 100 times its 2 mV offset budget; the two lie side by side.
-XRLa xa vdd vss rppd w=2u l=2.9u
-XRLb xb vdd vss rppd w=2u l=2.9u
+* loads: RL = 400 ohm each (rppd 1.5 sq of 6 um plus heads). RL*Iref = 200 mV at tt is the
+* comparator's full scale, 100 times its 2 mV offset budget. 6 um x 8.9 um: their mismatch
+* times the 0.4 V across them enters as comparator offset, so they are wide (3 times the
+* width of a first cut whose 2 um loads gave sigma near 6 mV); the two lie side by side.
+XRLa xa vdd vss rppd w=6u l=8.9u
+XRLb xb vdd vss rppd w=6u l=8.9u
+* load capacitors: 1 pF on each drain node (to vdd, as RL) holds the comparator's kickback
+* (up to 5 mV differential behind 400 ohm alone, a decision error that flips with chop and so
+* survives the averaging) under 0.3 mV; RL*C = 0.4 ns still settles within the trial clock.
+XCLa xa vdd cap_cmim w=26u l=26u
+XCLb xb vdd cap_cmim w=26u l=26u
 .ends nowla_replica

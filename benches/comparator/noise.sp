@@ -9,16 +9,17 @@
 *    held at a DC level (a bench bias, not a logic signal) found by a DC sweep so that
 *    the pair drains sit at vdd - 0.25 V, as midway through the integration: the tail
 *    conducts, the pair is saturated, the precharge PMOS act as its loads and the latch
-*    devices are partly on. .noise from the inp source to v(xp) - v(xp) gives the
+*    devices are partly on. .noise from the inp source to v(xp) - v(xn) gives the
 *    input-referred (differential) density; the 400 ohm source resistors are noiseless
 *    here (they are not the comparator's). The precharge PMOS add noise that the real
 *    integration phase does not have, and the tail current is lower than at full clk:
 *    both make the estimate lean high.
 * An integration window of length tint is a sinc filter of noise bandwidth 1/(2 tint):
 *    noise_uv = rms input noise integrated from 1 kHz to 1/(2 tint) (inoise_total),
-*    flicker noise included.
+*    flicker noise included; noise_1m_uv the same from 1 MHz (a calibration lasts about
+*    1 us, so slower noise acts as a drift of the offset, which the chopping removes).
 * Prints tint_ns, fbw_mhz, vclk_lin (the clk level of the linear state), sin_nv (rms
-* density over the band, nV/sqrt(Hz)), noise_uv.
+* density over the band, nV/sqrt(Hz)), noise_uv, noise_1m_uv.
 .option method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -63,5 +64,8 @@ setplot noise2
 let noise_uv = inoise_total*1e6
 let sin_nv = 1e9*inoise_total/sqrt($fbwv)
 print sin_nv noise_uv
+noise v(x2.xp, x2.xn) vp2 dec 20 1e6 $fbwv
+let noise_1m_uv = inoise_total*1e6
+print noise_1m_uv
 .endc
 .end

@@ -1,0 +1,110 @@
+Design review of Nowla
+======================
+
+The plan (the architecture: blocks, ports, budgets) had two reviews before design work:
+one of nine findings (R1-R9) and a second of four cases (C1-C4). Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures are from schematic simulations unless a row says otherwise; the runs are named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ss_cold with mismatch: a calibration signal of 30 mV against 4 mV of comparator
+       offset; chopped passes clip and the averaged codes leave a one-sided residue
+       (9-10 of 40 seeds outside +-8 %).
+     - serious
+     - dV = Iref*Rref >= 100 mV at every corner from the constant-gm reference (108 mV at
+       ss_cold, 126 at tt, 147 at ff_hot); N = 10; RL*Iref' = 200 mV at tt; comparator
+       input pair sized for sigma(offset) <= 2 mV; the logic reports a clipped pass (clip).
+     - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed;
+       ``make cal-offset`` (one comparator input shifted by +-5 mV, ss_cold and tt/1.08 V).
+   * - R2
+     - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
+       needed 145 of 127 units.
+     - serious
+     - DAC units and Iref from the constant-gm reference (nowla_iref), whose current follows
+       N/Rref; start-up branch and the startup row.
+     - the cal bench prints the code at every corner (27 at tt, 36 at ss_cold, 22 at
+       ff_hot with the first DAC); ``make crossings``; the startup row.
+   * - R3
+     - the replica figure measured a transistor that does not exist (gm at vb -/+ dV/2).
+     - moderate
+     - the figure is the core transistor's own gm at its calibrated bias, measured by a
+       small-signal probe (gm = i_s/v_gs at 100 MHz), divided by N, against 1/Rref (a copy
+       of Rref in the same run): the replica is the core scaled 1/N, so this is the
+       replica's gm at vb with the replica-to-core systematics included.
+     - the cal bench (replica_gm row); unit tests of the probe's DFT.
+   * - R4
+     - gmref could not switch Iref' off at the change from calibration to run.
+     - moderate
+     - cal_en on gmref; Iref' cut on its drain side; the Rref string stays on.
+     - the whole bench prints vb_step_mv (V(vb) one clock before done against 100 ns after)
+       and the supply current before and after done.
+   * - R5
+     - Iref' against Iref carried a drain-voltage error that chop does not remove.
+     - moderate
+     - cascoded source, sink and Iref'; the switch copied into the always-on sink.
+     - benches/bias/dc.sp prints Iref'/Iref at each corner (1.003 to 1.010).
+   * - R6
+     - comparator noise was not budgeted.
+     - moderate
+     - one LSB is >= 1 mV at the comparator's input; its noise is an estimate from .noise.
+     - benches/comparator/noise.sp (an estimate, so labelled).
+   * - R7
+     - replica-to-core length mismatch was missing from the budget.
+     - moderate
+     - M1 is 20 repeated instances of the same 8 um device that MA and MB use twice each;
+       no m= anywhere.
+     - the mismatch bench (gm_mismatch row).
+   * - R8
+     - the CI time did not add up.
+     - moderate
+     - an honest CPU table; runs spread by signoff over all cores; faults aimed at short
+       three-corner rows.
+     - the first clean-clone CI time, recorded in the README.
+   * - R9
+     - a 12 x 12 DAC array cannot hold 127 units and a ring of dummies.
+     - moderate
+     - 14 x 13 or larger with a full ring; the layout script counts used and dummy units.
+     - not built yet: the layout is on signoff/pending.
+   * - C1
+     - one source resistor per replica device degenerates the pair's difference current:
+       the true gm ends about 5.5 % high while the slope reads right.
+     - serious
+     - MA and MB share one source resistor of N*R(Ls)/2 (6.9 ohm of rsil): the same DC drop,
+       no differential degeneration; the cal and mismatch benches judge the core
+       transistor's own gm, not the slope.
+     - cal bench (replica_gm), mismatch bench (gm_mismatch); a DC bench of the replica beside
+       the cascode gave 10x the slope within 0.8 % of the core's gm at tt
+       (doc/design_notes.md).
+   * - C2
+     - a reset released as soon as vdd is good lets the search freeze a code before the
+       reference has settled; no minimum reset time was stated.
+     - serious
+     - the port contract (cells/nowla_top.spice, README, datasheet): rst_n stays low until
+       2 us after vdd reaches 1.08 V; the whole, power, rf and cal benches release it at
+       exactly that minimum, at every corner.
+     - whole, rf, cal and power benches; the startup row (the reference within 5 % 2 us
+       after the ramp).
+   * - C3
+     - Iref' steered to vdd after calibration kept drawing 0.5 mA: bias power about 1.36 mW
+       against the 1 mW budget.
+     - moderate
+     - Iref''s drain path is opened when cal_en = 0.
+     - benches/bias/dc.sp prints each block's supply current with cal_en 0 and 1; the power
+       bench prints supply_mw after done and cal_mw during the search.
+   * - C4
+     - the behavioural model as planned has no a2, a3 and no calibration part, so it can't
+       run the linearity and calibration records assigned to it.
+     - moderate
+     - the model (not built yet) fits a2 and a3 to a DC sweep of the core's current around
+       its calibrated bias, and carries a calibration part (code to current to gm, with
+       offset and mismatch) whose parameters come from same-corner block simulations.
+     - not built yet: the model rows are on signoff/pending with this rule.
