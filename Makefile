@@ -15,10 +15,11 @@ export PYTHONPATH := $(abspath meas)
 
 LOGIC_PYTHON := $(PYTHON)
 include Makefile.logic
+include Makefile.model
 
 .PHONY: all venv whole check unit signoff sizing crossings cal-offset clean
 
-all: venv rtl
+all: venv rtl model
 
 venv: $(VENV)/.done
 $(VENV)/.done: meas/requirements.txt

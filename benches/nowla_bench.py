@@ -288,7 +288,7 @@ MISMATCH_CONTROL = """.option method=gear
 save v(l_done) v(l_clip) v(l_b0) v(l_b1) v(l_b2) v(l_b3) v(l_b4) v(l_b5)
 + v(l_a0) v(l_a1) v(l_a2) v(l_a3) v(l_a4) v(l_a5)
 + v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5) v(xtop.s) v(xtop.xcore.xcas.gi)
-tran 100p $&c_stop 0 1n
+tran 100p $&c_stop 0 1n uic
 let half = $&c_vdd/2
 let nend = length(time) - 1
 let code = 0
@@ -303,11 +303,13 @@ foreach bit 0 1 2 3 4 5
 end
 let done = v(l_done)[nend] gt half
 let clip = v(l_clip)[nend] gt half
+let t_probe = $&c_probe
 echo "code = $&code"
 echo "code_a = $&code_a"
 echo "code_b = $&code_b"
 echo "clip = $&clip"
 echo "done = $&done"
+echo "t_probe = $&t_probe"
 set wr_vecnames
 wrdata probe.txt v(xtop.s) v(xtop.xcore.xcas.gi)
 .endc
@@ -338,24 +340,25 @@ def gm_from_probe(path, t_start, f_probe, periods):
 
 def bench_mismatch(run_dir, inc):
     """One mismatch sample: the calibration by the logic on the sample's transistors (real
-    comparator, chop switches, DAC and clipping), from the operating point with rst_n
-    released at 100 ns; then a 2 mV, 100 MHz tone at the input after done gives the core's
-    gm, which is held against N/Rref (Rref from a copy in the same sample)."""
+    comparator, chop switches, DAC and clipping), powered up as in the cal bench (vdd ramp,
+    rst_n 2 us after vdd reaches 1.08 V); then a 2 mV, 100 MHz tone at the input, 800 ns
+    after done is due, gives the core's gm, which is held against N/Rref (Rref from a copy
+    in the same sample)."""
     f_probe = 100e6
+    settle = 800e-9
     deck = ("* Nowla: one mismatch sample of the calibration\n" + inc +
-            ".param t_rel = 100n\n"
-            ".param t_probe = {t_rel + 28*25n + 150n}\n"
+            ".param t_rel = {1u*1.08/vdd + 2u}\n"
+            f".param t_probe = {{t_rel + 28*25n + {settle:g}}}\n"
             ".param t_stop = {t_probe + 60n}\n"
             ".csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n.csparam c_probe = {t_probe}\n"
             f"Vrf rf_s 0 dc 0 sin(0 2m {f_probe:g} {{t_probe}})\nRsrc rf_s rfin 50\n"
             "Rload rfout 0 50\n"
-            + sources(None, ramp=False).replace("{t_rel}", "{t_rel}") + MISMATCH_CONTROL)
+            + sources(None) + MISMATCH_CONTROL)
     log = run_ngspice(run_dir, "mismatch", deck)
-    f = figures(log, ["code", "code_a", "code_b", "clip", "done"])
+    f = figures(log, ["code", "code_a", "code_b", "clip", "done", "t_probe"])
     if f["done"] != 1:
         raise BenchError("the calibration did not finish (done = 0)")
-    t_probe = 100e-9 + 28 * CLOCK + 150e-9
-    gm = gm_from_probe(run_dir / "probe.txt", t_probe + 30e-9, f_probe, 3)
+    gm = gm_from_probe(run_dir / "probe.txt", f["t_probe"] + 30e-9, f_probe, 3)
     rref = rref_ohm(run_dir, inc)
     out = dict(f)
     out["gm_core_ms"] = gm * 1e3

@@ -22,24 +22,34 @@ EMF = 6.3246e-3
 RS = RL = 50.0
 
 
-def main():
-    d = Path(os.environ["SIGNOFF_DIR"])
-    log = (d / "run.log").read_text()
+def tone_start(log):
+    """The tone's start (s) from the deck's single `tone_start_ns = X` line."""
     m = re.findall(r"^tone_start_ns = (\S+)\s*$", log, re.M)
     if len(m) != 1:
-        raise SystemExit("post_tone: no single 'tone_start_ns = X' line in run.log")
-    t_tone = float(m[0]) * 1e-9
-    data = np.loadtxt(d / "tone.txt", ndmin=2)
-    if data.shape[1] < 2 or data.shape[0] < 100:
-        raise SystemExit("post_tone: tone.txt holds no waveform")
-    t, v = data[:, 0], data[:, 1]
+        raise ValueError("no single 'tone_start_ns = X' line in the log")
+    return float(m[0]) * 1e-9
+
+
+def gain(t, v, t_tone):
+    """(peak output amplitude, transducer gain in dB) of the 5.5 GHz tone in v(t) over the
+    55 periods from 5 ns after t_tone."""
     t_start, t_end = t_tone + 5e-9, t_tone + 15e-9
-    if t[-1] < t_end - 1e-12:
-        raise SystemExit(f"post_tone: the run ends at {t[-1]:.4g} s, before {t_end:.4g} s")
-    sel = (t >= t_start - 1e-10) & (t <= t_end + 1e-12)
+    if t.size < 100 or t[-1] < t_end - 1e-12:
+        raise ValueError(f"the waveform ends before {t_end:.4g} s")
+    sel = (t >= t_start - 1e-10) & (t <= t_end + 2e-11)
     a = meas.tone_amplitude(t[sel], v[sel], F0, period=10e-9, t_start=t_start)
+    return a, meas.transducer_gain_db(EMF, RS, a, RL)
+
+
+def main():
+    d = Path(os.environ["SIGNOFF_DIR"])
+    t_tone = tone_start((d / "run.log").read_text())
+    data = np.loadtxt(d / "tone.txt", ndmin=2)
+    if data.shape[1] < 2:
+        raise ValueError("tone.txt holds no waveform")
+    a, g = gain(data[:, 0], data[:, 1], t_tone)
     print(f"vout_peak_mv = {a * 1e3:.6g}")
-    print(f"gain_db = {meas.transducer_gain_db(EMF, RS, a, RL):.6g}")
+    print(f"gain_db = {g:.6g}")
 
 
 if __name__ == "__main__":

@@ -10,6 +10,9 @@
 *   iref_op_ua      the operating-point current of MN1
 *   t95_us          time after the end of the ramp at which MN1 reaches 95 % of its operating value
 vsup vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+* nowla_dac is part of nowla_core (a listed cell that this bench does not instantiate), so its
+* netlist is included here
+.include cells/nowla_dac.spice
 xir pb nb vdd 0 nowla_iref
 xgm vb ga gb xa xb chop cal_en pb nb vdd 0 nowla_gmref
 xda b0 b1 b2 b3 b4 b5 pb vdac vdd 0 nowla_dac

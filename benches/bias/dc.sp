@@ -19,10 +19,14 @@
 *   gm_ratio_c32  57.14*gm(M3)*Rref/N at code 32, N = 10 (1 = on target)
 *   code_need     code at which 57.14*gm(M3)*Rref/N = 1 (interpolated; -1 or 64 if outside 0..63)
 *   units_need    48 + code_need: the current the core needs, in DAC units
+*   ncsx_minus_ncs_mv  cascode bias of Iref' minus that of the Iref sink (code 32, cal_en = 0)
 vdd_ir vdd_ir 0 {vdd}
 vdd_gm vdd_gm 0 {vdd}
 vdd_da vdd_da 0 {vdd}
 vdd_lg vdd_lg 0 {vdd}
+* nowla_dac is part of nowla_core (a listed cell that this bench does not instantiate), so its
+* netlist is included here
+.include cells/nowla_dac.spice
 xir pb nb vdd_ir 0 nowla_iref
 xgm vbg ga gb xa xb chop cal_en pb nb vdd_gm 0 nowla_gmref
 vvbg vbg vb 0
@@ -119,6 +123,8 @@ let un = 48 + cn
 echo "code_need = $&cn"
 echo "units_need = $&un"
 echo "vb_v = $&vb0"
+let o_ncx = (v(xgm.ncsx)[32] - v(xgm.ncs)[32])*1e3
+echo "ncsx_minus_ncs_mv = $&o_ncx"
 set vb0s = "$&vb0"
 * ---- code 32, cal_en = 1, chop = 0 then 1 ----
 alter vcd dc = 32

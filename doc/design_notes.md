@@ -19,3 +19,32 @@ Each entry names the run that showed it (schematic simulations unless said other
   drop without degenerating the difference. Simulated at tt: source node 6.9 mV against the
   core's 6.2 mV (the 0.7 mV difference moves gm by about 0.6 %; the resistor's heads were left
   as they are).
+
+## Calibration ended one code low: comparator kickback that flips with chop
+- Seen: the whole bench at tt (schematic, first comparator and replica): at code 28 the
+  replica's difference was -0.7 to -1.3 mV in pass A and +1.0 to +1.6 mV in pass B (both: gm
+  below target), yet both decisions said "above"; the final gm was 1.4 % low.
+- Cause: the StrongARM's kickback onto xa/xb (up to 5 mV differential behind 400 ohm) with
+  unequal loads on the two nodes (Iref''s branch hangs on xa in pass A and on xb in pass B), so
+  the error flips with chop as the input does: the same sign in gm terms, not cancelled.
+  A first comparator also favoured its last decision through the SR latch's unequal loads.
+- Fix: 1 pF on each replica drain (to vdd, as RL; RL*C = 0.4 ns); buffers between the latch
+  and the SR latch. The cal bench then read -0.5 % at tt.
+
+## Reference mismatch spread the needed code over 0..63
+- Seen: the mismatch bench at tt, 40 seeds, first bias blocks: 14 of 40 clipped at 0 or 63.
+- Cause: the constant-gm reference's gm device was 0.72 um x 0.13 um (sigma VT near 13 mV)
+  with 0.1 V on its resistor: sigma(Iu) near 18 %; the error current of the Rref string into
+  vb had sigma near 12 uA (of 74 uA in M3), mostly from a small nb diode.
+- Fix: K = 64 (0.2 V on the resistor), larger mirror diodes and cascode-bias stacks as repeated
+  instances; the DAC base lowered from 64 to 48 units with M3 resized (2.55 um) so that the
+  needed code sits near 25 at tt. 20 seeds at tt: sigma(Iu) 5.4 %, sigma(error current) 0.55 %
+  of Iref (benches/bias/dc.sp).
+
+## vb jumps at the end of the calibration
+- Seen: the cal bench's check of the held state against the end of the calibration failed at
+  tt and ff_hot by 2.6 and 4.8 mV; a longer run showed vb rising 100 mV when cal_en falls and
+  settling with a 100 ns time constant (within 0.5 mV after 800 ns).
+- Cause (first analysis): Iref''s mirror devices lose their current when its switches open,
+  their drains collapse and the charge couples into the shared nb line; the always-on sink's
+  current dips and the Rref string pushes the difference into vb.
