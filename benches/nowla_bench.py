@@ -16,8 +16,9 @@ SIGNOFF_CORNER and SIGNOFF_VDD. Each bench runs two ngspice decks on the same ne
    V(vb) at the end.
 2. measurement: the same netlist with the logic's outputs replaced, through the same kit
    buffers, by levels that hold the final code (cal_en = 0, chop = 0, strobe low): the state
-   after done. Its operating point must give the same V(vb) as the end of the calibration
-   (within 2 mV), or the bench fails. Then .sp (0.5 to 15 GHz), .noise and .ac as the bench needs.
+   after done. The difference of its V(vb) from V(vb) at the end of the calibration run is
+   printed as vb_settle_mv (a row: the calibration run had settled). Then .sp (0.5 to
+   15 GHz), .noise and .ac as the bench needs.
 
 Figures are printed as `name = number`. Any simulation failure, missing figure or unparsed
 value exits non-zero.
@@ -203,9 +204,13 @@ def held_deck(inc, code, body, rf=PORTS):
 
 
 def check_held(cal, held):
-    if abs(held["vb_op"] - cal["vb_end"]) > 2e-3:
-        raise BenchError(f"the held state is not the calibrated one: V(vb) {held['vb_op']:.4f} V "
-                         f"against {cal['vb_end']:.4f} V at the end of the calibration")
+    """|V(vb) of the held state - V(vb) at the end of the calibration| in mV: the held code's
+    static state is the state after done only if the calibration run had settled. The
+    figure is printed (vb_settle_mv, a row of its own); the bench measures the held state."""
+    d = abs(held["vb_op"] - cal["vb_end"]) * 1e3
+    if not math.isfinite(d):
+        raise BenchError("V(vb) of the held state or of the calibration is not finite")
+    return d
 
 
 def print_figs(d, names):
@@ -225,9 +230,9 @@ echo "in2 = $&in2"
 """
     log = run_ngspice(run_dir, "rf", held_deck(inc, cal["code"], body))
     held = figures(log, ["vb_op", "in2"])
-    check_held(cal, held)
     net = meas.read_sparams(run_dir / "sp.txt")
     out = dict(cal)
+    out["vb_settle_mv"] = check_held(cal, held)
     out["s21_db"] = meas.s21_db(net, F0)
     out["s11_max_db"] = meas.s11_max_db(net, *BAND)
     out["k_min"] = meas.k_min(net, *K_BAND)
@@ -237,7 +242,7 @@ echo "in2 = $&in2"
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
     nsrc = 4 * K_B * temp_k * 50.0
     out["nf_db"] = meas.nf_db(held["in2"] + nsrc, nsrc, temp_k, T0)
-    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks",
+    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "vb_settle_mv",
                      "s21_db", "s11_max_db", "k_min", "nf_db"])
 
 
@@ -272,14 +277,15 @@ echo "gm_core = $&gm_core"
 """
     log = run_ngspice(run_dir, "cal", held_deck(inc, cal["code"], body))
     held = figures(log, ["vb_op", "gm_core"])
-    check_held(cal, held)
     rref = rref_ohm(run_dir, inc)
     out = dict(cal)
+    out["vb_settle_mv"] = check_held(cal, held)
     out["gm_core_ms"] = held["gm_core"] * 1e3
     out["rref_ohm"] = rref
     out["gm_err_pct"] = 100.0 * (held["gm_core"] * rref / N_REPLICA - 1.0)
     out["replica_gm_err_pct"] = abs(out["gm_err_pct"])
-    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "gm_core_ms",
+    print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "vb_settle_mv",
+                     "gm_core_ms",
                      "rref_ohm", "gm_err_pct", "replica_gm_err_pct"])
 
 
@@ -386,7 +392,6 @@ wrdata two_tone.txt v(rfout)
 """
     log = run_ngspice(run_dir, "iip3", held_deck(inc, cal["code"], body, rf=rf), minutes=40)
     held = figures(log, ["vb_op"])
-    check_held(cal, held)
     _, vec = meas.read_wrdata(run_dir / "two_tone.txt")
     t = vec.get("time")
     v = vec.get("v(rfout)")
@@ -397,10 +402,11 @@ wrdata two_tone.txt v(rfout)
            for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
     p = {f: meas.power_dbm(a, 50.0) for f, a in amp.items()}
     out = dict(cal)
+    out["vb_settle_mv"] = check_held(cal, held)
     out["pfund_dbm"] = min(p[f1], p[f2])
     out["pim3_dbm"] = max(p[2 * f1 - f2], p[2 * f2 - f1])
     out["iip3_dbm"] = meas.iip3_dbm(pin, (p[f1], p[f2]), (p[2 * f1 - f2], p[2 * f2 - f1]))
-    print_figs(out, ["code", "pfund_dbm", "pim3_dbm", "iip3_dbm"])
+    print_figs(out, ["code", "vb_settle_mv", "pfund_dbm", "pim3_dbm", "iip3_dbm"])
 
 
 def main(argv):

@@ -14,22 +14,25 @@
 *   - Iref''s mirror gates sit on their own line nbx. A transmission gate ties nbx to nb while
 *     cal_en = 1 (no DC current: Iref' still mirrors nb exactly). When cal_en falls it opens first
 *     and the drain switches open one delay cell later (sg13g2_dlygate4sd3_1), so the charge that
-*     the turning-off devices move lands on nbx, not on nb. While cal_en = 0 nbx is held by a 1 uA
-*     keeper diode near nb (a rough copy), so that the next calibration starts near its level.
+*     the turning-off devices move lands on nbx, not on nb. While cal_en = 0 nbx is held by a
+*     1 uA keeper diode within ~10 mV of nb (a rough copy), so that a new calibration starts
+*     near that level.
 *     Half-size dummies on the nb side of the gate take back the gate's own charge injection.
 *   - Iref''s cascodes have their own bias ncsx (a copy of the ncs stack, always on). Its feeder
 *     has a PMOS cascode (gate pcs), so the ~0.15 V kick that ncsx takes does not reach pb through
 *     the feeder's gate-drain capacitance. That cascode also sets the feeder at a lower VSD than
 *     the ncs feeder, so ncsx sits 12..16 mV below ncs: this offsets the drain-side DIBL of Iref''s
 *     cascodes (Iref'/Iref 0.996 at ss_cold, 1.006 at ff_hot, benches/bias/dc.sp).
-*   - ncs and pcs have 10 pF of cmim each: the kick of the replica turning off (through vb, ga, gb)
-*     stays under 0.1 mV on them.
-*   Measured (benches/bias/edge.sp, whole IP, schematic): V(vb) 100 ns / 1 us after the fall moves
-*   -23 / -25 uV at tt, -4 / -6 uV at ss_cold, -112 / -125 uV at ff_hot. What is left at ff_hot is
-*   static: the gate leakage of Iref''s mirror (~5 nA at 85 C) is drawn from nb only while cal_en = 1.
+*   - ncs and pcs carry no decoupling (see below, where the caps were removed).
+*   Measured (benches/bias/edge.sp, whole IP, schematic, with 10 pF on ncs and pcs, since removed):
+*   V(vb) 100 ns / 1 us after the fall moves -21 / -22 uV at tt, -0.5 / +0.7 uV at ss_cold,
+*   -110 / -120 uV at ff_hot. What is left at ff_hot
+*   is static: the gate leakage of Iref''s mirror (~5 nA at 85 C) is drawn from nb only while
+*   cal_en = 1 (benches/bias/dc.sp, dvb_cal_uv).
 * At cal_en 0 -> 1 (a new calibration, at reset) Iref' turns on with its gate charge drawn from nb
-* through the gate: vb then needs 0.7 us (tt, ff_hot) to 1.3 us (ss_cold) to settle within 0.1 mV,
-* and so does Iref' (hold reset that long before a new search).
+* through the gate: V(vb) then needs 0.73 us (tt), 0.83 us (ff_hot), 0.93 us (ss_cold) to settle
+* within 0.1 mV, and Iref' is within 0.1 % after 0.5 us at tt and 1 us at ss_cold (a block bench
+* outside CI): reset should be held for 1 us before a new search.
 *
 * Ports: vb ga gb xa xb chop cal_en pb nb vdd vss
 *   vb      centre tap (driven by the core's mirror diode M3)
@@ -87,9 +90,9 @@ XMPNX ncfx pb vdd vdd sg13_lv_pmos w=30u l=3u ng=5
 XMPCX ncsx pcs ncfx vdd sg13_lv_pmos w=3u l=0.5u ng=1
 XRNCX ncsx ncdx vss rppd w=1u l=260u
 XMDNX ncdx ncdx vss vss sg13_lv_nmos w=19u l=2.5u ng=2
-* hold ncs and pcs against the kick that the replica's turn-off gives vb, ga and gb (10 pF each)
-XCNC  ncs vss cap_cmim w=80u l=80u
-XCPC  pcs vdd cap_cmim w=80u l=80u
+* (no decoupling on ncs and pcs: 10 pF each held them against the replica's turn-off kick, but
+* charged through the stacks' few uA they delayed the whole IP's power-up beyond 3 us, and a
+* calibration run then froze a code for an unsettled bias: doc/design_notes.md)
 * ---- Iref sink: 125 NMOS units (5 x 25 fingers of the unit w=2u l=4u: l=4u for area, 1000 um2)
 XMNS0 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
 XMNS1 ns nb vss vss sg13_lv_nmos w=50u l=4u ng=25
@@ -126,17 +129,23 @@ XMNXB1 xb ncsx nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNXB2 xb ncsx nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNXB3 xb ncsx nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNXB4 xb ncsx nxb vss sg13_lv_nmos w=76u l=0.5u ng=38
-* nbx gate: transmission gate nb -> nbx while cal_en = 1 (w=1u: ~20 ns with nbx's ~10 pF; no DC
-* current flows, so nbx = nb exactly), with half-size dummies (source = drain = nb, opposite gate)
-* that take back the charge its channel and overlaps give nb when it opens
-XS1N  nb cal_en nbx vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS1P  nb cal_n nbx vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XD1N  nb cal_n nb vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XD1P  nb cal_en nb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-* keeper while cal_en = 0: one PMOS unit (~1 uA) into a diode of the sink unit's density
-* (w=0.5u l=4u at 1 uA as w=2u at 4 uA), so nbx rests within a few mV of nb; gate nbk -> nbx
+* nbx gate: transmission gate nb -> nbx while cal_en = 1 (w=2u: both halves are weak near nb at
+* ss_cold, and nbx carries ~10 pF; no DC current flows, so nbx = nb exactly), with half-size
+* dummies (source = drain = nb, opposite gate) that take back the charge its channel and overlaps
+* give nb when it opens
+XS1N  nb cal_en nbx vss sg13_lv_nmos w=2u l=0.13u ng=1
+XS1P  nb cal_n nbx vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XD1N  nb cal_n nb vss sg13_lv_nmos w=1u l=0.13u ng=1
+XD1P  nb cal_en nb vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* keeper while cal_en = 0: one PMOS unit (~1 uA) into a diode of four sink-unit-sized devices in
+* series (w=2.2u l=4u each: about a quarter of the unit's density, so about its VGS at 4 uA).
+* Measured nbk - nb with nbx on it: -7 mV tt, -5 mV ss_cold, -11 mV ff_hot (a single w=0.5u
+* l=4u diode: +6, +17, -7 mV). Only the next rise of cal_en sees this offset; gate nbk -> nbx
 XMPK  nbk pb vdd vdd sg13_lv_pmos w=2u l=1u ng=1
-XMNK  nbk nbk vss vss sg13_lv_nmos w=0.5u l=4u ng=1
+XMNK0 nbk nbk nk1 vss sg13_lv_nmos w=2.2u l=4u ng=1
+XMNK1 nk1 nbk nk2 vss sg13_lv_nmos w=2.2u l=4u ng=1
+XMNK2 nk2 nbk nk3 vss sg13_lv_nmos w=2.2u l=4u ng=1
+XMNK3 nk3 nbk vss vss sg13_lv_nmos w=2.2u l=4u ng=1
 XS2N  nbk cal_n nbx vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XS2P  nbk cal_en nbx vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 * select logic (kit cells): sa = cal_d & !chop, sb = cal_d & chop, cal_d = cal_en one delay

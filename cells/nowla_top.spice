@@ -7,7 +7,8 @@
 * edges and drive, whatever drives the port.
 * Port contract: rst_n of nowla_cal stays low until at least 2 us after vdd has reached 1.08 V
 * (the reference's start-up time, benches/startup.sp); a search run earlier freezes a code
-* for a reference that has not settled.
+* for a reference that has not settled. A new calibration while powered needs rst_n low for
+* at least 1 us (Iref' and the bias settle within 0.9 us after cal_en rises: benches/bias/edge.sp).
 .include nowla_coil.spice
 * nowla_core, nowla_iref, nowla_gmref and nowla_comparator are the listed cells: signoff
 * supplies them (schematic or extracted layout) to every deck that includes this file.

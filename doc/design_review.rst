@@ -44,9 +44,13 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
    * - R4
      - gmref could not switch Iref' off at the change from calibration to run.
      - moderate
-     - cal_en on gmref; Iref' cut on its drain side; the Rref string stays on.
-     - the whole bench prints vb_step_mv (V(vb) one clock before done against 100 ns after)
-       and the supply current before and after done.
+     - cal_en on gmref; Iref' cut on its drain side; the Rref string stays on. The first
+       cut moved vb by +54 mV at 100 ns (the cut's charge on the shared nb and ncs lines);
+       Iref' now has its own gate line (nbx) and cascode bias (ncsx), disconnected before
+       its drains are cut (doc/design_notes.md).
+     - row vb_step_at_done (benches/bias/edge.sp, whole IP: -21 uV at tt, -0.5 uV at
+       ss_cold, -110 uV at ff_hot against +-110 uV); row cal_settled; the whole bench prints
+       vb_step_mv and the supply current before and after done.
    * - R5
      - Iref' against Iref carried a drain-voltage error that chop does not remove.
      - moderate

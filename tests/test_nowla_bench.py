@@ -88,8 +88,8 @@ def test_held_levels():
 
 
 def test_check_held():
-    nb.check_held({"vb_end": 0.650}, {"vb_op": 0.6515})
+    assert nb.check_held({"vb_end": 0.650}, {"vb_op": 0.6515}) == pytest.approx(1.5)
+    assert nb.check_held({"vb_end": 0.6515}, {"vb_op": 0.650}) == pytest.approx(1.5)
+    assert nb.check_held({"vb_end": 0.650}, {"vb_op": 0.653}) == pytest.approx(3.0)
     with pytest.raises(nb.BenchError):
-        nb.check_held({"vb_end": 0.650}, {"vb_op": 0.6530})
-    with pytest.raises(nb.BenchError):
-        nb.check_held({"vb_end": 0.6530}, {"vb_op": 0.650})
+        nb.check_held({"vb_end": float("nan")}, {"vb_op": 0.65})

@@ -36,6 +36,8 @@ RESULTS_TABLE
 - rst_n (of nowla_cal) stays low until at least 2 us after vdd has reached 1.08 V: the
   reference takes up to that long to start (startup row); a search run earlier freezes a
   code for a reference that has not settled. The benches release it at exactly that minimum.
+  A new calibration while powered needs rst_n low for at least 1 us (Iref' and the bias
+  settle within 0.9 us after cal_en rises).
 - clk: 40 MHz from the SoC, full swing. done = 1 about 27 clocks after rst_n rises; clip = 1
   says a pass ended at code 0 or 63 (the trim range was not enough).
 - rfin, rfout: 50 ohm, AC coupled inside. Lg, Ls, Ld are the user's coils (3.3, 0.4 and

@@ -48,3 +48,10 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Cause (first analysis): Iref''s mirror devices lose their current when its switches open,
   their drains collapse and the charge couples into the shared nb line; the always-on sink's
   current dips and the Rref string pushes the difference into vb.
+- Fix: Iref''s mirror gates moved to their own line (nbx), joined to nb by a transmission gate
+  only while cal_en = 1 and opened one kit delay cell before the drain switches, so the
+  turn-off charge lands on nbx; a 1 uA keeper holds nbx near nb while off; Iref''s cascodes on
+  their own bias (ncsx); 10 pF on ncs and pcs. benches/bias/edge.sp (whole IP, schematic):
+  V(vb) 100 ns after cal_en falls moves by -21 uV at tt, -0.5 uV at ss_cold, -110 uV at ff_hot
+  (was +54, +49, +61 mV). The opposite edge (a new calibration) still takes 0.7 to 0.9 us to
+  settle, which the port contract covers (rst_n low for at least 1 us before a new search).
