@@ -11,7 +11,7 @@
 *   l_b5 .. l_b0   code[5:0] (l_b0 the LSB)
 *   l_chop l_cal_en l_strobe l_done l_clip
 *   l_a5 .. l_a0   code of pass A       l_bb5 .. l_bb0   code of pass B
-* The integrator's kit buffers go between these nets and the analog blocks.
+* nowla_top's kit buffers go between these nets and the analog blocks.
 *
 * Node order: d_cosim maps the first node of a vector port to its most significant bit.
 * rtl/nowla_cal_cosim.sv has i[2:0] = {clk, rst_n, cmp} and

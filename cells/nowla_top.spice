@@ -14,10 +14,13 @@
 * supplies them (schematic or extracted layout) to every deck that includes this file.
 .subckt nowla_top rfin rfout clk_cmp b0 b1 b2 b3 b4 b5 cal_en chop cmp vdd vss
 * off-core coils, lumped with Q = 10 at 5.5 GHz (nowla_coil). Lg and Ls set the input match:
-* Re(Zin) = wT*Ls = 50 ohm and (Lg + Ls)*Cgs resonates at 5.5 GHz; Ld resonates the drain node.
-XLg rfin g nowla_coil l=3.3n q=10
+* Re(Zin) = wT*Ls = 50 ohm and (Lg + Ls) resonates the gate's capacitance at 5.5 GHz; Ld
+* resonates the drain node. The plan's 3.3 nH for Lg and Ld put both resonances near 5.0 GHz
+* (Cin's plates, Cgd's Miller term and the wire loads add to Cgs and to the drain node);
+* 2.7 nH centres them (S11 -16 dB at worst over 5.3-5.7 GHz, schematic, every corner).
+XLg rfin g nowla_coil l=2.7n q=10
 XLs s vss nowla_coil l=0.4n q=10
-XLd d vdd nowla_coil l=3.3n q=10
+XLd d vdd nowla_coil l=2.7n q=10
 * estimated wire loads of the routes from the core's pads to the coils and to the ports
 * (plain capacitors standing for wires, not design parts)
 Cw_g g vss 30f

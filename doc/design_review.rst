@@ -23,16 +23,19 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - dV = Iref*Rref >= 100 mV at every corner from the constant-gm reference (108 mV at
        ss_cold, 126 at tt, 147 at ff_hot); N = 10; RL*Iref' = 200 mV at tt; comparator
        input pair sized for sigma(offset) <= 2 mV; the logic reports a clipped pass (clip).
-     - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed;
-       ``make cal-offset`` (one comparator input shifted by +-5 mV, ss_cold and tt/1.08 V).
+     - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed: 40 of 40
+       within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
+       shifted by +-5 mV, ss_cold and tt/1.08 V; doc/cal_offset.md). The 200-seed run is
+       not built.
    * - R2
      - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
        needed 145 of 127 units.
      - serious
      - DAC units and Iref from the constant-gm reference (nowla_iref), whose current follows
        N/Rref; start-up branch and the startup row.
-     - the cal bench prints the code at every corner (27 at tt, 36 at ss_cold, 22 at
-       ff_hot with the first DAC); ``make crossings``; the startup row.
+     - the cal bench prints the code at every corner (24 at tt, 36 at ss_cold, 18 at
+       ff_hot); ``make crossings`` (written, not yet run: the corners are not closed); the
+       startup row.
    * - R3
      - the replica figure measured a transistor that does not exist (gm at vb -/+ dV/2).
      - moderate
@@ -60,7 +63,8 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - comparator noise was not budgeted.
      - moderate
      - one LSB is >= 1 mV at the comparator's input; its noise is an estimate from .noise.
-     - benches/comparator/noise.sp (an estimate, so labelled).
+     - row cmp_noise (benches/comparator/noise.sp, an estimate, so labelled): 235, 328
+       and 221 uV at tt, ss_cold, ff_hot against 500 uV.
    * - R7
      - replica-to-core length mismatch was missing from the budget.
      - moderate

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Plots for the README from a finished `signoff run signoff/nowla.toml` (schematic runs):
-doc/sparams.png (S21, S11, S22 and Rollett K against frequency at the three corners, from the
-rf bench's held-code .sp runs) and doc/mismatch.png (the 40 seeds' core gm error at ss_cold,
-from the mismatch bench). Generated files: run this script to remake them.
-Usage: python3 tools/plot_results.py [build/signoff/nowla]
+"""Plots for the README from the output folder of `signoff run signoff/nowla.toml` or of
+`signoff sim signoff/nowla.toml rf mismatch --corner tt,ss_cold,ff_hot --out DIR` (schematic
+runs): doc/sparams.png (S21, S11 and Rollett K against frequency at the three corners, from
+the rf bench's held-code .sp runs) and, where the folder holds mismatch runs,
+doc/mismatch.png (the seeds' core gm error). Generated files: this script remakes them.
+Usage: python3 tools/plot_results.py [DIR, default build/signoff/nowla]
 """
 import re
 import sys

@@ -229,7 +229,7 @@ def main():
         "Choice: L = 0.13 um, IC = 6 (built as 160 um, 20 instances of 8 um). At L = 0.13 um",
         "the noise figure is flat within 0.2 dB from IC = 3 to 8; IC = 6 is the point of that",
         "flat region that gives the calibration's target gm (N/Rref = 40 mS) at the budget's",
-        "4.3 mA, with the smallest Cgs: the input coil stays near 3.3 nH, and the gate bus, the",
+        "4.3 mA, with the smallest Cgs: the input coil stays near 3 nH, and the gate bus, the",
         "drain capacitance and Cgd (which sets reverse gain, so Rollett K) stay small. Lower IC",
         "gains at most 0.2 dB of NF for 1.5 to 2 times the width; higher IC (12, 20) loses",
         "0.9 to 2 dB as fT rises but gm/ID falls. Longer L loses fT, so NF, at every IC.",

@@ -28,7 +28,40 @@ are lumped models with Q = 10, outside the drawn core.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one full `signoff run signoff/nowla.toml` on this machine
+(2026-12-24, 27.5 min wall, 160 min CPU on 8 cores) on the **schematic** netlists with the kit's
+junction areas and estimated wire loads: the core is **not drawn yet**, so none of these is an
+extracted-layout figure (signoff/pending). Worst of the three corners (tt; ss_cold: ss,
+1.08 V, -40 C; ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
+
+| row | limit | result (schematic) | where / range |
+|---|---|---|---|
+| S21 at 5.5 GHz, after calibration | >= 10 dB | 16.79 dB | ff_hot (16.79 .. 17.06) |
+| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.26 dB | ff_hot (1.69 .. 2.26) |
+| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -12.42 dB | ss_cold |
+| least Rollett K, 1 to 15 GHz | > 1 | 19.0 | ff_hot |
+| clocks from reset release to the final code | <= 64 | 27 | ff_hot (26 .. 27) |
+| replica gm error, \|gm*R - 1\| | <= 5 % | 1.08 % | tt (codes 24, 36, 18 at tt, ss_cold, ff_hot) |
+| gm within 8 % after calibration, 40 mismatch seeds | >= 38 of 40 | 40 of 40 | ss_cold |
+| supply power after calibration | <= 25 mW | 12.28 mW | tt |
+| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 16.74 dB | tt |
+| the same at every corner (function) | >= 10 dB | 16.65 dB | ff_hot (16.65 .. 16.91) |
+| reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | all corners |
+| model S21 against the transistors | <= 0.5 dB | 0.17 dB | ff_hot (0.15 .. 0.17) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 16.60 dB | ff_hot |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
+| flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | OpenROAD, ihp-sg13g2 |
+| stretch: two-tone IIP3 | >= -12 dBm | -8.95 dBm | tt |
+
+The project's own rows (same run): comparator decides +-1 mV correctly at common modes 0.7
+to 1.05 V at every corner; comparator input noise 328 uV at most (an estimate from .noise,
+ss_cold); V(vb) moves by at most 85 uV 100 ns after cal_en falls (ff_hot; limit 110 uV, 0.1
+LSB); bias and calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the
+held code's static state equals the end of the calibration run within 2 uV (a first run
+printed this figure in mV without the `as_printed` key and the row failed on its units; it is
+set now). The three planted faults (tests/faults/) were each caught.
+
+![S-parameters and Rollett K after calibration, schematic](doc/sparams.png)
 
 ## Port contract
 
@@ -40,8 +73,8 @@ RESULTS_TABLE
   settle within 0.9 us after cal_en rises).
 - clk: 40 MHz from the SoC, full swing. done = 1 about 27 clocks after rst_n rises; clip = 1
   says a pass ended at code 0 or 63 (the trim range was not enough).
-- rfin, rfout: 50 ohm, AC coupled inside. Lg, Ls, Ld are the user's coils (3.3, 0.4 and
-  3.3 nH with Q = 10 in every bench).
+- rfin, rfout: 50 ohm, AC coupled inside. Lg, Ls, Ld are the user's coils (2.7, 0.4 and
+  2.7 nH with Q = 10 in every bench).
 
 ## Running it
 

@@ -55,3 +55,34 @@ Each entry names the run that showed it (schematic simulations unless said other
   V(vb) 100 ns after cal_en falls moves by -21 uV at tt, -0.5 uV at ss_cold, -110 uV at ff_hot
   (was +54, +49, +61 mV). The opposite edge (a new calibration) still takes 0.7 to 0.9 us to
   settle, which the port contract covers (rst_n low for at least 1 us before a new search).
+
+## Decoupling on the cascode-bias lines stalled the power-up
+- Seen: `signoff run` after the change above: the cal bench at tt ended at code 63 with gm
+  23 % high, the mismatch seeds clipped at 0 and 63 in both passes, and at ss_cold the held
+  state's V(vb) differed from the calibration's by 0.6 V. A probe of the calibration run at
+  tt showed V(vb) near 0.04 V 2 us into the run and still rising slowly when the search began.
+- Cause: 10 pF on each of ncs and pcs (added against the replica's turn-off kick), charged
+  through the bias stacks' few uA: the PMOS source of the Rref string came up microseconds
+  after its NMOS sink, which held vb near ground. The startup row (the reference's own
+  current) did not see it, nor did block benches that start from an operating point.
+- Fix: the two capacitors removed. The cal bench then gave codes 24, 36 and 18 at tt, ss_cold
+  and ff_hot, the held state within 2 uV of the calibration's end, and gm errors of -1.1,
+  -0.7 and -0.6 %.
+
+## The mismatch bench read every seed 4 to 11 % high
+- Seen: the first full run at ss_cold, 40 seeds: 25 of 40 within 8 %, all errors positive;
+  pass A's codes sat at 32 or 48 in most seeds. The same bench with no mismatch read +7 %
+  where the cal bench read -0.7 %.
+- Cause: the bench started from an operating point and released rst_n after 100 ns; the
+  operating point is taken with the logic's outputs undefined, and pass A ran while the bias
+  was still settling.
+- Fix: the bench powers up from 0 V and releases rst_n 2 us after vdd reaches 1.08 V, as the
+  port contract asks, and probes the gm 800 ns after done. No mismatch: -0.5 %; 40 seeds: 40
+  of 40 within 8 %.
+
+## The input match and the gain peaked at 5.0 GHz
+- Seen: the S-parameter plot of the rf bench (schematic, all corners): S21's peak and S11's
+  dip near 5.0 GHz; S11 over 5.3-5.7 GHz was -12.4 dB at worst.
+- Cause: the plan's 3.3 nH for Lg and Ld counted Cgs alone; Cin's plates, Cgd's Miller term
+  and the estimated wire loads add to the gate and drain capacitance.
+- Fix: Lg and Ld 2.7 nH. rf bench: S11 -16.2 dB at worst, NF 1.55 to 2.10 dB, S21 16.8 dB.
