@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 def main():
     out = ROOT / "build" / "crossings"
     rc, log = signoff_sim(ROOT / "signoff" / "nowla.toml", "cal", out, "ss_cold,ff_hot",
-                          at=("temp=-40,85", "vdd=1.08,1.32"))
+                          at=("temp=-40,85", "vdd=1.08,1.32"), extra=("-j", "4"))
     runs = collect(out, "cal")
     if not runs:
         print(log)

@@ -25,8 +25,9 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        input pair sized for sigma(offset) <= 2 mV; the logic reports a clipped pass (clip).
      - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed: 40 of 40
        within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
-       shifted by +-5 mV, ss_cold and tt/1.08 V; doc/cal_offset.md). The 200-seed run is
-       not built.
+       shifted by +-5 mV, ss_cold and tt/1.08 V: the passes split by 12 and 9 codes, their
+       mean lands at 35 and 34 (36 unshifted at ss_cold), gm error -1.3 and -0.4 %;
+       doc/cal_offset.md). The 200-seed run is not built (signoff/pending).
    * - R2
      - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
        needed 145 of 127 units.
@@ -76,7 +77,8 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - moderate
      - an honest CPU table; runs spread by signoff over all cores; faults aimed at short
        three-corner rows.
-     - the first clean-clone CI time, recorded in the README.
+     - the first clean-clone CI time, recorded in the README: 1843 s on 8 cores, 160 min of
+       CPU (the 40 mismatch seeds of 2.5 min each dominate, against the plan's 15 s).
    * - R9
      - a 12 x 12 DAC array cannot hold 127 units and a ring of dummies.
      - moderate

@@ -28,40 +28,51 @@ are lumped models with Q = 10, outside the drawn core.
 
 ## Results
 
-Every figure below comes from one full `signoff run signoff/nowla.toml` on this machine
-(2026-12-24, 27.5 min wall, 160 min CPU on 8 cores) on the **schematic** netlists with the kit's
-junction areas and estimated wire loads: the core is **not drawn yet**, so none of these is an
-extracted-layout figure (signoff/pending). Worst of the three corners (tt; ss_cold: ss,
-1.08 V, -40 C; ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
+Every figure below comes from the clean-clone CI run of this design (`bash .ci/run` in a fresh
+clone with an empty HOME, 2026-12-24: `signoff run signoff/nowla.toml` ended **SIGNOFF OPEN**,
+exit 0, in 1843 s on 8 cores, 160 min of CPU) on the **schematic** netlists with the kit's
+junction areas and estimated wire loads. The core is **not drawn yet**, so none of these is
+an extracted-layout figure, and the verdict stays open on purpose until it is
+(signoff/pending). Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff,
+1.32 V, 85 C) unless a corner is named.
 
 | row | limit | result (schematic) | where / range |
 |---|---|---|---|
-| S21 at 5.5 GHz, after calibration | >= 10 dB | 16.79 dB | ff_hot (16.79 .. 17.06) |
-| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.26 dB | ff_hot (1.69 .. 2.26) |
-| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -12.42 dB | ss_cold |
-| least Rollett K, 1 to 15 GHz | > 1 | 19.0 | ff_hot |
+| S21 at 5.5 GHz, after calibration | >= 10 dB | 16.78 dB | tt (16.78 .. 16.86) |
+| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.10 dB | ff_hot (1.55 .. 2.10) |
+| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -16.16 dB | ff_hot |
+| least Rollett K, 1 to 15 GHz | > 1 | 17.5 | ff_hot |
 | clocks from reset release to the final code | <= 64 | 27 | ff_hot (26 .. 27) |
-| replica gm error, \|gm*R - 1\| | <= 5 % | 1.08 % | tt (codes 24, 36, 18 at tt, ss_cold, ff_hot) |
-| gm within 8 % after calibration, 40 mismatch seeds | >= 38 of 40 | 40 of 40 | ss_cold |
-| supply power after calibration | <= 25 mW | 12.28 mW | tt |
-| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 16.74 dB | tt |
-| the same at every corner (function) | >= 10 dB | 16.65 dB | ff_hot (16.65 .. 16.91) |
+| replica gm error, \|gm*R - 1\| | <= 5 % | 1.04 % | tt (codes 24, 36, 18 at tt, ss_cold, ff_hot) |
+| gm within 8 % after calibration, 40 mismatch seeds | >= 38 of 40 | 40 of 40 | ss_cold (-3.8 .. +2.6 %, doc/mismatch.md) |
+| supply power after calibration | <= 25 mW | 12.31 mW | tt |
+| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 16.72 dB | tt |
+| the same at every corner (function) | >= 10 dB | 16.71 dB | ff_hot (16.71 .. 16.80) |
 | reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.17 dB | ff_hot (0.15 .. 0.17) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 16.60 dB | ff_hot |
+| model S21 against the transistors | <= 0.5 dB | 0.19 dB | ff_hot (0.17 .. 0.19) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 16.57 dB | tt |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
 | flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | OpenROAD, ihp-sg13g2 |
-| stretch: two-tone IIP3 | >= -12 dBm | -8.95 dBm | tt |
+| stretch: two-tone IIP3 | >= -12 dBm | -8.42 dBm | tt |
 
-The project's own rows (same run): comparator decides +-1 mV correctly at common modes 0.7
-to 1.05 V at every corner; comparator input noise 328 uV at most (an estimate from .noise,
-ss_cold); V(vb) moves by at most 85 uV 100 ns after cal_en falls (ff_hot; limit 110 uV, 0.1
-LSB); bias and calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the
-held code's static state equals the end of the calibration run within 2 uV (a first run
-printed this figure in mV without the `as_printed` key and the row failed on its units; it is
-set now). The three planted faults (tests/faults/) were each caught.
+The project's own rows (same run): the comparator decides +-1 mV correctly at common modes
+0.7 to 1.05 V at every corner; its input noise is 328 uV at most (an estimate from .noise,
+ss_cold; limit 500 uV); V(vb) moves by at most 85 uV 100 ns after cal_en falls (ff_hot; limit
+110 uV, 0.1 LSB); the bias and calibration blocks draw 0.846 mW after calibration at tt (limit
+1 mW); the held code's static state equals the end of the calibration run within 2 uV. The
+three planted faults (tests/faults/: a replica resistor, a follower capacitor, the logic's
+chop polarity) were each caught. The model figures are the Verilog-A model's (OpenVAF)
+against the schematic transistors.
 
 ![S-parameters and Rollett K after calibration, schematic](doc/sparams.png)
+
+(The plots: the same CI run's rf and mismatch benches, schematic, drawn by
+tools/plot_results.py.)
+
+Runs outside CI, schematic: `make cal-offset` (one comparator input shifted by +-5 mV: the
+two passes split by 9 to 12 codes and the final gm stays within -1.3 %, doc/cal_offset.md);
+`make crossings` (codes 16 to 49 at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, doc/crossings.md);
+doc/mismatch.md (the mismatch seeds); doc/sizing.md (`make sizing`).
 
 ## Port contract
 
@@ -90,7 +101,10 @@ Two commands do all the set-up on a fresh machine:
                     # the code and the gain
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
 
-`.ci/run` installs what these use and runs `make check`.
+`.ci/run` installs what these use and runs `make check`. The first clean-clone CI run took
+1843 s on this machine's 8 cores (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
+and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
+to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
 
 Other targets (not CI rows; their results are recorded in doc/): `make sizing` (the
 inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset`, `make flow`.

@@ -52,7 +52,8 @@ the fitted parameters (`gm_ms`, `cgs_ff`, `cgd_ff`, `a2`, `a3`, …) and the cal
 
 `fit_cal` and `cal_gm` in the bench: code → current → gm.
 
-    I_core(code) = k_i·(64 + code) + i_off          (mirror ratio × Iu, and the mirror's offset)
+    I_core(code) = k_i·(64 + code) + i_off          (mirror ratio × Iu; i_off takes the
+                                                     mirror's offset and the DAC's base, now 48)
     gm(I)        = k_g·I^p                           (p between 0.5, square law, and 1)
     gm_cal       = gm(I_core·(1 + mirror_err)) · (1 + V_os/dV)
 
@@ -75,13 +76,14 @@ Schematic (no extracted layout), ngspice 45, kit models at each corner.
 | ss_cold (1.08 V, −40 C) | 36 | 17.06 dB | 17.21 dB | 0.15 dB | 16.81 dB | 0.015 | 36.76 / 36.92 mS |
 | ff_hot (1.32 V, 85 C) | 18 | 16.80 dB | 16.98 dB | 0.17 dB | 16.61 dB | 0.011 | 43.86 / 44.06 mS |
 
-ss_cold: the whole bench under `signoff sim … model --corner ss_cold` (calibration included),
-both rows met. tt and ff_hot: under signoff the bench stops at nowla_bench's held-state check
-(V(vb) held 0.6480 V against 0.6506 V at the end of the calibration at tt, 0.5824 against
-0.5872 V at ff_hot), which stops the rf and cal benches in the same way; the figures above at
-tt and ff_hot come from the same code run outside signoff on the same header and netlist,
-with the calibration's code taken from a separate run of `nowla_bench.calibrate` and that
-check skipped. Fitted at tt: gm 36.5 mS (RF fit) and 40.3 mS (DC gate sweep), gmb 8.5 mS,
+These runs were made while the model was written, with Lg = Ld = 3.3 nH (now 2.7 nH): ss_cold
+under `signoff sim … model --corner ss_cold`; tt and ff_hot outside signoff on the same header
+and netlist, with the code from a separate calibration run, because the bench's held-state
+check then stopped them (the bias had not settled at the end of the calibration run; fixed
+since, and the check is now a printed figure with a row of its own, cal_settled). The first
+full `signoff run signoff/nowla.toml` with the model (2026-12-24, schematic, still 3.3 nH)
+gave s21_err_db 0.151, 0.151, 0.175 dB and s21_gm_worst_db 16.65, 16.81, 16.60 dB at tt,
+ss_cold, ff_hot. Fitted at tt: gm 36.5 mS (RF fit) and 40.3 mS (DC gate sweep), gmb 8.5 mS,
 Cgs 155 fF, Cgd 57 fF, a2 5.4 /V, a3 1.3 /V², rd 226 Ω, gm4 42 mS, Cout 3.09 pF.
 The model tracks the transistors also with Cout mis-sized to 30 fF (a planted fault):
 S21 −5.40 dB transistors, −5.25 dB model at tt.
