@@ -102,7 +102,8 @@ Two commands do all the set-up on a fresh machine:
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
 
 `.ci/run` installs what these use and runs `make check`. The first clean-clone CI run took
-1843 s on this machine's 8 cores (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
+1843 s on this machine's 8 cores (a second one, on the commit that recorded these results,
+1853 s, also SIGNOFF OPEN with the same rows met) (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
 and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
 to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
 

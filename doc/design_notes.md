@@ -86,3 +86,34 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Cause: the plan's 3.3 nH for Lg and Ld counted Cgs alone; Cin's plates, Cgd's Miller term
   and the estimated wire loads add to the gate and drain capacitance.
 - Fix: Lg and Ld 2.7 nH. rf bench: S11 -16.2 dB at worst, NF 1.55 to 2.10 dB, S21 16.8 dB.
+
+## IIP3 missed its stretch row at 19 dB of gain
+- Seen: the iip3 bench at tt (schematic, RD 320 ohm, S21 19.3 dB): -13.0 dBm against -12 dBm;
+  a first run at -25 dBm per tone also compressed the output by 1 dB, so it was not small-signal.
+- Cause: the gain was 4 dB above the plan's 15 dB; the follower's output swing sets the
+  third-order products, so the input-referred intercept fell with the extra gain.
+- Fix: RD 210 ohm (S21 near 16.8 dB after calibration) and the bench's tones at -35 dBm:
+  -8.9 dBm at tt (-8.4 dBm with the coils at 2.7 nH, clean-clone CI run).
+
+## The reference started into dead states (nowla_iref, block benches)
+- Seen: benches/startup.sp (supply ramp with every node at 0 V), first cuts of the reference:
+  two runs ended with no current.
+- Cause: one cascode-bias branch waited for current from another that waited for it; a
+  start-up sense node floated high with no current, so the start-up branch never fired.
+- Fix: the bias branches fed independently of each other, the sense node pulled to a defined
+  level when no current flows. Start-up now 100 % at all three corners (row startup).
+
+## Iref''s switch at the replica drain was weak at ss_cold (nowla_gmref)
+- Seen: benches/bias/dc.sp at ss_cold, first cut: 0.56 V across a PMOS switch at xa.
+- Cause: a switch at xa (near vdd - 0.3 V) has little gate drive at 1.08 V and -40 C.
+- Fix: NMOS switches between Iref''s mirror devices and one cascode per side, where the node
+  sits near 0.25 V; the always-on sink carries an equal switch so both see the same drop.
+
+## Open: comparator offset at ff_hot, dV with mismatch at ss_cold
+- benches/comparator/offset.sp, 20 seeds: sigma(offset) 2.1 mV at ff_hot with the inputs at
+  vdd - 0.2 V, against the plan's 2 mV (1.2 to 1.9 mV elsewhere). Cause: the latch's NMOS
+  mismatch is divided by an integration gain that falls at the fast, hot corner and near vdd.
+  Not fixed: a larger latch NMOS or a double-tail latch are the candidates (signoff/pending).
+- benches/bias/dc.sp, 20 seeds at ss_cold: dV below the plan's 100 mV in 7 of 20 (least
+  93 mV; 104.9 mV without mismatch). Raising Iref by 8 % costs about 0.05 mW of the bias
+  budget. Not fixed; the gm_mismatch row is met with it (40 of 40) (signoff/pending).
