@@ -1,5 +1,6 @@
 # Nowla: build, benches and checks.
-#   make            builds what the benches need (the logic's Icarus image) and the Python env
+#   make            builds what the benches need (the logic's Icarus image, the model, the
+#                   drawn core's GDS) and the Python env
 #   make whole      the main job: the whole circuit at typical (power-up, calibration by the
 #                   logic, a 5.5 GHz tone), printing the code and the gain
 #   make check      the tests: unit tests, then `signoff run` on every configuration in signoff/
@@ -16,10 +17,11 @@ export PYTHONPATH := $(abspath meas)
 LOGIC_PYTHON := $(PYTHON)
 include Makefile.logic
 include Makefile.model
+include Makefile.layout
 
 .PHONY: all venv whole check unit signoff sizing crossings cal-offset clean
 
-all: venv rtl model
+all: venv rtl model layout
 
 venv: $(VENV)/.done
 $(VENV)/.done: meas/requirements.txt

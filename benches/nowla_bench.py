@@ -29,6 +29,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -67,11 +68,15 @@ def setup(run_dir):
         "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
         + "".join(f"osdi {osdi / m}\n" for m in
                   ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")))
-    inc = (ROOT / "benches" / "nowla_logic.inc").read_text().replace("$ROOT", str(ROOT))
-    (run_dir / "nowla_logic.inc").write_text(inc)
     vvp = ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp"
     if not vvp.exists():
         raise BenchError(f"{vvp} is missing: run `make rtl` first")
+    # ngspice lowercases d_cosim's sim_args: the image is copied into the run folder and
+    # named relative to it, so that a project path with capitals still loads it
+    shutil.copyfile(vvp, run_dir / "nowla_cal_cosim.vvp")
+    inc = (ROOT / "benches" / "nowla_logic.inc").read_text().replace(
+        "$ROOT/build/rtl/nowla_cal_cosim.vvp", "./nowla_cal_cosim.vvp").replace("$ROOT", str(ROOT))
+    (run_dir / "nowla_logic.inc").write_text(inc)
     header = Path(env("SIGNOFF_HEADER")).read_text()
     std = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     extra = "" if "sg13g2_stdcell" in header else f".include {std}\n"
@@ -80,18 +85,39 @@ def setup(run_dir):
 
 
 def run_ngspice(run_dir, name, deck, minutes=20):
+    """Runs one deck in run_dir; its log goes to NAME.log. Fails on a time-out, a non-zero
+    exit, an error line, and at once when the logic's co-simulator loads with mismatched
+    ports (the .vvp not found: ngspice may then hang, so the run is ended)."""
     (run_dir / f"{name}.sp").write_text(deck)
-    try:
-        r = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, capture_output=True,
-                           text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired as e:
-        raise BenchError(f"ngspice {name}: time-out after {minutes} min") from e
-    log = r.stdout + "\n" + r.stderr
+    lines = []
+    cosim = None
+    with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, text=True,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.STDOUT) as proc:
+        timer = threading.Timer(60 * minutes, proc.kill)
+        timer.start()
+        try:
+            for line in proc.stdout:
+                lines.append(line.rstrip("\n"))
+                if re.search(r"mismatched XSPICE/co-simulator", line, re.I):
+                    cosim = line.strip()
+                    proc.kill()
+                    break
+            proc.wait()
+        finally:
+            timed_out = not timer.is_alive() and cosim is None and proc.returncode != 0
+            timer.cancel()
+    log = "\n".join(lines)
     (run_dir / f"{name}.log").write_text(log)
-    bad = [ln for ln in log.splitlines()
+    if cosim:
+        raise BenchError(f"ngspice {name}: the calibration logic did not load in d_cosim "
+                         f"({cosim}): check the .vvp path (`make rtl`)")
+    if timed_out:
+        raise BenchError(f"ngspice {name}: time-out after {minutes} min")
+    bad = [ln for ln in lines
            if re.search(r"\berror\b|fatal|timestep too small|singular matrix", ln, re.I)]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice {name} failed (exit {r.returncode}): "
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice {name} failed (exit {proc.returncode}): "
                          + "; ".join(bad[:3]) + f" (log: {run_dir / (name + '.log')})")
     return log
 
@@ -271,7 +297,7 @@ def bench_cal(run_dir, inc):
     # gm = Re(i_s / (v(gi) - v(s)))
     body = f"""ac lin 1 {fm} {fm}
 let zls = {r_ls} + j({2 * math.pi * fm * ls})
-let vgs = v(xtop.xcore.xcas.gi) - v(xtop.s)
+let vgs = v(xtop.gi) - v(xtop.s)
 let gm_core = real((v(xtop.s)/zls)/vgs)
 echo "gm_core = $&gm_core"
 """
@@ -293,7 +319,7 @@ MISMATCH_CONTROL = """.option method=gear
 .control
 save v(l_done) v(l_clip) v(l_b0) v(l_b1) v(l_b2) v(l_b3) v(l_b4) v(l_b5)
 + v(l_a0) v(l_a1) v(l_a2) v(l_a3) v(l_a4) v(l_a5)
-+ v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5) v(xtop.s) v(xtop.xcore.xcas.gi)
++ v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5) v(xtop.s) v(xtop.gi)
 tran 100p $&c_stop 0 1n uic
 let half = $&c_vdd/2
 let nend = length(time) - 1
@@ -317,7 +343,7 @@ echo "clip = $&clip"
 echo "done = $&done"
 echo "t_probe = $&t_probe"
 set wr_vecnames
-wrdata probe.txt v(xtop.s) v(xtop.xcore.xcas.gi)
+wrdata probe.txt v(xtop.s) v(xtop.gi)
 .endc
 .end
 """
@@ -332,9 +358,9 @@ def gm_from_probe(path, t_start, f_probe, periods):
         if k.lower() == "time":
             t = vec[k].real
     vs = vec.get("v(xtop.s)")
-    vg = vec.get("v(xtop.xcore.xcas.gi)")
+    vg = vec.get("v(xtop.gi)")
     if t is None or vs is None or vg is None:
-        raise BenchError(f"{path}: time, v(xtop.s) or v(xtop.xcore.xcas.gi) missing")
+        raise BenchError(f"{path}: time, v(xtop.s) or v(xtop.gi) missing")
     vs, vg = vs.real, vg.real
     period = periods / f_probe
     a_s = meas.tone_phasor(t, vs, f_probe, period=period, t_start=t_start)

@@ -5,7 +5,8 @@ Reads $SIGNOFF_DIR/tone.txt (wrdata of v(rfout): time and value) and the tone's 
 the deck's log line `tone_start_ns = X` ($SIGNOFF_DIR/run.log), takes the tone's amplitude at
 the load by a single-bin DFT over the 55 periods (10 ns) from 5 ns after its start, and
 prints gain_db: power in the 50 ohm load over the available power of the 50 ohm source
-(EMF 6.3246 mV peak, -40 dBm). Exits non-zero on a missing or garbled input.
+(EMF 6.3246 mV peak, -40 dBm). Exits non-zero on a missing or garbled input, and when the
+log shows that the logic's co-simulator loaded with mismatched ports.
 """
 import os
 import re
@@ -41,9 +42,20 @@ def gain(t, v, t_tone):
     return a, meas.transducer_gain_db(EMF, RS, a, RL)
 
 
+def cosim_loaded(log):
+    """Fails when ngspice reports that the co-simulator's ports do not match the deck's
+    (as when the .vvp path was not found: the logic then never runs)."""
+    m = re.search(r"^.*mismatched XSPICE/co-simulator.*$", log, re.M | re.I)
+    if m:
+        raise ValueError("the calibration logic did not load in d_cosim "
+                         f"({m.group(0).strip()}): check the .vvp path (`make rtl`)")
+
+
 def main():
     d = Path(os.environ["SIGNOFF_DIR"])
-    t_tone = tone_start((d / "run.log").read_text())
+    log = (d / "run.log").read_text()
+    cosim_loaded(log)
+    t_tone = tone_start(log)
     data = np.loadtxt(d / "tone.txt", ndmin=2)
     if data.shape[1] < 2:
         raise ValueError("tone.txt holds no waveform")

@@ -6,8 +6,8 @@ Nowla whole: power-up, calibration by the logic, then a 5.5 GHz tone (main funct
 * clocks after the release; the gate's bias network settles with a 24 ns time constant) a -40 dBm tone at 5.5 GHz is applied through 50 ohm, and the transducer
 * gain into 50 ohm is taken by a single-bin DFT over 55 periods (benches/post_tone.py).
 * Prints: gain_db, code, code_a, code_b, clip, done, settle_clocks (reset release to done),
-* vb_step_mv (V(vb) one clock before done against 100 ns after: the switch from calibration to
-* run must not move the bias), idd_cal_ma and idd_run_ma (supply current before and after done).
+* vb_step_mv (V(vb) 0.2 ns before done, after a clock at pass B's code, against 100 ns after:
+* the change from calibration to run with the step to the final code), idd_cal_ma and idd_run_ma (supply current before and after done).
 .include cells/nowla_top.spice
 .include benches/nowla_logic.inc
 .param t_rel = {1u*1.08/vdd + 2u}
@@ -72,7 +72,7 @@ echo "done = $&done"
 meas tran t_done when v(l_done)=$&half rise=1
 let settle_clocks = ceil((t_done - $&c_rel)/25n - 0.01)
 echo "settle_clocks = $&settle_clocks"
-let t_bef = t_done - 25n
+let t_bef = t_done - 200p
 meas tran vb_before find v(xtop.vb) at=$&t_bef
 let t_after = t_done + 100n
 meas tran vb_after find v(xtop.vb) at=$&t_after

@@ -1,13 +1,13 @@
 * nowla_cascode: the signal stage, a cascode common-source amplifier with inductive source
 * degeneration (Ls and Lg are nowla_coil instances outside, at ports s and g; Ld at port d).
-* Ports: g (gate side of the DC block, from Lg), s (source, to Ls), d (drain, to Ld and the
-* follower), vb (bias from nowla_mirror), vdd, vss.
+* Ports: g (gate side of the DC block, from Lg), gi (M1's gate bus, behind Cin), s (source,
+* to Ls), d (drain, to Ld and the follower), vb (bias from nowla_mirror), vdd, vss.
 * Sizing by the inversion coefficient (doc/sizing.md, bench benches/sizing): sg13_lv_nmos has
 * n = 1.37 and Ispec per square = 0.60 uA at tt. L = 0.13 um and IC = 6 give gm/ID = 9.3 /V
 * and fT near 25 GHz: 4.3 mA makes the 40 mS that N/Rref asks for. Lower IC would lower NF by
 * a few tenths of a dB but cost width, Cgs and so a larger Lg with more loss (its Q is 10).
 * At tt: ID = 4.3 mA (calibrated), VGS1 = 0.6 V, VDS1 = 0.5 V.
-.subckt nowla_cascode g s d vb vdd vss
+.subckt nowla_cascode g gi s d vb vdd vss
 * DC block: 2.2 pF is ten times Cgs, so it moves the input resonance by under 5 %.
 XCin g gi cap_cmim w=38u l=38u
 * Gate bias from vb: 10 kOhm of rppd is 200 times the source resistance, so its noise adds

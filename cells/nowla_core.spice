@@ -1,5 +1,7 @@
 * nowla_core: the drawn core of Nowla: cascode, follower, bias mirror, gm replica and bias DAC.
 * Ports: g s d (the cascode's gate side, source and drain, to the off-core coils Lg, Ls, Ld),
+* gi (M1's gate bus, behind Cin: a port so that benches probe it by one name in the schematic
+* and in the extracted netlist),
 * rfout (follower output, AC coupled), vb (bias node, to nowla_gmref's centre tap), ga gb xa xb
 * (replica gates and drains), b0..b5 (DAC code, b5 the MSB), cal_en, chop (logic, full swing),
 * pb (DAC unit bias from nowla_iref), vdd, vss.
@@ -8,8 +10,8 @@
 .include nowla_mirror.spice
 .include nowla_replica.spice
 .include nowla_dac.spice
-.subckt nowla_core g s d rfout vb ga gb xa xb b0 b1 b2 b3 b4 b5 cal_en chop pb vdd vss
-Xcas g s d vb vdd vss nowla_cascode
+.subckt nowla_core g gi s d rfout vb ga gb xa xb b0 b1 b2 b3 b4 b5 cal_en chop pb vdd vss
+Xcas g gi s d vb vdd vss nowla_cascode
 Xfol d rfout vb vdd vss nowla_follower
 Xmir vb vss nowla_mirror
 Xrep ga gb xa xb cal_en chop vdd vss nowla_replica

@@ -27,7 +27,7 @@ Cw_g g vss 30f
 Cw_s s vss 20f
 Cw_d d vss 20f
 Cw_out rfout vss 30f
-Xcore g s d rfout vb ga gb xa xb kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd vss nowla_core
+Xcore g gi s d rfout vb ga gb xa xb kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd vss nowla_core
 Xiref pb nb vdd vss nowla_iref
 Xgmref vb ga gb xa xb kchop kcal_en pb nb vdd vss nowla_gmref
 Xcmp xa xb kclk q vdd vss nowla_comparator

@@ -2,7 +2,8 @@ Design review of Nowla
 ======================
 
 The plan (the architecture: blocks, ports, budgets) had two reviews before design work:
-one of nine findings (R1-R9) and a second of four cases (C1-C4). Each row gives the failing
+one of nine findings (R1-R9) and a second of four cases (C1-C4); the first cut as landed,
+with the layout plan, had a third (L1-L7). Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it.
 Figures are from schematic simulations unless a row says otherwise; the runs are named.
 
@@ -118,3 +119,63 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        its calibrated bias, and carries a calibration part (code to current to gm, with
        offset and mismatch) whose parameters come from same-corner block simulations.
      - not built yet: the model rows are on signoff/pending with this rule.
+   * - L1
+     - the trim range runs out at the ends of the ranges under mismatch: at ss, 85 C,
+       1.08 V (wcs) 9 of 40 seeds clip a pass (error +1.65 +- 1.82 %, worst +5.5 %); at
+       ff, -40 C, 1.32 V (bcs) the worst seed is -7.98 % and one final code sits at 0;
+       without mismatch the need moves 17 to 24 codes with the supply.
+     - serious
+     - not fixed yet: the supply term's cause is to be found by simulation and removed
+       there (candidate: M3 at VDS = VGS while M1 and the replica sit at vdd - VGS2); the
+       DAC stays 6 bits.
+     - open (signoff/pending: trim_range_ends): the range-end runs with 40 seeds each, as
+       make targets recorded in doc/mismatch.md, are not built yet.
+   * - L2
+     - both circuit faults patch schematics inside nowla_core; once the core has its
+       layout key they stop reaching what is simulated (LVS does not compare resistor
+       bodies; the Cout fault would fail LVS, a crash and no catch).
+     - serious
+     - not needed yet: nowla_core has no layout key while its drawing is partial, so the
+       faults still reach the simulated schematic; each must patch the layout script with
+       its build, or aim at a block that stays schematic, when the key is given.
+     - signoff's faults check (three faults caught, schematic); open with the layout
+       (signoff/pending: layout, fault_layout).
+   * - L3
+     - command benches probed v(xtop.xcore.xcas.gi), which the flat extracted netlist
+       renames (x1/n becomes x1_n).
+     - moderate
+     - gi (M1's gate bus behind Cin) is a port of nowla_core and nowla_cascode; the benches
+       probe v(xtop.gi), a name that holds in both netlists.
+     - the cal and mismatch benches; tests/test_nowla_bench.py reads the probe by that name.
+       The extracted netlist itself is not made yet (the core is not drawn in full).
+   * - L4
+     - CI time: the 40 transient mismatch seeds take about 100 of 129 CPU-minutes.
+     - moderate
+     - not done yet: the mismatch row as a short DC trim search per sample, the transient
+       run as a make target.
+     - open (signoff/pending: mismatch_dc).
+   * - L5
+     - the mismatch bench judges gm against a copy of Rref with its own mismatch draw.
+     - moderate
+     - not done yet: with the DC bench, the sample's own Rref measured in the same run.
+     - open (signoff/pending: mismatch_dc).
+   * - L6
+     - a clone under a path with capitals: ngspice lowercases d_cosim's path, the
+       co-simulator loads with 0 ports, done never rises, and the bench fails with a
+       measure error that hides the cause (one run in three also hung).
+     - moderate
+     - the command benches copy the logic's image into the run folder and name it
+       relative to it; ngspice's output is read as it comes and the run ends at once on
+       the mismatch warning with a clear message; the whole bench's post script fails on
+       it too.
+     - tests/test_cosim_path.py (the logic loads and runs from a path with capitals; an
+       image named by a capitalised absolute path fails with the d_cosim message). The
+       plain decks whole.sp and power.sp still name the image by its absolute path
+       (signoff/pending: cosim_path_decks).
+   * - L7
+     - outside make, ``signoff run`` used the system python3, which has no scikit-rf; the
+       whole bench's vb_step_mv sampled V(vb) on the last code step.
+     - minor
+     - signoff/nowla.toml runs build/venv/bin/python; vb_step_mv samples 0.2 ns before done.
+     - the clean-clone CI run (``make check``) and ``signoff sim signoff/nowla.toml cal
+       --corner tt`` from a plain shell.

@@ -27,7 +27,7 @@ def write_probe(path, gm, vgs_amp=1e-3, cgs=0.2e-12, periods=6, n=3000, vs_dc=6e
     i_s = (gm + 1j * w * cgs) * vgs
     vs = vs_dc + np.real(i_s * z)
     vg = vg_dc + vs - vs_dc + np.real(vgs)
-    lines = [" time v(xtop.s) time v(xtop.xcore.xcas.gi)"]
+    lines = [" time v(xtop.s) time v(xtop.gi)"]
     for k in range(n):
         lines.append(f" {t[k]:.12e} {vs[k]:.12e} {t[k]:.12e} {vg[k]:.12e}")
     path.write_text("\n".join(lines) + "\n")

@@ -74,6 +74,21 @@ two passes split by 9 to 12 codes and the final gm stays within -1.3 %, doc/cal_
 `make crossings` (codes 16 to 49 at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, doc/crossings.md);
 doc/mismatch.md (the mismatch seeds); doc/sizing.md (`make sizing`).
 
+## Layout (started)
+
+The drawn core (nowla_core: cascode, follower, mirror, replica and DAC) is begun in KLayout
+Python with the kit's PCells (`make layout` writes build/gds/nowla_core.gds; the GDS is never
+committed). So far it holds the input row alone: M1's 20 devices with the replica's four at
+positions 7, 10, 15 and 18 of 24, two dummies at each end and two substrate-tie strips, clean
+in the kit's DRC. layout/nowla_dac.py places the DAC's 13 x 13 unit array (111 used, 58 dummy,
+binary groups common-centroid about the centre site, one n-well with n-tap strips), clean in
+DRC alone and not wired. signoff/nowla_core.toml (kind analog) runs DRC, LVS and extraction
+on it, and the project's own measure of two of the kit's rules (benches/layout_rules.py,
+meas/nowla_meas/layout_rules.py: the largest distance from N+ outside a well to a substrate
+tie, limit 20 um, and the space beside wide lines, limit zero violations). LVS, extraction
+and those two rows stay open on signoff/pending until the core is drawn and wired in full;
+until then no figure in this README comes from an extracted layout.
+
 ## Port contract
 
 - Supply 1.08 to 1.32 V; temperature -40 to 85 C.
@@ -100,6 +115,7 @@ Two commands do all the set-up on a fresh machine:
                     # at typical (power-up, calibration by the logic, a 5.5 GHz tone): prints
                     # the code and the gain
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
+                    # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
 `.ci/run` installs what these use and runs `make check`. The first clean-clone CI run took
 1843 s on this machine's 8 cores (a second one, on the commit that recorded these results,
@@ -107,7 +123,7 @@ Two commands do all the set-up on a fresh machine:
 and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
 to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
 
-Other targets (not CI rows; their results are recorded in doc/): `make sizing` (the
+Other targets (not CI rows; their results are recorded in doc/): `make layout` (the drawn core's GDS, also built by `make`), `make sizing` (the
 inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset`, `make flow`.
 
 ## Layout of the repository
@@ -118,6 +134,8 @@ inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset
 - benches/: ngspice decks and the command benches (benches/nowla_bench.py) that calibrate on
   transistors and then measure with the code held; benches/logic (Icarus), flow/ (OpenROAD).
 - meas/nowla_meas: the measurement code (numpy, scikit-rf), tested in tests/.
-- signoff/: the configuration (nowla.toml), the locked limits (nowla.limits.toml) and the
-  pending list.
+- layout/: the drawn core, KLayout Python (nowla_core.py and one file a sub-block).
+- signoff/: the configurations (nowla.toml; nowla_core.toml for the drawn core), the locked
+  limits (nowla.limits.toml) and the pending list. The commands in nowla.toml run the
+  project's interpreter (build/venv), so `signoff run` works after `make` from any shell.
 - doc/: design review, design notes, sizing.

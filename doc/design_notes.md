@@ -117,3 +117,41 @@ Each entry names the run that showed it (schematic simulations unless said other
 - benches/bias/dc.sp, 20 seeds at ss_cold: dV below the plan's 100 mV in 7 of 20 (least
   93 mV; 104.9 mV without mismatch). Raising Iref by 8 % costs about 0.05 mW of the bias
   budget. Not fixed; the gm_mismatch row is met with it (40 of 40) (signoff/pending).
+
+## The kit's PCells did not load in KLayout's Python module (layout/core_kit.py)
+- Seen: `make layout` with $PYTHON_EXE: "No module named 'cni'", then
+  "pypreprocessor.pypreprocessor" when importing the kit's SG13_dev library.
+- Cause: the library needs the kit's klayout/python folder and its
+  python/pycell4klayout-api/source/python folder on sys.path, not the bare pypreprocessor folder.
+- Fix: layout/core_kit.py puts both on sys.path before loading the library.
+
+## The bare input row broke LU.b (layout/core_input.py)
+- Seen: the kit's DRC (`signoff run signoff/nowla_core.toml`), first cut of the input row:
+  28 LU.b errors, one per device.
+- Cause: no substrate tie (ptap) within 20 um of the row's N+ areas.
+- Fix: a 1 um ptap1 strip 3 um below and one 4.5 um above the row; DRC clean. The project's
+  own measure (benches/layout_rules.py) gives 3.25 um at most on that layout.
+
+## The DAC array: one well, tap strips and their crossings (layout/nowla_dac.py)
+- Seen: the kit's DRC on the DAC array alone (a scratch configuration), first cut: 176 LU.a
+  and 162 NW.b1 errors; after adding taps, CntB, Act.b, Cnt.g1 and M1.c1 where tap strips
+  crossed; NBL.b where vertical and horizontal strips came 1 um apart; M1.d at the 0.5 um
+  cascode's contact pads.
+- Cause: each kit PMOS draws its own n-well, and there were no ties; strips that overlapped at
+  corners; the nBuLay notch under 1.5 um between close strips; pads under 0.09 um2.
+- Fix: one n-well over the array and cascodes with 1 um n-tap strips (two inside the array,
+  so no P+ lies over 20 um from a tie); vertical strips between the horizontal ones, which
+  moved 0.7 um outward; the small cascode's Metal1 pads grown by 0.15 um. DRC clean; not
+  wired yet.
+
+## A calibrating bench hung when the logic's image was not found
+- Seen: tests/test_cosim_path.py, a deck naming the .vvp by an absolute path with capitals
+  (design review L6): ngspice printed "mismatched XSPICE/co-simulator input counts: 3/0" and
+  then, in one run of three, never finished (the bench's 20-minute time-out would follow).
+- Cause: ngspice lowercases d_cosim's sim_args, so the image is not found; the co-simulator
+  loads with no ports, and the run may stall. ngspice also inherited the terminal's stdin.
+- Fix: benches/nowla_bench.py copies the image into the run folder and names it relative to
+  it (lowercase), reads ngspice's output as it comes and ends the run at once on that warning
+  with a clear message, and gives ngspice no stdin; benches/post_tone.py fails the whole
+  bench on the same warning. The plain decks whole.sp and power.sp still name the image by
+  its absolute path (signoff/pending).
