@@ -47,6 +47,8 @@ Q_COIL = 10.0
 K_B = 1.380649e-23
 T0 = 290.0
 BITS = ["b0", "b1", "b2", "b3", "b4", "b5"]
+# the logic image as benches/nowla_logic.inc names it, relative to a signoff deck's run folder
+LOGIC_VVP_REL = "../../../../../../build/rtl/nowla_cal_cosim.vvp"
 
 
 class BenchError(RuntimeError):
@@ -74,8 +76,10 @@ def setup(run_dir):
     # ngspice lowercases d_cosim's sim_args: the image is copied into the run folder and
     # named relative to it, so that a project path with capitals still loads it
     shutil.copyfile(vvp, run_dir / "nowla_cal_cosim.vvp")
-    inc = (ROOT / "benches" / "nowla_logic.inc").read_text().replace(
-        "$ROOT/build/rtl/nowla_cal_cosim.vvp", "./nowla_cal_cosim.vvp").replace("$ROOT", str(ROOT))
+    inc = (ROOT / "benches" / "nowla_logic.inc").read_text()
+    if LOGIC_VVP_REL not in inc:
+        raise BenchError(f"benches/nowla_logic.inc does not name {LOGIC_VVP_REL}")
+    inc = inc.replace(LOGIC_VVP_REL, "./nowla_cal_cosim.vvp")
     (run_dir / "nowla_logic.inc").write_text(inc)
     header = Path(env("SIGNOFF_HEADER")).read_text()
     std = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"

@@ -62,3 +62,13 @@ def test_mismatched_cosim_fails_clearly(capital_dir):
                                            str(capital_dir / "nowla_cal_cosim.vvp")))
     with pytest.raises(nb.BenchError, match="d_cosim"):
         nb.run_ngspice(capital_dir, "logic", DECK, minutes=2)
+
+
+def test_include_names_the_image_from_a_deck_run_folder():
+    # a deck's run folder, as signoff lays it: build/signoff/CONFIG/spec/BENCH/CORNER
+    run = ROOT / "build" / "signoff" / "nowla" / "spec" / "whole" / "tt"
+    inc = (ROOT / "benches" / "nowla_logic.inc").read_text()
+    assert nb.LOGIC_VVP_REL in inc
+    assert nb.LOGIC_VVP_REL == nb.LOGIC_VVP_REL.lower()
+    target = (run / nb.LOGIC_VVP_REL).resolve()
+    assert target == (ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp").resolve()
