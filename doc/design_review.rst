@@ -165,13 +165,15 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        measure error that hides the cause (one run in three also hung).
      - moderate
      - the command benches copy the logic's image into the run folder and name it
-       relative to it; ngspice's output is read as it comes and the run ends at once on
-       the mismatch warning with a clear message; the whole bench's post script fails on
-       it too.
+       relative to it; the decks' include (benches/nowla_logic.inc) names it relative to
+       the run folder that signoff gives a deck; ngspice's output is read as it comes and
+       the run ends at once on the mismatch warning with a clear message; the whole bench's
+       post script fails on it too.
      - tests/test_cosim_path.py (the logic loads and runs from a path with capitals; an
-       image named by a capitalised absolute path fails with the d_cosim message). The
-       plain decks whole.sp and power.sp still name the image by its absolute path
-       (signoff/pending: cosim_path_decks).
+       image named by a capitalised absolute path fails with the d_cosim message; the
+       decks' relative name reaches the image); ``signoff sim`` of whole, power and cal at
+       tt from a clone under /tmp/cap/Nowla_Cap (16.72 dB, 12.31 mW, 1.04 %), and the
+       clean-clone CI run from a folder named Nowla_clone.
    * - L7
      - outside make, ``signoff run`` used the system python3, which has no scikit-rf; the
        whole bench's vb_step_mv sampled V(vb) on the last code step.

@@ -153,5 +153,33 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Fix: benches/nowla_bench.py copies the image into the run folder and names it relative to
   it (lowercase), reads ngspice's output as it comes and ends the run at once on that warning
   with a clear message, and gives ngspice no stdin; benches/post_tone.py fails the whole
-  bench on the same warning. The plain decks whole.sp and power.sp still name the image by
-  its absolute path (signoff/pending).
+  bench on the same warning; benches/nowla_logic.inc, which the plain decks include, names
+  the image relative to the run folder that signoff gives a deck. From a clone under
+  /tmp/cap/Nowla_Cap, `signoff sim` of whole, power and cal at tt gave 16.72 dB, 12.31 mW and
+  1.04 %, as from the lowercase path.
+
+## The trim need moves with the supply: the cause (design review L1; not fixed yet)
+- Seen: `make crossings` and the range-end mismatch runs: the needed code moves 17 to 24 codes
+  between 1.08 and 1.32 V. A held-code DC run at tt, 27 C (schematic, no mismatch; the cal
+  bench's held deck at codes 8, 24, 40, 56, the core's gm from the 100 MHz probe, a scratch
+  script outside the repository) gave:
+
+  | vdd | code | V(vb) (V) | gm core (mS) |
+  |---|---|---|---|
+  | 1.08 | 8 / 24 / 40 / 56 | 0.6185 / 0.6436 / 0.6654 / 0.6848 | 32.5 / 37.2 / 41.3 / 44.7 |
+  | 1.32 | 8 / 24 / 40 / 56 | 0.6226 / 0.6479 / 0.6699 / 0.6895 | 36.2 / 41.4 / 45.9 / 49.9 |
+
+  Against the target N/Rref = 39.97 mS (Rref 250.2 ohm, cal bench at tt) the need is code
+  34.8 (V(vb) 0.658 V) at 1.08 V and code 19.7 (V(vb) 0.641 V) at 1.32 V: 15 codes.
+- Cause: at a given V(vb) the core's (and the replica's) gm rises by about 11 % from 1.08 to
+  1.32 V, because M1's drain sits at vdd - VGS2 (the cascode's gate is at vdd), so its VDS
+  grows by the supply step and drain-induced barrier lowering and channel-length modulation
+  at L = 0.13 um raise its current; M3, a diode at VDS = VGS, does not follow. That accounts
+  for about 18 codes; the DAC's current at a given code rises slightly with the supply
+  (V(vb) +4.3 mV, about 3 codes the other way). The candidate named in the review is
+  confirmed as the main term.
+- Fix: not made yet. A cascode gate that does not follow the supply (for example vb plus a
+  reference current's drop across an rppd, so that M1's VDS stays constant), or an M3 drain
+  held at M1's VDS, each needs its headroom checked at ss, 1.08 V first: the obvious stacks
+  (a diode above M3, a follower that restores vb) need about 1.1 to 1.4 V there
+  (signoff/pending: trim_range_ends).
