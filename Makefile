@@ -7,6 +7,7 @@
 #   make sizing     the inversion-coefficient sizing tables (doc/sizing.md), not a CI row
 #   make crossings  the cal bench at the crossings of the specification's ranges, not a CI row
 #   make cal-offset the calibration with one comparator input shifted by +-5 mV, not a CI row
+#   make range-ends the mismatch bench, 40 seeds at each end of the ranges (doc/range_ends.md), not a CI row
 # The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
 
 VENV    := build/venv
@@ -19,7 +20,7 @@ include Makefile.logic
 include Makefile.model
 include Makefile.layout
 
-.PHONY: all venv whole check unit signoff sizing crossings cal-offset clean
+.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends clean
 
 all: venv rtl model layout
 
@@ -49,6 +50,9 @@ crossings: all
 
 cal-offset: all
 	$(PYTHON) benches/cal_offset.py
+
+range-ends: all
+	$(PYTHON) benches/range_ends.py
 
 clean:
 	rm -rf build

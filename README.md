@@ -30,8 +30,12 @@ are lumped models with Q = 10, outside the drawn core.
 
 Every figure below comes from the clean-clone CI run of this design (`bash .ci/run` in a fresh
 clone with an empty HOME, 2026-12-24: `signoff run signoff/nowla.toml` ended **SIGNOFF OPEN**,
-exit 0, in 1843 s on 8 cores, 160 min of CPU) on the **schematic** netlists with the kit's
-junction areas and estimated wire loads. The core is **not drawn yet**, so none of these is
+exit 0, in 1843 s on 8 cores, 160 min of CPU) on the **schematic** netlists. A later
+clean-clone run of the commit that begins the layout (a clone in a folder named Nowla_clone,
+empty HOME, 2026-12-24) gave the same figures to the printed digits, SIGNOFF OPEN for
+signoff/nowla.toml and for signoff/nowla_core.toml, exit 0, in 2517 s, with two other
+simulations sharing the 8 cores; the figures are with the kit's
+junction areas and estimated wire loads. The core is **not drawn in full yet**, so none of these is
 an extracted-layout figure, and the verdict stays open on purpose until it is
 (signoff/pending). Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff,
 1.32 V, 85 C) unless a corner is named.
@@ -117,14 +121,17 @@ Two commands do all the set-up on a fresh machine:
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
-`.ci/run` installs what these use and runs `make check`. The first clean-clone CI run took
+`.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run took
+2517 s on 8 cores shared with two other simulations (not the 30 minutes aimed at: signoff/pending,
+ci_time). The first clean-clone CI run took
 1843 s on this machine's 8 cores (a second one, on the commit that recorded these results,
 1853 s, also SIGNOFF OPEN with the same rows met) (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
 and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
 to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
 
 Other targets (not CI rows; their results are recorded in doc/): `make layout` (the drawn core's GDS, also built by `make`), `make sizing` (the
-inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset`, `make flow`.
+inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset`, `make range-ends` (the mismatch bench with 40 seeds at
+ss, 85 C, 1.08 V and at ff, -40 C, 1.32 V; written, its 80-seed run not made yet), `make flow`.
 
 ## Layout of the repository
 
