@@ -179,5 +179,7 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        whole bench's vb_step_mv sampled V(vb) on the last code step.
      - minor
      - signoff/nowla.toml runs build/venv/bin/python; vb_step_mv samples 0.2 ns before done.
-     - the clean-clone CI run (``make check``) and ``signoff sim signoff/nowla.toml cal
-       --corner tt`` from a plain shell.
+     - the clean-clone CI run (``make check``); ``signoff sim signoff/nowla.toml rf
+       --corner tt`` from a plain shell whose python3 has no scikit-rf, in a clone under
+       /tmp/cap/Nowla_Cap (schematic, 2026-12-24: S21 16.78 dB, NF 1.87 dB, S11 -16.25 dB,
+       K 18.98, as in CI).

@@ -83,15 +83,18 @@ doc/mismatch.md (the mismatch seeds); doc/sizing.md (`make sizing`).
 The drawn core (nowla_core: cascode, follower, mirror, replica and DAC) is begun in KLayout
 Python with the kit's PCells (`make layout` writes build/gds/nowla_core.gds; the GDS is never
 committed). So far it holds the input row alone: M1's 20 devices with the replica's four at
-positions 7, 10, 15 and 18 of 24, two dummies at each end and two substrate-tie strips, clean
-in the kit's DRC. layout/nowla_dac.py places the DAC's 13 x 13 unit array (111 used, 58 dummy,
-binary groups common-centroid about the centre site, one n-well with n-tap strips), clean in
-DRC alone and not wired. signoff/nowla_core.toml (kind analog) runs DRC, LVS and extraction
-on it, and the project's own measure of two of the kit's rules (benches/layout_rules.py,
-meas/nowla_meas/layout_rules.py: the largest distance from N+ outside a well to a substrate
-tie, limit 20 um, and the space beside wide lines, limit zero violations). LVS, extraction
-and those two rows stay open on signoff/pending until the core is drawn and wired in full;
-until then no figure in this README comes from an extracted layout.
+positions 7, 10, 15 and 18 of 24, two dummies at each end and two substrate-tie strips: 0 DRC
+errors in the kit's deck (drawn layout, `signoff run signoff/nowla_core.toml` in the
+clean-clone CI run of 2026-12-24 named above). layout/nowla_dac.py places the DAC's 13 x 13
+unit array (111 used, 58 dummy, binary groups common-centroid about the centre site, one
+n-well with n-tap strips): 0 DRC errors alone (drawn layout, a scratch configuration run
+outside CI, 2026-12-24), not wired. signoff/nowla_core.toml (kind analog) runs DRC, LVS and
+extraction on it, and the project's own measure of two of the kit's rules
+(benches/layout_rules.py, meas/nowla_meas/layout_rules.py: the largest distance from N+
+outside a well to a substrate tie, limit 20 um, and the space beside wide lines, limit zero
+violations; run directly on the drawn partial layout of `make layout`, 2026-12-24: 3.25 um
+and 0). LVS, extraction and those two rows stay open on signoff/pending until the core is
+drawn and wired in full; until then no figure in this README comes from an extracted layout.
 
 ## Port contract
 

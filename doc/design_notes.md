@@ -183,3 +183,13 @@ Each entry names the run that showed it (schematic simulations unless said other
   held at M1's VDS, each needs its headroom checked at ss, 1.08 V first: the obvious stacks
   (a diode above M3, a follower that restores vb) need about 1.1 to 1.4 V there
   (signoff/pending: trim_range_ends).
+
+## A mismatch seed timed out at the range end (make range-ends, trial of 2 seeds)
+- Seen: `signoff sim signoff/nowla.toml mismatch --corner ss_cold --at temp=85 --samples 2`
+  (schematic), run under `nice -n 10` while a clean-clone CI run used all 8 cores (load
+  average 16): both seeds hit the bench's 20-minute time-out with the transient at 2.35 us
+  of about 4 us.
+- Cause: CPU starvation, not the circuit: the same bench takes about 2.5 CPU-minutes a seed
+  (CI's 40 seeds at ss_cold finished in the same period at normal priority).
+- Fix: none in the design; `make range-ends` is to be run on an idle machine (its 80 seeds
+  are not run yet, signoff/pending: trim_range_ends).
