@@ -124,9 +124,9 @@ Two commands do all the set-up on a fresh machine:
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
-`.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run took
-2517 s on 8 cores shared with two other simulations (not the 30 minutes aimed at: signoff/pending,
-ci_time). The first clean-clone CI run took
+`.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
+HOME, `git clone . /tmp/x && bash .ci/run`, 2026-12-24) took 1613 s on 8 cores, inside the 30
+minutes aimed at (an earlier one, with two other simulations sharing the cores, 2517 s). The first clean-clone CI run took
 1843 s on this machine's 8 cores (a second one, on the commit that recorded these results,
 1853 s, also SIGNOFF OPEN with the same rows met) (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
 and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
