@@ -1,13 +1,13 @@
 * nowla_cascode: the signal stage, a cascode common-source amplifier with inductive source
 * degeneration (Ls and Lg are nowla_coil instances outside, at ports s and g; Ld at port d).
 * Ports: g (gate side of the DC block, from Lg), gi (M1's gate bus, behind Cin), s (source,
-* to Ls), d (drain, to Ld and the follower), vb (bias from nowla_mirror), vdd, vss.
+* to Ls), d (drain, to Ld and the follower), vb (bias from nowla_mirror), vc (cascode gate bias), vdd, vss.
 * Sizing by the inversion coefficient (doc/sizing.md, bench benches/sizing): sg13_lv_nmos has
 * n = 1.37 and Ispec per square = 0.60 uA at tt. L = 0.13 um and IC = 6 give gm/ID = 9.3 /V
 * and fT near 25 GHz: 4.3 mA makes the 40 mS that N/Rref asks for. Lower IC would lower NF by
 * a few tenths of a dB but cost width, Cgs and so a larger Lg with more loss (its Q is 10).
 * At tt: ID = 4.3 mA (calibrated), VGS1 = 0.6 V, VDS1 = 0.5 V.
-.subckt nowla_cascode g gi s d vb vdd vss
+.subckt nowla_cascode g gi s d vb vc vdd vss
 * DC block: 2.2 pF is ten times Cgs, so it moves the input resonance by under 5 %.
 XCin g gi cap_cmim w=38u l=38u
 * Gate bias from vb: 10 kOhm of rppd is 200 times the source resistance, so its noise adds
@@ -36,19 +36,14 @@ XM1q  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1r  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1s  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1t  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
-* M2: cascode, gate at vdd. Same width and L as M1, so VGS2 = VGS1 and M1 keeps
-* VDS = vdd - VGS2 >= 0.33 V at 1.08 V; it isolates Cgd1 (Miller) for reverse isolation.
+* M2: cascode, gate at vc (nowla_mirror), which holds M1's VDS near M3's at any supply.
+* Same width and L as M1, so VGS2 = VGS1; it isolates Cgd1 (Miller) for reverse isolation.
 * 4 instances of 20 fingers: matching does not matter here; the replica copies the density.
-XM2a  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
-XM2b  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
-XM2c  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
-XM2d  d vdd m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2a  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2b  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2c  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2d  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 * RD: 210 ohm in parallel with Ld's loss (Rp near 1.2 kOhm) sets the drain load for S21 near
 * 17 dB (more gain costs IIP3: 19 dB gave -13 dBm) and damps the drain resonance for Rollett K.
 XRD d vdd vss rppd w=2u l=1.48u
-* estimated wire loads (plain capacitors standing for wires, not design parts; the extracted
-* layout replaces them): gate bus over 20 instances, drain bus, M1-M2 strap
-Cw_gi gi vss 20f
-Cw_d d vss 15f
-Cw_m m vss 10f
 .ends nowla_cascode

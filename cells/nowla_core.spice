@@ -11,9 +11,9 @@
 .include nowla_replica.spice
 .include nowla_dac.spice
 .subckt nowla_core g gi s d rfout vb ga gb xa xb b0 b1 b2 b3 b4 b5 cal_en chop pb vdd vss
-Xcas g gi s d vb vdd vss nowla_cascode
+Xcas g gi s d vb vc vdd vss nowla_cascode
 Xfol d rfout vb vdd vss nowla_follower
-Xmir vb vss nowla_mirror
-Xrep ga gb xa xb cal_en chop vdd vss nowla_replica
+Xmir vb vc pb vdd vss nowla_mirror
+Xrep ga gb xa xb cal_en chop vc vdd vss nowla_replica
 Xdac b0 b1 b2 b3 b4 b5 pb vb vdd vss nowla_dac
 .ends nowla_core

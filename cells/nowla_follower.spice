@@ -17,6 +17,4 @@ XM5c fs vb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM5d fs vb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 * Cout: AC coupling to the 50 ohm load: 3 pF is under 10 ohm at 5.5 GHz.
 XCout fs rfout cap_cmim w=45u l=45u
-* estimated wire load (a plain capacitor standing for the source bus; the extracted layout replaces it)
-Cw_fs fs vss 15f
 .ends nowla_follower

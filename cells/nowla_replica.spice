@@ -2,10 +2,11 @@
 * pair scaled 1/N (N = 10): same instance of M1 (two of its twenty), the same cascode density
 * with its gate at vdd, and a source resistor that copies the DC drop of Ls's series loss.
 * Ports: ga, gb (vb -/+ dV/2 from nowla_gmref), xa, xb (drains, to the comparator and to
-* nowla_gmref's Iref'), cal_en (1: replica on), chop (1: MA's gate at gb, MB's at ga), vdd, vss.
+* nowla_gmref's Iref'), cal_en (1: replica on), chop (1: MA's gate at gb, MB's at ga), vc (the
+* cascode gate bias, nowla_mirror), vdd, vss.
 * At tt, calibrating: 0.26 and 0.70 mA in the two sides (dV = 125 mV); xa, xb near vdd - 0.3 V.
 * After calibration (cal_en = 0) the cascode gates go to vss and the replica draws nothing.
-.subckt nowla_replica ga gb xa xb cal_en chop vdd vss
+.subckt nowla_replica ga gb xa xb cal_en chop vc vdd vss
 * complements of the logic inputs (full-swing from kit buffers): minimum inverters
 XIc1 chopb chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XIc2 chopb chop vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -33,13 +34,13 @@ XMB2 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 * rsil (7 ohm/sq): 0.8 square of 10 um (5.6 ohm) plus its heads; a 20 % error moves gm under 1 %.
 XRs sr vss vss rsil w=10u l=8u
 * cascodes: 16 um of M2's density, as in the core. Their gates are the cut switch: a CMOS
-* driver puts them at vdd while cal_en = 1 (its PMOS carries no DC current, so the gate sits at
-* vdd exactly, as M2's does) and at vss while cal_en = 0, which stops both drains with no
+* driver puts them at vc while cal_en = 1 (its PMOS carries no DC current, so the gate sits at
+* vc exactly, as M2's does) and at vss while cal_en = 0, which stops both drains with no
 * switch in series (a series switch's drop pushed the high-current side's cascode into triode
 * and read the slope 8 % low: doc/design_notes.md).
 XMA2c xa cg ma vss sg13_lv_nmos w=16u l=0.13u ng=8
 XMB2c xb cg mb vss sg13_lv_nmos w=16u l=0.13u ng=8
-XIg1 cg cal_enb vdd vdd sg13_lv_pmos w=2u l=0.13u
+XIg1 cg cal_enb vc vdd sg13_lv_pmos w=2u l=0.13u
 XIg2 cg cal_enb vss vss sg13_lv_nmos w=1u l=0.13u
 * loads: RL = 400 ohm each (rppd 1.5 sq of 6 um plus heads). RL*Iref = 200 mV at tt is the
 * comparator's full scale, 100 times its 2 mV offset budget. 6 um x 8.9 um: their mismatch

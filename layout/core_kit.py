@@ -1,6 +1,11 @@
 """Loading the kit's PCell library (SG13_dev) into KLayout's Python module."""
 import os
 import sys
+import tempfile
+
+# the kit's PCell loader writes its preprocessed modules under fixed names in the temporary
+# folder: a private one keeps two layout runs on one machine apart
+tempfile.tempdir = tempfile.mkdtemp(prefix="nowla_kit_")
 
 KLAYOUT_PATH = os.environ.get("KLAYOUT_PATH") or os.path.join(
     os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
