@@ -120,3 +120,54 @@ def test_empty_file_fails(tmp_path):
     path.write_bytes(b"")
     with pytest.raises(ValueError):
         measure(path)
+
+
+# ---- the bench: the netlist names the cell and the ports that the drawing must label ----
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "layout_rules.py"
+
+
+def labelled(tmp_path, labels, cell="nokit_top"):
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cell)
+    for (layer, dt), x1, y1, x2, y2 in tie(0) + nplus(5):
+        top.shapes(ly.layer(layer, dt)).insert(kdb.Box(um(x1), um(y1), um(x2), um(y2)))
+    for k, name in enumerate(labels):
+        top.shapes(ly.layer(10, 2)).insert(kdb.Text(name, kdb.Trans(um(k), um(3))))
+    path = tmp_path / "l.gds"
+    ly.write(str(path))
+    return path
+
+
+def run_bench(tmp_path, gds, netlist_text, cell="nokit_top"):
+    import os
+    import subprocess
+    inc = tmp_path / "cell.spice"
+    inc.write_text(netlist_text)
+    top = tmp_path / "cells.spice"
+    top.write_text(f".include {inc}\n")
+    env = dict(os.environ, SIGNOFF_NETLIST=str(top))
+    return subprocess.run([sys.executable, str(BENCH), str(gds), cell], env=env,
+                          capture_output=True, text=True)
+
+
+def test_bench_measures_the_netlists_cell(tmp_path):
+    gds = labelled(tmp_path, ["a", "b", "vss"])
+    r = run_bench(tmp_path, gds, ".subckt nokit_top a b vss\n.ends\n")
+    assert r.returncode == 0, r.stderr
+    assert "lu_b_max_um = 5.00" in r.stdout   # the far edge of the N+ at 6 um, the tie ends at 1 um
+
+
+def test_bench_fails_on_an_unlabelled_port(tmp_path):
+    gds = labelled(tmp_path, ["a", "vss"])
+    r = run_bench(tmp_path, gds, ".subckt nokit_top a b vss\n.ends\n")
+    assert r.returncode == 1 and "not labelled: b" in r.stderr
+    assert "lu_b_max_um" not in r.stdout
+
+
+def test_bench_fails_on_another_cell_or_no_subckt(tmp_path):
+    gds = labelled(tmp_path, ["a"], cell="nokit_other")
+    r = run_bench(tmp_path, gds, ".subckt nokit_top a\n.ends\n")
+    assert r.returncode == 1 and "not nokit_top" in r.stderr
+    r = run_bench(tmp_path, gds, ".subckt nokit_else a\n.ends\n")
+    assert r.returncode == 1 and "no .subckt nokit_top" in r.stderr

@@ -121,3 +121,23 @@ def measure(path):
     per_layer = wide_space_violations(layout, regions)
     return {"lu_b_max_um": lu_b_max_um(layout, regions),
             "wide_space_violations": sum(per_layer.values()), "per_layer": per_layer}
+
+
+def top_labels(path):
+    """(name of the one top cell, set of the label texts drawn in it)."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"no GDS at {path}")
+    layout = kdb.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as err:
+        raise ValueError(f"cannot read {path} as a layout: {err}") from err
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: need one top cell, found {len(tops)}")
+    labels = set()
+    for li in layout.layer_indexes():
+        for s in tops[0].shapes(li).each():
+            if s.is_text():
+                labels.add(s.text_string)
+    return tops[0].name, labels
