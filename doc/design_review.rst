@@ -125,29 +125,38 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        ff, -40 C, 1.32 V (bcs) the worst seed is -7.98 % and one final code sits at 0;
        without mismatch the need moves 17 to 24 codes with the supply.
      - serious
-     - not fixed yet: the supply term's cause is to be found by simulation and removed
-       there (candidate: M3 at VDS = VGS while M1 and the replica sit at vdd - VGS2); the
-       DAC stays 6 bits.
-     - open (signoff/pending: trim_range_ends): the range-end runs with 40 seeds each, as
-       make targets recorded in doc/mismatch.md, are not built yet.
+     - cause found by a held-code DC run (M1 and the replica at VDS = vdd - VGS2, M3 at
+       VDS = VGS: about 18 codes at tt, doc/design_notes.md). Fixed there: the cascode
+       gates (M2, the replica's cut driver, and a new cascode M3c on M3) sit at vc, two
+       stacked VGS from a small branch in nowla_mirror, so M1, the replica and M3 share one
+       VDS that no longer follows the supply above about 1.15 V; M3 widened to 2.76 um to
+       centre the need. The DAC stays 6 bits.
+     - ``make crossings`` (cal bench, schematic, 2026-12-24): codes 20 to 47 at
+       {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} (16 to 49 before); at the range ends 44
+       (ss, 85 C, 1.08 V) and 21 (ff, -40 C, 1.32 V), 23 codes apart (33 before). The
+       40-seed range-end runs are open (signoff/pending: trim_range_ends).
    * - L2
      - both circuit faults patch schematics inside nowla_core; once the core has its
        layout key they stop reaching what is simulated (LVS does not compare resistor
        bodies; the Cout fault would fail LVS, a crash and no catch).
      - serious
-     - not needed yet: nowla_core has no layout key while its drawing is partial, so the
-       faults still reach the simulated schematic; each must patch the layout script with
-       its build, or aim at a block that stays schematic, when the key is given.
-     - signoff's faults check (three faults caught, schematic); open with the layout
-       (signoff/pending: layout, fault_layout).
+     - the faults now aim at what is simulated with the core drawn: one of Iref''s five
+       mirror devices left out of nowla_gmref (schematic; replica_gm), the drain coil Ld
+       typed 0.27n in nowla_top (schematic; moves the model's S21 with gm +-8 %, row
+       model_gm_error), and a slip in the layout script (Cout drawn 4.5 um wide), caught by
+       LVS; the logic fault stays.
+     - each shown failing on a patched copy before it was listed (2026-12-24: replica_gm
+       22.5 % at tt; model_gm_error -8.2 dB at tt; LVS: fs unmatched, the MIM's top plate
+       apart); signoff's faults check in CI.
    * - L3
      - command benches probed v(xtop.xcore.xcas.gi), which the flat extracted netlist
        renames (x1/n becomes x1_n).
      - moderate
      - gi (M1's gate bus behind Cin) is a port of nowla_core and nowla_cascode; the benches
        probe v(xtop.gi), a name that holds in both netlists.
-     - the cal and mismatch benches; tests/test_nowla_bench.py reads the probe by that name.
-       The extracted netlist itself is not made yet (the core is not drawn in full).
+     - the cal and mismatch benches; tests/test_nowla_bench.py reads the probe by that name;
+       the rf, cal, whole, power and model benches run on the extracted core (Magic,
+       capacitance) in CI.
    * - L4
      - CI time: the 40 transient mismatch seeds take about 100 of 129 CPU-minutes.
      - moderate

@@ -10,15 +10,18 @@ source-follower buffer into 50 ohm. A replica of the core pair, scaled 1/10, is 
 vb -/+ dV/2 across the reference resistor Rref; a StrongARM comparator tells whether its gm
 is above 1/Rref, and a chopped successive-approximation search (SystemVerilog) trims a 6-bit
 current DAC that sets the bias shared by the replica and the core. The coils (Lg, Ls, Ld)
-are lumped models with Q = 10, outside the drawn core.
+are lumped models with Q = 10, outside the drawn core. The cascode gates (M2's, the
+replica's and the mirror's M3c) sit at vc, two stacked VGS from a small branch of the bias
+mirror, so that M1, the replica and M3 share one drain voltage at any supply above about
+1.15 V, and the trim need no longer moves with the supply (doc/design_notes.md).
 
 ```
                        coils: lumped L + series R, Q = 10 at 5.5 GHz, outside the core
   rfin --Lg--> g -Cin-+--> M1 --> M2 --> d --Ld-- vdd          d --> M4 --> Cout --> rfout (50 ohm)
-                      |    |   (gate vdd) '--RD-- vdd                |
+                      |    |   (gate vc)  '--RD-- vdd                |
                     Rbias  s --Ls-- vss                              M5 (gate vb)
                       |
-  nowla_iref (constant-gm, rppd) -pb,nb-> nowla_dac -Idac-> vb (M3 diode, Cvb) -------------+
+  nowla_iref (constant-gm, rppd) -pb,nb-> nowla_dac -Idac-> vb (M3 + M3c, Cvb; vc) ---------+
                       ^ code[5:0]                                                           | vb = centre tap
   nowla_cal (SV) -----' chop, cal_en, strobe, clip <- cmp - nowla_comparator <- xa, xb <- MA/MB replica
                                                                                             ^ ga, gb = vb -/+ dV/2
@@ -78,23 +81,31 @@ two passes split by 9 to 12 codes and the final gm stays within -1.3 %, doc/cal_
 `make crossings` (codes 16 to 49 at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, doc/crossings.md);
 doc/mismatch.md (the mismatch seeds); doc/sizing.md (`make sizing`).
 
-## Layout (started)
+## Layout
 
-The drawn core (nowla_core: cascode, follower, mirror, replica and DAC) is begun in KLayout
-Python with the kit's PCells (`make layout` writes build/gds/nowla_core.gds; the GDS is never
-committed). So far it holds the input row alone: M1's 20 devices with the replica's four at
-positions 7, 10, 15 and 18 of 24, two dummies at each end and two substrate-tie strips: 0 DRC
-errors in the kit's deck (drawn layout, `signoff run signoff/nowla_core.toml` in the
-clean-clone CI run of 2026-12-24 named above). layout/nowla_dac.py places the DAC's 13 x 13
-unit array (111 used, 58 dummy, binary groups common-centroid about the centre site, one
-n-well with n-tap strips): 0 DRC errors alone (drawn layout, a scratch configuration run
-outside CI, 2026-12-24), not wired. signoff/nowla_core.toml (kind analog) runs DRC, LVS and
-extraction on it, and the project's own measure of two of the kit's rules
-(benches/layout_rules.py, meas/nowla_meas/layout_rules.py: the largest distance from N+
-outside a well to a substrate tie, limit 20 um, and the space beside wide lines, limit zero
-violations; run directly on the drawn partial layout of `make layout`, 2026-12-24: 3.25 um
-and 0). LVS, extraction and those two rows stay open on signoff/pending until the core is
-drawn and wired in full; until then no figure in this README comes from an extracted layout.
+The core (nowla_core: cascode, follower, bias mirror, replica and DAC) is drawn in KLayout
+Python with the kit's PCells and the kit's inverter (`make layout` writes
+build/gds/nowla_core.gds, never committed; `make layout-png` draws doc/layout.png with
+tools/layout_png.py). It is assembled in layout/nowla_core.py from three sub-cells:
+layout/core_signal.py (the input row with the replica's four devices at positions 7, 10, 15
+and 18 of 24 between dummies, the cascode row, the follower, the bias mirror with its vc
+branch, Cin, Cout, Cvb, Cvc, RD, Rbias), layout/core_replica.py (chop switches, inverters,
+cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb, Rs) and layout/nowla_dac.py
+(111 units and 58 dummies in a 13 x 13 common-centroid array with its dummy ring, the
+cascode/switch column, the pcs stack). The sub-cells meet across one routing channel (Metal4
+up, Metal5 across); vdd and vss are Metal5 rings, open on the RF side; every port is
+labelled on metal at the edge. 322 x 181 um, 58,282 um2 (area goal 250,000 um2).
+
+signoff/nowla_core.toml (kind analog) signs the drawn core off alone: zero DRC errors in the
+kit's deck, an LVS match against cells/nowla_core.spice, extraction (Magic, capacitance),
+the core's area, and the project's own measure of two of the kit's rules on the GDS
+(benches/layout_rules.py: the largest distance from N+ outside a well to a substrate tie,
+13.9 um against 20 um, and 0 wide-line space violations). In signoff/nowla.toml nowla_core has
+its layout key: every bench that lists it simulates the extracted netlist (the estimated
+wire loads inside the drawn cells are gone; those of nowla_top, for the routes to the coils
+and ports, stay). The mismatch row stays on the schematic, as the specification asks.
+
+![The drawn core, nowla_core (make layout, drawn by tools/layout_png.py)](doc/layout.png)
 
 ## Port contract
 

@@ -193,3 +193,50 @@ Each entry names the run that showed it (schematic simulations unless said other
   (CI's 40 seeds at ss_cold finished in the same period at normal priority).
 - Fix: none in the design; `make range-ends` is to be run on an idle machine (its 80 seeds
   are not run yet, signoff/pending: trim_range_ends).
+
+## The supply term of the trim need removed at its cause (L1)
+- Seen: the cause above (M1 and the replica at VDS = vdd - VGS2, M3 at VDS = VGS).
+  Scratch held-code DC runs (build/dev/l1v, schematic, 2026-12-24; need = code where the
+  core's gm meets N/Rref with each corner's Rref) with M2's gate on a net vc:
+
+  | vc | tt 1.08 / 1.32 V | ss, 85 C, 1.08 / 1.32 V | ff, -40 C, 1.32 V | VDS1 at 1.32 V (tt) |
+  |---|---|---|---|---|
+  | vdd (as built) | 34.8 / 19.7 | 43.3 / 22.6 | 20.1 | 0.59 V |
+  | fixed 1.1 V (ideal) | 34.8 / 29.6 | | | 0.41 V |
+  | two stacked diodes, 1 um each | 38.5 / 28.8 | 47.9 / 31.0 | 30.1 | 0.43 V |
+  | the same, 2 um each | 44.6 / 37.4 | 54.7 / 40.6 | 37.8 | 0.34 V |
+  | 1 um stack and M3 cascoded at vc | 24.1 / 19.0 | 30.7 / 20.4 | 21.0 | 0.41 V |
+
+- Cause of what a gate bias alone leaves: below about 1.15 V the stack cannot reach its
+  value and vc follows vdd, so at 1.08 V M1's VDS still moves with VGS2 (near triode at ss,
+  85 C, where gm is most sensitive to VDS); M3, at VDS = VGS, still does not follow.
+- Fix: vc = two stacked VGS (Mka, Mkb, 1 um, fed 8 DAC units by Mik) for M2, the replica's
+  cut driver and a new cascode M3c on M3, so M1, the replica and M3 share one VDS. M3
+  widened from 2.55 to 2.76 um to centre the need. `make crossings` (schematic,
+  2026-12-24): codes 20 to 47 (16 to 49 before), 44 at ss, 85 C, 1.08 V and 21 at ff, -40 C,
+  1.32 V. What is left at 85 C between 1.08 and 1.32 V (11 codes at ff, 15 at ss) is the
+  clamp at 1.08 V and the DAC's own headroom there. The systematic gm error at the crossings
+  is -3.2 to +2.2 % (-2.2 to +1.8 % before): M1 now sits nearer the edge of saturation.
+  cal bench at tt: code 25, replica gm error 1.37 %; rf at tt S21 16.35 dB (16.78 before).
+
+## Layout: rule slips met while drawing the core (drawn layout, scratch configurations)
+- Via spacing in arrays (V2.b1 to V4.b1): arrays larger than 3 x 3 need 0.29 um, not 0.22.
+  Fix: every array at 0.30 um.
+- Via enclosure at a strap's end (M2.c1, V2.c1) and under the kit's ptap1 Metal1, which
+  stops 0.13 to 0.16 um short of its diffusion (V1.c). Fix: straps end 0.145 um or more past
+  the last via; tie strips 0.6 um longer than their block.
+- Gaps beside the MIM's TopMetal1 plate (TM1.b): the PCell insets the plate by 0.1 to 0.45 um
+  with its size, and a tab reaching 0.1 um in left a sliver. Fix: tabs overlap the plate by
+  over 1 um, and keep 0.6 um from the MIM edge (MIM.e).
+- The m net split by the replica's Metal2 columns, then shorted to ma and mb by a Via2 array
+  placed by bounding box (LVS). Fix: a Metal3 bridge, vias only where they clear the islands.
+- gi to s coupling of 32.5 fF with the gate bus on Metal2 under the Metal3 s plate. Fix: the
+  bus on Metal1 (11.9 fF).
+- M3's 0.92 um fingers (2.76 um, 3 fingers) left Metal1 0.15 um from the vb track (M1.b).
+  Fix: M3 and M3c 0.07 um lower.
+- Kit loader race: two layout runs at once failed with FileNotFoundError on
+  /tmp/via_stack_code_pre.py (the kit's PCell loader writes its modules under fixed names in
+  the temporary folder). Fix: layout/core_kit.py gives each run its own temporary folder.
+- A folded rppd (the DAC's RPC, 144 um): the PCell's l is per stripe; drawn as b = 3,
+  l = 34.365 um, which LVS reads as 144 um. Its drawn value is 36.6 kOhm against 37.3 kOhm
+  straight (the extracted core simulates the fold).
