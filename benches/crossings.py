@@ -83,33 +83,40 @@ def main(argv):
         rc, log = signoff_sim(cfg, bench, out, CORNERS, at=AT,
                               extra=("--schematic", "-j", cores))
         rows = [m.groups() for m in map(ROW.match, log.splitlines()) if m]
-        lines += [f"## {bench}", ""]
-        if rc != 0 or not rows:
-            lines += [f"failed (exit {rc}); see {out}", ""]
+        sec = [f"## {bench}", ""]
+        if not rows:        # a missed row exits 1 too; no row at all is a failed run
+            sec += [f"failed (exit {rc}); see {out}", ""]
             print(log)
             bad += 1
+            (out / "section.md").write_text("\n".join(sec) + "\n")
             continue
         if bench == "cal":
-            lines += ["| point | code | code_a | code_b | clip | gm error (%) | mark |",
+            sec += ["| point | code | code_a | code_b | clip | gm error (%) | mark |",
                       "|---|---|---|---|---|---|---|"]
             for name, f in collect(out, "cal").items():
                 if "code" not in f:
-                    lines.append(f"| {name} | failed | | | | | see {out}/spec/cal/{name} |")
+                    sec.append(f"| {name} | failed | | | | | see {out}/spec/cal/{name} |")
                     bad += 1
                     continue
                 mark = "out of 9..54" if not 8 < f["code"] < 55 else ""
                 bad += bool(mark)
-                lines.append(f"| {name} | {f['code']:.0f} | {f['code_a']:.0f} | "
+                sec.append(f"| {name} | {f['code']:.0f} | {f['code_a']:.0f} | "
                              f"{f['code_b']:.0f} | {f['clip']:.0f} | "
                              f"{f.get('gm_err_pct', float('nan')):+.2f} | {mark} |")
-            lines.append("")
-        lines += ["| row | verdict over the points (worst) |", "|---|---|"]
+            sec.append("")
+        sec += ["| row | verdict over the points (worst) |", "|---|---|"]
         for name, verdict, net, text in rows:
             bad += verdict == "missed"
-            lines.append(f"| {name} | {verdict} ({net}): {text} |")
-        lines += ["", "| row | point | value |", "|---|---|---|"]
-        lines += [f"| {r} | {w} | {v} |" for r, w, v in read_values(out)]
-        lines.append("")
+            sec.append(f"| {name} | {verdict} ({net}): {text} |")
+        sec += ["", "| row | point | value |", "|---|---|---|"]
+        sec += [f"| {r} | {w} | {v} |" for r, w, v in read_values(out)]
+        sec.append("")
+        (out / "section.md").write_text("\n".join(sec) + "\n")
+    # every bench's latest section (a bench run alone keeps the others' last results)
+    for bench in BENCHES:
+        path = OUT / bench / "section.md"
+        lines += path.read_text().splitlines() if path.is_file() else \
+            [f"## {bench}", "", "not run yet", ""]
     text = "\n".join(lines) + "\n"
     (ROOT / "doc" / "crossings.md").write_text(text)
     print(text)
