@@ -20,7 +20,7 @@ include Makefile.logic
 include Makefile.model
 include Makefile.layout
 
-.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends clean
+.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran clean
 
 all: venv rtl model layout
 
@@ -53,6 +53,9 @@ cal-offset: all
 
 range-ends: all
 	$(PYTHON) benches/range_ends.py
+
+mismatch-tran: all
+	$(PYTHON) benches/mismatch_doc.py tran
 
 clean:
 	rm -rf build

@@ -3,7 +3,8 @@
 
     python3 benches/nowla_bench.py rf     S21, S11, Rollett K, NF after calibration
     python3 benches/nowla_bench.py cal    settling clocks, codes, and the calibrated gm
-    python3 benches/nowla_bench.py mismatch   one mismatch sample: codes, clip, gm error
+    python3 benches/nowla_bench.py mismatch_tran   one mismatch sample of the transient
+                                         calibration: codes, clip, gm error
     python3 benches/nowla_bench.py iip3   two-tone IIP3 after calibration
 
 Run by signoff (signoff/nowla.toml), which sets SIGNOFF_HEADER (models, temperature, vdd),
@@ -31,6 +32,8 @@ import subprocess
 import sys
 import threading
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "meas"))
@@ -324,6 +327,7 @@ MISMATCH_CONTROL = """.option method=gear
 save v(l_done) v(l_clip) v(l_b0) v(l_b1) v(l_b2) v(l_b3) v(l_b4) v(l_b5)
 + v(l_a0) v(l_a1) v(l_a2) v(l_a3) v(l_a4) v(l_a5)
 + v(l_bb0) v(l_bb1) v(l_bb2) v(l_bb3) v(l_bb4) v(l_bb5) v(xtop.s) v(xtop.gi)
++ v(xtop.ga) v(xtop.gb)
 tran 100p $&c_stop 0 1n uic
 let half = $&c_vdd/2
 let nend = length(time) - 1
@@ -345,9 +349,11 @@ echo "code_a = $&code_a"
 echo "code_b = $&code_b"
 echo "clip = $&clip"
 echo "done = $&done"
+let t_rr = $&c_rr
 echo "t_probe = $&t_probe"
+echo "t_rr = $&t_rr"
 set wr_vecnames
-wrdata probe.txt v(xtop.s) v(xtop.gi)
+wrdata probe.txt v(xtop.s) v(xtop.gi) v(xtop.ga) v(xtop.gb)
 .endc
 .end
 """
@@ -374,28 +380,67 @@ def gm_from_probe(path, t_start, f_probe, periods):
     return float(((a_s / z) / (a_g - a_s)).real)
 
 
+def rref_from_step(path, t_step, i_step, window, settle):
+    """The sample's own Rref from a current step i_step driven from ga into gb at t_step:
+    the change of V(gb) - V(ga), each side's time average over `window` (whole periods of
+    the probe tone) ending at t_step and starting `settle` after it, over i_step."""
+    _, vec = meas.read_wrdata(path)
+    t = vec.get("time")
+    va = vec.get("v(xtop.ga)")
+    vb = vec.get("v(xtop.gb)")
+    if t is None or va is None or vb is None:
+        raise BenchError(f"{path}: time, v(xtop.ga) or v(xtop.gb) missing")
+    t = t.real
+    vd = (vb - va).real
+    if not (i_step > 0 and window > 0 and settle >= 0):
+        raise BenchError("the Rref step, window and settling time must be positive")
+
+    def mean(t0, t1):
+        if t0 < t[0] or t1 > t[-1]:
+            raise BenchError(f"{path}: no data from {t0:.4g} to {t1:.4g} s")
+        tt = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
+        vv = np.interp(tt, t, vd)
+        return float(np.sum(0.5 * (vv[1:] + vv[:-1]) * np.diff(tt)) / (t1 - t0))
+
+    before = mean(t_step - window, t_step)
+    after = mean(t_step + settle, t_step + settle + window)
+    return (after - before) / i_step
+
+
 def bench_mismatch(run_dir, inc):
     """One mismatch sample: the calibration by the logic on the sample's transistors (real
     comparator, chop switches, DAC and clipping), powered up as in the cal bench (vdd ramp,
     rst_n 2 us after vdd reaches 1.08 V); then a 2 mV, 100 MHz tone at the input, 800 ns
-    after done is due, gives the core's gm, which is held against N/Rref (Rref from a copy
-    in the same sample)."""
+    after done is due, gives the core's gm, which is held against N/Rref. Rref is this
+    sample's own (the rppd string in nowla_gmref): after the probe, a 100 uA step from ga
+    into gb moves V(gb) - V(ga) by Rref times it (the cascoded source and sink at the
+    string's ends are megohms at DC). The step is read 500 ns after it: the string's ends
+    see shunts through the bias stacks that lower its impedance by 1.7 % at 10 to 100 MHz
+    (an AC sweep at ss_cold: 272.35 ohm from DC to 1 MHz, 267.7 at 10 MHz), settled within
+    a few 50 ns time constants. 10 ns averages (one probe period) take out the probe tone."""
     f_probe = 100e6
     settle = 800e-9
+    i_rr = 100e-6
+    rr_settle = 500e-9
     deck = ("* Nowla: one mismatch sample of the calibration\n" + inc +
             ".param t_rel = {1u*1.08/vdd + 2u}\n"
             f".param t_probe = {{t_rel + 28*25n + {settle:g}}}\n"
-            ".param t_stop = {t_probe + 60n}\n"
+            ".param t_rr = {t_probe + 60n}\n"
+            f".param t_stop = {{t_rr + {rr_settle:g} + 20n}}\n"
             ".csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n.csparam c_probe = {t_probe}\n"
+            ".csparam c_rr = {t_rr}\n"
+            f"Irr xtop.ga xtop.gb dc 0 pwl(0 0 {{t_rr}} 0 {{t_rr + 100p}} {i_rr:g})\n"
             f"Vrf rf_s 0 dc 0 sin(0 2m {f_probe:g} {{t_probe}})\nRsrc rf_s rfin 50\n"
             "Rload rfout 0 50\n"
             + sources(None) + MISMATCH_CONTROL)
     log = run_ngspice(run_dir, "mismatch", deck)
-    f = figures(log, ["code", "code_a", "code_b", "clip", "done", "t_probe"])
+    f = figures(log, ["code", "code_a", "code_b", "clip", "done", "t_probe", "t_rr"])
     if f["done"] != 1:
         raise BenchError("the calibration did not finish (done = 0)")
     gm = gm_from_probe(run_dir / "probe.txt", f["t_probe"] + 30e-9, f_probe, 3)
-    rref = rref_ohm(run_dir, inc)
+    rref = rref_from_step(run_dir / "probe.txt", f["t_rr"], i_rr, 1 / f_probe, rr_settle)
+    if not (gm > 0 and rref > 0):
+        raise BenchError(f"gm {gm:.4g} S or Rref {rref:.4g} ohm not positive")
     out = dict(f)
     out["gm_core_ms"] = gm * 1e3
     out["rref_ohm"] = rref
@@ -440,14 +485,14 @@ wrdata two_tone.txt v(rfout)
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("rf", "cal", "mismatch", "iip3"):
+    if len(argv) != 2 or argv[1] not in ("rf", "cal", "mismatch_tran", "iip3"):
         print(__doc__, file=sys.stderr)
         return 2
     run_dir = Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
     inc = setup(run_dir)
     try:
-        {"rf": bench_rf, "cal": bench_cal, "mismatch": bench_mismatch,
+        {"rf": bench_rf, "cal": bench_cal, "mismatch_tran": bench_mismatch,
          "iip3": bench_iip3}[argv[1]](run_dir, inc)
     except (BenchError, ValueError, OSError) as e:
         print(f"nowla_bench {argv[1]}: {e}", file=sys.stderr)

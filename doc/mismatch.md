@@ -1,69 +1,127 @@
 # Calibration under mismatch at ss_cold
 
 Row gm_mismatch (the specification: at 1.08 V, slow corner, -40 C, with mismatch, the core's
-gm ends within 8 % of N/Rref in at least 38 of 40 seeds). Bench: `mismatch`
-(benches/nowla_bench.py mismatch): the whole IP on the schematic, powered up from 0 V, the
-logic (rtl/nowla_cal.sv through d_cosim) calibrating on the sample's transistors with the real
-comparator, chop switches and DAC; then the core's gm from a 100 MHz probe tone, against
-N/Rref with Rref from a copy in the same sample (its own draw, which adds to the error).
+gm ends within 8 % of N/Rref in at least 38 of 40 seeds, from short DC benches on the
+schematic). signoff runs one sample a run and keeps its mismatch draw across every analysis
+of that run (`signoff help spec`).
 
-Result of the clean-clone CI run (`.ci/run`, 2026-12-24, schematic, fixed seeds 1..40, the
-same netlists as this commit): **40 of 40 seeds within 8 %** (row met), errors from
--3.80 to +2.60 %, as the bench printed them per seed:
+## The row's bench: a DC trim search a sample
 
-| seed | code | code_a | code_b | clip | gm error (%) |
-|---|---|---|---|---|---|
-| 1 | 39 | 39 | 38 | 0 | -1.93 |
-| 2 | 20 | 33 | 6 | 0 | -0.69 |
-| 3 | 48 | 47 | 48 | 0 | -0.12 |
-| 4 | 39 | 51 | 27 | 0 | -1.16 |
-| 5 | 33 | 39 | 26 | 0 | -2.04 |
-| 6 | 38 | 39 | 36 | 0 | +0.92 |
-| 7 | 21 | 16 | 26 | 0 | +1.50 |
-| 8 | 45 | 46 | 43 | 0 | +1.34 |
-| 9 | 21 | 21 | 21 | 0 | -1.15 |
-| 10 | 62 | 63 | 61 | 1 | -0.84 |
-| 11 | 30 | 12 | 47 | 0 | -0.45 |
-| 12 | 41 | 35 | 47 | 0 | +0.24 |
-| 13 | 32 | 20 | 44 | 0 | +0.89 |
-| 14 | 43 | 42 | 43 | 0 | +0.53 |
-| 15 | 27 | 24 | 29 | 0 | -0.85 |
-| 16 | 40 | 34 | 46 | 0 | -0.69 |
-| 17 | 26 | 25 | 27 | 0 | -2.79 |
-| 18 | 28 | 33 | 22 | 0 | +2.60 |
-| 19 | 37 | 41 | 32 | 0 | -0.44 |
-| 20 | 39 | 47 | 31 | 0 | -0.74 |
-| 21 | 33 | 36 | 30 | 0 | -1.23 |
-| 22 | 42 | 21 | 63 | 1 | +1.60 |
-| 23 | 17 | 13 | 21 | 0 | -0.45 |
-| 24 | 37 | 30 | 43 | 0 | +2.00 |
-| 25 | 35 | 33 | 36 | 0 | +0.07 |
-| 26 | 31 | 38 | 24 | 0 | -0.22 |
-| 27 | 42 | 41 | 43 | 0 | -0.26 |
-| 28 | 41 | 30 | 51 | 0 | -1.18 |
-| 29 | 27 | 32 | 22 | 0 | -1.74 |
-| 30 | 27 | 28 | 25 | 0 | +0.16 |
-| 31 | 24 | 30 | 18 | 0 | -3.80 |
-| 32 | 28 | 30 | 25 | 0 | +1.01 |
-| 33 | 43 | 44 | 42 | 0 | -3.00 |
-| 34 | 22 | 24 | 20 | 0 | +0.81 |
-| 35 | 36 | 38 | 34 | 0 | -1.71 |
-| 36 | 33 | 27 | 38 | 0 | +0.52 |
-| 37 | 23 | 21 | 25 | 0 | -0.35 |
-| 38 | 17 | 27 | 6 | 0 | +1.48 |
-| 39 | 28 | 16 | 39 | 0 | +0.13 |
-| 40 | 30 | 29 | 31 | 0 | -2.01 |
+Bench `mismatch` (signoff/nowla.toml): benches/mismatch_dc.py runs the deck
+benches/mismatch/dc_trim.sp once a sample. It lists nowla_iref, nowla_gmref and
+nowla_comparator (simulated as signoff supplies them) and includes the schematic
+cells/nowla_core.spice itself, so the row stays on the schematic once the core is drawn. The
+whole IP (nowla_top with its coils and kit buffers) has the logic's outputs held by DC sources
+at its logic ports. In one ngspice run:
 
-![gm error over the 40 seeds, ss_cold, schematic](mismatch.png)
+1. Comparator offset. At the search's first trial (code 32, chop 0, cal_en 1), a
+   differential current from xb into xa moves v(xa) - v(xb) at the comparator's inputs behind
+   the replica's own loads (RL, CL). Each step is a transient from that operating point with
+   one strobe through nowla_top's kit clock buffer (100 ps edges from 50 ohm, 8 ns to
+   decide). The ends of the +-25 mV range must decide 0 and 1; 11 bisection steps then give
+   the DC v(xa) - v(xb) at which q flips (to 25 uV; one code moves it by about 1 mV).
+2. The search as rtl/nowla_cal.sv does it: six trials a pass from the MSB, each an
+   operating point at the trial code; cmp = 1 when the trial's v(xa) - v(xb) lies above the
+   offset. Pass A (chop 0) keeps a bit when cmp = 0, pass B (chop 1) when cmp = 1;
+   code = (code_a + code_b + 1) >> 1; clip when a pass ends at 0 or 63. The Python step
+   replays the deck's trial records with the same rule and fails unless they give the
+   deck's codes; it also fails unless dV = V(gb) - V(ga) is above 50 mV and within 1 % in
+   every trial (the self-biased reference running in every operating point).
+3. The state after done (final code, cal_en 0, chop 1, strobe low): the core's gm by a
+   100 MHz AC probe from the 50 ohm input, the current in Ls (v(s)/Z(Ls)) against
+   v(gi) - v(s); Cgs draws 0.1 % of the drain current there.
+4. Rref of the same sample: a floating AC current between ga and gb (the ends of the rppd
+   string in nowla_gmref that sets dV = Iref*Rref) at 1 kHz; the cascoded source and sink
+   at the string's ends are megohms. The reading is flat from DC to 1 MHz (below). The bench
+   fails unless the probe reads resistive (|Im| under 0.1 % of Re).
 
-Reading: the needed code spreads from about 17 to 62 at ss_cold (the reference's mismatch,
-sigma(Iu) near 5.4 % at tt). Two seeds had a pass clip (10: pass A at 63 with the need just
-inside the range; 22: pass B at 63), and both still landed within 1.6 %. The passes split by
-up to 42 codes (seed 22), offset and pair mismatch of about 20 % of the current in opposite
-signs in the two passes, which the averaging took out. The high end of the range at
-ss_cold is the margin to watch: ss at 85 C and 1.08 V needs code 49 without mismatch
-(doc/crossings.md).
+It prints code, code_a, code_b, clip, cmp_offset_mv, gm_core_ms, rref_ohm,
+gm_err_pct = 100*(gm*Rref/N - 1) with N = 10, and gm_within_8pct (1 or 0). The search is the
+settled (DC) decision: it leaves out the comparator's noise (an estimate from .noise, row
+cmp_noise) and the settling within a trial clock, which the transient calibration below
+includes.
 
-A first run of this bench, started from an operating point with rst_n released after 100 ns,
-read gm 4 to 11 % high in every seed: pass A ran before the bias had settled (its codes sat
-at 32 and 48). The bench now powers up as the others do (doc/design_notes.md).
+## The transient calibration: a make target
+
+Bench `mismatch_tran` (benches/nowla_bench.py mismatch_tran), run by `make mismatch-tran`:
+the whole IP powered up from 0 V, the logic (rtl/nowla_cal.sv through d_cosim) calibrating
+on the sample's transistors (2.5 to 3 CPU-minutes a sample on the schematic, 5 to 6 on the
+extracted core, on this machine shared with other runs); then the core's gm from a 2 mV,
+100 MHz probe tone, and the sample's own Rref from a 100 uA current step from ga into gb
+after it (the change of V(gb) - V(ga), 10 ns averages, the second 500 ns after the step).
+No row reads it. It simulates what signoff gives for nowla_core (the extracted core once
+drawn; `--schematic` for the schematic).
+
+Why 500 ns: the impedance between ga and gb is Rref only at low frequency. An AC sweep of the
+floating probe at ss_cold (schematic, seed 1, final state) read 272.35 ohm from 1 Hz to
+1 MHz (a DC difference of two operating points at +-50 uA: 272.348 ohm) but 267.7 ohm at
+10 MHz and 266.8 ohm at 100 MHz: the string's ends see shunts through the bias stacks. A
+first cut read the step 10 ns after it and got 268.4 ohm, 1.5 % low.
+
+Cross-check of the two benches (ss_cold, both on the schematic with `--schematic` for the
+transient, seeds 1 and 2; both expand nowla_top alike, and the codes agree): seed 2 gave code_a, code_b, code = 26, 20, 23 in both; seed 1
+gave 52, 47, 50 in the DC search and 53, 48, 51 in the transient (one code, about 0.6 % of
+gm, in each pass). The core's gm at the final code: 37.27 mS (DC, code 50) and 37.50 mS
+(transient, code 51).
+
+Reading of the DC run below (circuit with the cascode bias vc): the final code spreads from 8
+to 52 (median 26), lower than in the transient runs before vc (17 to 62). No pass clipped,
+but three passes came within 5 codes of 0 (seed 31: pass A at 1; seed 7: pass B at 3;
+seed 34: pass A at 5); the passes split by up to 26 codes (seed 38). The comparator offset
+of the 40 samples is -0.60 mV +- 1.09 mV (mean, sigma; input common mode 0.75 to 0.86 V
+at 1.08 V), and dV = Iref*Rref ranges from 90 to 128 mV over the trials (under the plan's 100 mV in
+some seeds, signoff/pending dv_mismatch_ss_cold).
+
+The seed tables below are written by benches/mismatch_doc.py (`python3
+benches/mismatch_doc.py dc` for the DC bench, `make mismatch-tran` for the transient one).
+
+<!-- mismatch begin -->
+## DC trim search (bench mismatch, the row)
+
+Made by `signoff sim signoff/nowla.toml mismatch --corner ss_cold --samples 40 -j 2` (schematic, fixed seeds 1..40, 20.8 min on 2 cores, 63 CPU-s a seed), written here by `python3 benches/mismatch_doc.py dc`.
+
+**40 of 40 seeds within 8 %** (row met: at least 95%); error -0.81 % +- 1.76 % (mean, sigma), worst -4.97 %; 0 runs with a clipped pass; 0 final codes at 0 or 63; 0 failed runs.
+
+| seed | code | code_a | code_b | clip | offset (mV) | gm (mS) | Rref (ohm) | gm error (%) |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 50 | 52 | 47 | 0 | +0.525 | 37.268 | 272.35 | +1.50 |
+| 2 | 23 | 26 | 20 | 0 | -0.232 | 36.811 | 271.95 | +0.11 |
+| 3 | 38 | 35 | 41 | 0 | -0.134 | 35.586 | 273.70 | -2.60 |
+| 4 | 24 | 27 | 20 | 0 | -0.550 | 36.323 | 275.22 | -0.03 |
+| 5 | 22 | 30 | 13 | 0 | -2.356 | 36.371 | 271.04 | -1.42 |
+| 6 | 20 | 19 | 20 | 0 | -0.161 | 36.630 | 274.05 | +0.38 |
+| 7 | 15 | 26 | 3 | 0 | -0.647 | 35.970 | 273.35 | -1.67 |
+| 8 | 46 | 46 | 45 | 0 | -1.575 | 36.183 | 272.54 | -1.39 |
+| 9 | 20 | 16 | 23 | 0 | +1.058 | 36.455 | 273.10 | -0.44 |
+| 10 | 39 | 28 | 49 | 0 | -2.014 | 36.876 | 273.04 | +0.69 |
+| 11 | 38 | 38 | 37 | 0 | -2.014 | 37.901 | 271.81 | +3.02 |
+| 12 | 29 | 33 | 25 | 0 | -0.452 | 35.657 | 271.95 | -3.03 |
+| 13 | 13 | 8 | 17 | 0 | -0.641 | 36.711 | 272.33 | -0.03 |
+| 14 | 40 | 52 | 27 | 0 | +0.183 | 36.555 | 273.05 | -0.19 |
+| 15 | 18 | 14 | 21 | 0 | -2.090 | 35.822 | 273.71 | -1.95 |
+| 16 | 52 | 61 | 43 | 0 | -0.598 | 37.077 | 270.53 | +0.31 |
+| 17 | 15 | 13 | 17 | 0 | -0.601 | 36.529 | 271.20 | -0.94 |
+| 18 | 23 | 27 | 19 | 0 | +0.452 | 35.863 | 271.28 | -2.71 |
+| 19 | 37 | 33 | 41 | 0 | -0.720 | 35.969 | 273.40 | -1.66 |
+| 20 | 35 | 26 | 44 | 0 | -0.452 | 35.920 | 274.17 | -1.52 |
+| 21 | 14 | 10 | 18 | 0 | +2.425 | 35.769 | 272.23 | -2.62 |
+| 22 | 31 | 22 | 39 | 0 | -0.941 | 37.137 | 273.19 | +1.45 |
+| 23 | 21 | 20 | 22 | 0 | -1.674 | 36.279 | 272.41 | -1.17 |
+| 24 | 26 | 27 | 25 | 0 | -1.013 | 35.982 | 274.38 | -1.27 |
+| 25 | 26 | 15 | 37 | 0 | -1.211 | 35.282 | 271.06 | -4.37 |
+| 26 | 28 | 30 | 26 | 0 | -1.233 | 36.911 | 272.35 | +0.53 |
+| 27 | 46 | 55 | 36 | 0 | -0.598 | 37.372 | 272.11 | +1.69 |
+| 28 | 30 | 41 | 19 | 0 | +0.208 | 36.011 | 272.69 | -1.80 |
+| 29 | 24 | 30 | 17 | 0 | +1.135 | 36.597 | 271.50 | -0.64 |
+| 30 | 30 | 25 | 34 | 0 | -1.600 | 37.559 | 272.79 | +2.46 |
+| 31 | 8 | 1 | 15 | 0 | -1.146 | 35.472 | 273.17 | -3.10 |
+| 32 | 19 | 15 | 22 | 0 | -0.013 | 36.546 | 272.39 | -0.45 |
+| 33 | 38 | 28 | 48 | 0 | +0.305 | 36.459 | 272.88 | -0.51 |
+| 34 | 9 | 5 | 12 | 0 | +0.583 | 36.649 | 272.82 | -0.01 |
+| 35 | 32 | 29 | 34 | 0 | -2.795 | 36.406 | 272.61 | -0.75 |
+| 36 | 24 | 21 | 27 | 0 | -2.357 | 34.722 | 273.68 | -4.97 |
+| 37 | 19 | 18 | 19 | 0 | +0.669 | 35.513 | 270.84 | -3.82 |
+| 38 | 23 | 36 | 10 | 0 | -1.477 | 37.113 | 271.91 | +0.92 |
+| 39 | 31 | 31 | 31 | 0 | -0.281 | 36.578 | 271.02 | -0.87 |
+| 40 | 27 | 29 | 25 | 0 | -0.134 | 36.831 | 272.74 | +0.45 |
+<!-- mismatch end -->
