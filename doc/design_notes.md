@@ -240,3 +240,16 @@ Each entry names the run that showed it (schematic simulations unless said other
 - A folded rppd (the DAC's RPC, 144 um): the PCell's l is per stripe; drawn as b = 3,
   l = 34.365 um, which LVS reads as 144 um. Its drawn value is 36.6 kOhm against 37.3 kOhm
   straight (the extracted core simulates the fold).
+
+## The calibration clips at ss, 85 C, 1.08 V with bcs passives (make crossings)
+- Seen: `make crossings` (cal bench, schematic, 2026-12-24): code 63 in both passes, clip 1,
+  gm error -2.30 %, at ss, 85 C, 1.08 V with bcs resistors and capacitors; the same point with
+  wcs passives gives code 44, and the other 30 points 20 to 47.
+- Cause, by held-code DC runs (build/dev/l1v, schematic): with bcs passives Rref is 10 % low,
+  so the target N/Rref is 44.4 mS (36.3 mS with wcs). The DAC unit follows Rref's corner
+  (+30 % current at a code), but the core's gm rises only 8 to 10 % with it: 32.9 / 37.0 /
+  39.9 / 42.0 mS at codes 8 / 24 / 40 / 56 (wcs: 29.4 / 33.5 / 36.8 / 39.4). At 1.08 V vc is
+  held near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS (0.36 to 0.30 V
+  over the codes): M1 nears triode and its gm saturates. The need lies past code 63.
+- Fix: none yet. It is headroom at 1.08 V on the slow, hot corner with low resistors, which
+  the locked corners do not combine; listed on signoff/pending (crossings).
