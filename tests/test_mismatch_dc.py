@@ -1,0 +1,225 @@
+"""Tests of benches/mismatch_dc.py, the measurement of the gm_mismatch row's DC trim search:
+the logic's search rule, the final code and clip, the gm error, the replay of the deck's
+trials, and the parsing of the deck's log (a missing or garbled figure fails)."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import mismatch_dc as md  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "mismatch_dc_trim.log"
+
+
+# ---- the search rule of rtl/nowla_cal.sv ----
+
+@pytest.mark.parametrize("need", [0, 1, 17, 37, 62, 63])
+def test_pass_a_finds_the_largest_code_not_above_target(need):
+    # chop 0: cmp = 1 means gm above target, so the bit is cleared
+    code, tried = md.sar_pass(lambda c: int(c > need), chop=0)
+    assert code == need
+    assert tried[0] == 32 and len(tried) == 6
+
+
+@pytest.mark.parametrize("need", [0, 1, 17, 37, 62, 63])
+def test_pass_b_keeps_a_bit_on_cmp_1(need):
+    # chop 1: cmp = 1 means gm below target, so the bit is kept
+    code, _ = md.sar_pass(lambda c: int(c <= need), chop=1)
+    assert code == need
+
+
+def test_swapped_sign_runs_to_the_wrong_end():
+    # pass A fed pass B's sense walks to 0 and pass B fed pass A's walks to 0 too: a
+    # swapped decision sign cannot pass unseen
+    assert md.sar_pass(lambda c: int(c <= 37), chop=0)[0] == 0
+    assert md.sar_pass(lambda c: int(c > 37), chop=1)[0] == 0
+
+
+def test_trial_order_known():
+    # need 37 = 0b100101: 32 kept, 48 cleared, 40 cleared, 36 kept, 38 cleared, 37 kept
+    _, tried = md.sar_pass(lambda c: int(c > 37), chop=0)
+    assert tried == [32, 48, 40, 36, 38, 37]
+
+
+def test_decision_must_be_binary():
+    with pytest.raises(md.MeasureError):
+        md.sar_pass(lambda c: 0.5, chop=0)
+
+
+# ---- final code and clip ----
+
+def test_final_code_rounds_up_the_mean_in_both_orders():
+    assert md.final_code(20, 27) == (24, 0)
+    assert md.final_code(27, 20) == (24, 0)
+    assert md.final_code(26, 20) == (23, 0)
+    assert md.final_code(20, 26) == (23, 0)
+
+
+def test_clip_at_either_end_in_either_pass():
+    assert md.final_code(0, 40) == (20, 1)
+    assert md.final_code(40, 0) == (20, 1)
+    assert md.final_code(63, 10) == (37, 1)
+    assert md.final_code(10, 63) == (37, 1)
+    assert md.final_code(63, 63) == (63, 1)
+    assert md.final_code(1, 62) == (32, 0)
+
+
+@pytest.mark.parametrize("bad", [-1, 64, 2.5])
+def test_final_code_out_of_range_fails(bad):
+    with pytest.raises(md.MeasureError):
+        md.final_code(bad, 30)
+
+
+# ---- gm error against N/Rref ----
+
+def test_gm_error_known_answers():
+    assert md.gm_error_pct(0.040, 250.0) == pytest.approx(0.0, abs=1e-12)
+    assert md.gm_error_pct(0.0412, 250.0) == pytest.approx(3.0, rel=1e-9)
+    assert md.gm_error_pct(0.0388, 250.0) == pytest.approx(-3.0, rel=1e-9)
+    # a factor of 2 in gm or in Rref is +100 %, not within any band
+    assert md.gm_error_pct(0.080, 250.0) == pytest.approx(100.0, rel=1e-9)
+    assert md.gm_error_pct(0.040, 500.0) == pytest.approx(100.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("gm,rref", [(-0.04, 250.0), (0.04, -250.0), (0.0, 250.0),
+                                     (float("nan"), 250.0), (0.04, float("inf"))])
+def test_gm_error_rejects_impossible_inputs(gm, rref):
+    with pytest.raises(md.MeasureError):
+        md.gm_error_pct(gm, rref)
+
+
+# ---- the deck's log ----
+
+def synthetic_log(need=40.3, vos=0.5e-3, lsb=1e-3, gm=0.0412, rref=250.0, code=None,
+                  flip=None, bad=0, rref_im=0.0, drop=None, extra="", dv_of=None):
+    """A log as the deck echoes it, for replica differentials that cross at `need`:
+    v(xa) - v(xb) rises with the code in pass A and falls with it in pass B."""
+    lines = []
+    trials = []
+    result = []
+    for chop in (0, 1):
+        sign = 1 if chop == 0 else -1
+
+        def cmp_of(c, chop=chop, sign=sign):
+            vd = sign * (c - need) * lsb
+            cmp = int(vd > vos)
+            if flip == (chop, c):
+                cmp = 1 - cmp
+            dv = 0.105 if dv_of is None else dv_of(chop, c)
+            trials.append(f"trial pass={chop} code={c} vd={vd:.9g} cmp={cmp} dv={dv:.9g}")
+            return cmp
+
+        result.append(md.sar_pass(cmp_of, chop)[0])
+    fin, clip = md.final_code(*result)
+    figs = {"cmp_cm_v": 0.85, "offset_slope_ohm": 860.0, "cmp_offset_v": vos, "cmp_offset_res_v": 3e-6, "code_a": result[0],
+            "code_b": result[1], "code": fin if code is None else code, "clip": clip,
+            "gm_core_s": gm, "rref_ohm": rref, "rref_imag_ohm": rref_im, "deck_bad": bad}
+    lines += ["bisect vd=-0.025 q=0", "bisect vd=0.025 q=1"] + trials
+    lines += [f"{k} = {v:.9g}" for k, v in figs.items() if k != drop]
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_known_sample():
+    # pass A: cmp = 1 above code 40.8 -> 40; pass B: cmp = 1 below 39.8 -> 39; mean 40
+    out = md.figures(synthetic_log())
+    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (40, 39, 40, 0)
+    assert out["cmp_offset_mv"] == pytest.approx(0.5)
+    assert out["gm_core_ms"] == pytest.approx(41.2)
+    assert out["gm_err_pct"] == pytest.approx(3.0, rel=1e-6)
+    assert out["gm_within_8pct"] == 1
+
+
+def test_offset_sign_moves_the_passes_apart():
+    # a negative offset moves pass A up and pass B down by the same codes
+    out = md.figures(synthetic_log(vos=-2.5e-3))
+    assert (out["code_a"], out["code_b"], out["code"]) == (37, 42, 40)
+    out = md.figures(synthetic_log(vos=2.5e-3))
+    assert (out["code_a"], out["code_b"], out["code"]) == (42, 37, 40)
+
+
+def test_within_band_both_signs():
+    assert md.figures(synthetic_log(gm=0.0431))["gm_within_8pct"] == 1    # +7.75 %
+    assert md.figures(synthetic_log(gm=0.0369))["gm_within_8pct"] == 1    # -7.75 %
+    assert md.figures(synthetic_log(gm=0.0433))["gm_within_8pct"] == 0    # +8.25 %
+    assert md.figures(synthetic_log(gm=0.0367))["gm_within_8pct"] == 0    # -8.25 %
+
+
+def test_clipped_sample():
+    out = md.figures(synthetic_log(need=70.0))
+    assert (out["code_a"], out["code_b"], out["clip"]) == (63, 63, 1)
+
+
+def test_decision_against_the_offset_is_checked():
+    with pytest.raises(md.MeasureError, match="cmp"):
+        md.figures(synthetic_log(flip=(1, 32)))
+
+
+def test_lost_or_moving_reference_fails():
+    # one operating point with the self-biased reference off, or dV moving by 2 %
+    with pytest.raises(md.MeasureError, match="reference"):
+        md.figures(synthetic_log(dv_of=lambda chop, c: 1e-4 if (chop, c) == (1, 48) else 0.105))
+    with pytest.raises(md.MeasureError, match="reference"):
+        md.figures(synthetic_log(dv_of=lambda chop, c: 0.105 * (1 + 0.02 * chop)))
+    assert md.figures(synthetic_log(dv_of=lambda chop, c: 0.105 * (1 + 0.002 * chop)))
+
+
+def test_deck_code_must_match_the_replay():
+    with pytest.raises(md.MeasureError, match="replay"):
+        md.figures(synthetic_log(code=41))
+
+
+def test_deck_failure_flag_fails():
+    with pytest.raises(md.MeasureError):
+        md.figures(synthetic_log(bad=1))
+
+
+def test_capacitive_rref_probe_fails():
+    with pytest.raises(md.MeasureError, match="Rref"):
+        md.figures(synthetic_log(rref_im=5.0))
+
+
+@pytest.mark.parametrize("name", md.DECK_FIGS)
+def test_missing_figure_fails(name):
+    with pytest.raises(md.MeasureError, match=name):
+        md.figures(synthetic_log(drop=name))
+
+
+def test_garbled_and_repeated_figures_fail():
+    text = synthetic_log().replace("gm_core_s = 0.0412", "gm_core_s = 0.04l2")
+    with pytest.raises(md.MeasureError):
+        md.figures(text)
+    text = synthetic_log().replace("rref_ohm = 250", "rref_ohm = nan")
+    with pytest.raises(md.MeasureError):
+        md.figures(text)
+    with pytest.raises(md.MeasureError, match="twice"):
+        md.figures(synthetic_log(extra="code = 40\n"))
+
+
+def test_missing_or_garbled_trial_fails():
+    text = synthetic_log()
+    lines = text.splitlines()
+    first = next(i for i, ln in enumerate(lines) if ln.startswith("trial pass=1"))
+    with pytest.raises(md.MeasureError):
+        md.figures("\n".join(lines[:first] + lines[first + 1:]))
+    with pytest.raises(md.MeasureError):
+        md.figures(text.replace("trial pass=0 code=32 vd=", "trial pass=0 code=32 vd=x"))
+    with pytest.raises(md.MeasureError):
+        md.figures("")
+
+
+def test_recorded_deck_log():
+    # the deck's own echo lines from a run at ss_cold (schematic, sample 2), kept as a case
+    out = md.figures(CASE.read_text())
+    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (26, 20, 23, 0)
+    assert out["cmp_offset_mv"] == pytest.approx(-0.232368, rel=1e-5)
+    assert out["gm_err_pct"] == pytest.approx(100 * (0.036811 * 271.952 / 10 - 1), abs=2e-3)
+
+
+def test_without_signoff_the_bench_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert md.main() == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

@@ -72,6 +72,11 @@ of the 40 samples is -0.60 mV +- 1.09 mV (mean, sigma; input common mode 0.75 to
 at 1.08 V), and dV = Iref*Rref ranges from 90 to 128 mV over the trials (under the plan's 100 mV in
 some seeds, signoff/pending dv_mismatch_ss_cold).
 
+The transient run below (`make mismatch-tran`, extracted core) was stopped after 22 of its
+40 seeds for time (5 to 6 CPU-minutes a seed); its seed 11 ended at code 6 (pass B at 3),
+under the code 8 that the crossings runs mark. Its seeds are not the DC run's draws (the
+extracted core has other devices), so the two tables are compared as spreads, not seed by seed.
+
 The seed tables below are written by benches/mismatch_doc.py (`python3
 benches/mismatch_doc.py dc` for the DC bench, `make mismatch-tran` for the transient one).
 
@@ -125,3 +130,36 @@ Made by `signoff sim signoff/nowla.toml mismatch --corner ss_cold --samples 40 -
 | 39 | 31 | 31 | 31 | 0 | -0.281 | 36.578 | 271.02 | -0.87 |
 | 40 | 27 | 29 | 25 | 0 | -0.134 | 36.831 | 272.74 | +0.45 |
 <!-- mismatch end -->
+
+<!-- mismatch_tran begin -->
+## Transient calibration (bench mismatch_tran, make mismatch-tran)
+
+Made by `signoff sim signoff/nowla.toml mismatch_tran --corner ss_cold --samples 40 -j 2` (the extracted nowla_core, fixed seeds), stopped after 22 of 40 seeds had finished; written here by `python3 benches/mismatch_doc.py tran --collect`.
+
+**22 of 22 seeds within 8 %** (a stopped run, no verdict: at least 95%); error -1.18 % +- 1.23 % (mean, sigma), worst -3.18 %; 0 runs with a clipped pass; 0 final codes at 0 or 63; 0 failed runs.
+
+| seed | code | code_a | code_b | clip | gm (mS) | Rref (ohm) | gm error (%) |
+|---|---|---|---|---|---|---|---|
+| 1 | 26 | 28 | 24 | 0 | 36.578 | 273.25 | -0.05 |
+| 2 | 23 | 24 | 22 | 0 | 35.980 | 271.17 | -2.43 |
+| 3 | 32 | 33 | 31 | 0 | 36.668 | 273.35 | +0.23 |
+| 4 | 33 | 30 | 36 | 0 | 36.185 | 271.60 | -1.72 |
+| 5 | 33 | 41 | 25 | 0 | 36.169 | 274.40 | -0.75 |
+| 6 | 32 | 24 | 39 | 0 | 36.896 | 272.24 | +0.44 |
+| 7 | 21 | 24 | 17 | 0 | 36.563 | 273.06 | -0.16 |
+| 8 | 24 | 19 | 28 | 0 | 36.493 | 273.68 | -0.13 |
+| 9 | 22 | 19 | 24 | 0 | 35.392 | 273.56 | -3.18 |
+| 10 | 29 | 33 | 24 | 0 | 36.718 | 271.48 | -0.32 |
+| 11 | 6 | 8 | 3 | 0 | 36.150 | 273.46 | -1.14 |
+| 12 | 17 | 19 | 14 | 0 | 35.623 | 273.77 | -2.47 |
+| 13 | 17 | 25 | 9 | 0 | 36.406 | 273.20 | -0.54 |
+| 14 | 12 | 12 | 12 | 0 | 35.900 | 273.19 | -1.93 |
+| 15 | 8 | 9 | 7 | 0 | 35.839 | 272.48 | -2.35 |
+| 16 | 21 | 17 | 25 | 0 | 36.005 | 272.26 | -1.97 |
+| 17 | 32 | 27 | 36 | 0 | 36.692 | 272.34 | -0.07 |
+| 18 | 34 | 43 | 24 | 0 | 35.457 | 274.00 | -2.85 |
+| 19 | 41 | 51 | 31 | 0 | 36.642 | 275.41 | +0.92 |
+| 20 | 13 | 14 | 12 | 0 | 36.341 | 273.10 | -0.75 |
+| 21 | 13 | 16 | 9 | 0 | 35.888 | 274.19 | -1.60 |
+| 22 | 32 | 39 | 25 | 0 | 35.641 | 272.06 | -3.04 |
+<!-- mismatch_tran end -->
