@@ -5,9 +5,10 @@
 #                   logic, a 5.5 GHz tone), printing the code and the gain
 #   make check      the tests: unit tests, then `signoff run` on every configuration in signoff/
 #   make sizing     the inversion-coefficient sizing tables (doc/sizing.md), not a CI row
-#   make crossings  the cal bench at the crossings of the specification's ranges, not a CI row
+#   make crossings  each block's shortest bench at the crossings of the ranges (doc/crossings.md), not a CI row
 #   make cal-offset the calibration with one comparator input shifted by +-5 mV, not a CI row
 #   make range-ends the mismatch bench, 40 seeds at each end of the ranges (doc/range_ends.md), not a CI row
+#   make mismatch-200 the mismatch bench, 200 seeds at ss_cold (doc/mismatch_200.md), not a CI row
 # The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
 
 VENV    := build/venv
@@ -20,7 +21,7 @@ include Makefile.logic
 include Makefile.model
 include Makefile.layout
 
-.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran clean
+.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran mismatch-200 clean
 
 all: venv rtl model layout
 
@@ -53,6 +54,9 @@ cal-offset: all
 
 range-ends: all
 	$(PYTHON) benches/range_ends.py
+
+mismatch-200: all
+	$(PYTHON) benches/mismatch_200.py
 
 mismatch-tran: all
 	$(PYTHON) benches/mismatch_doc.py tran

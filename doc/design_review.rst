@@ -160,14 +160,24 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
    * - L4
      - CI time: the 40 transient mismatch seeds take about 100 of 129 CPU-minutes.
      - moderate
-     - not done yet: the mismatch row as a short DC trim search per sample, the transient
-       run as a make target.
-     - open (signoff/pending: mismatch_dc).
+     - the mismatch row is a DC trim search, one ngspice run a sample
+       (benches/mismatch/dc_trim.sp, benches/mismatch_dc.py): the sample's comparator
+       offset by bisection with its own strobe, then the search of rtl/nowla_cal.sv over
+       held codes by operating points, replayed in Python against the RTL's rule; the bench
+       lists no nowla_core and includes the schematic, so the row stays there. The
+       transient run is ``make mismatch-tran``.
+     - 40 seeds at ss_cold (schematic, 2026-12-24, doc/mismatch.md): 40 of 40 within 8 %,
+       -0.81 +- 1.76 %, worst -4.97 %, about 62 CPU-s a seed; seeds 1 and 2 gave the
+       transient bench's codes within one code; tests/test_mismatch_dc.py. The transient
+       40-seed run was stopped at 22 seeds (all within 8 %).
    * - L5
      - the mismatch bench judges gm against a copy of Rref with its own mismatch draw.
      - moderate
-     - not done yet: with the DC bench, the sample's own Rref measured in the same run.
-     - open (signoff/pending: mismatch_dc).
+     - the DC bench reads the sample's own Rref in the same run (a floating AC current
+       between ga and gb at 1 kHz, checked resistive); the transient bench reads it from a
+       step 500 ns long. The cal bench still judges against its own copy (no mismatch
+       there, so the copy is the same resistor).
+     - tests/test_mismatch_dc.py; doc/mismatch.md.
    * - L6
      - a clone under a path with capitals: ngspice lowercases d_cosim's path, the
        co-simulator loads with 0 ports, done never rises, and the bench fails with a

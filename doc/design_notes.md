@@ -253,3 +253,13 @@ Each entry names the run that showed it (schematic simulations unless said other
   over the codes): M1 nears triode and its gm saturates. The need lies past code 63.
 - Fix: none yet. It is headroom at 1.08 V on the slow, hot corner with low resistors, which
   the locked corners do not combine; listed on signoff/pending (crossings).
+
+## The DC mismatch bench: Rref read too fast, and vectors lost between analyses
+- Seen: a current step between ga and gb read 10 ns after it gave Rref = 268.4 ohm, while an
+  AC sweep gives 272.35 ohm flat from DC to 1 MHz and 267.7 ohm at 10 MHz (one sample,
+  ss_cold, schematic). Cause: the bias stacks shunt the string's ends at high frequency.
+  Fix: the DC bench reads Rref with a 1 kHz AC current, the transient bench 500 ns after its
+  step.
+- Seen: the search's .control loop echoed "&code: no such variable". Cause: a vector made
+  by `let` belongs to one plot and is gone after the next analysis. Fix: the search state
+  lives in `set` variables.
