@@ -143,9 +143,14 @@ minutes aimed at (an earlier one, with two other simulations sharing the cores, 
 and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
 to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
 
-Other targets (not CI rows; their results are recorded in doc/): `make layout` (the drawn core's GDS, also built by `make`), `make sizing` (the
-inversion-coefficient tables, doc/sizing.md), `make crossings`, `make cal-offset`, `make range-ends` (the mismatch bench with 40 seeds at
-ss, 85 C, 1.08 V and at ff, -40 C, 1.32 V; written, its 80-seed run not made yet), `make flow`.
+Other targets (not CI rows; their results are recorded in doc/ with their commands):
+`make layout` (the drawn core's GDS, also built by `make`), `make layout-png`
+(doc/layout.png), `make sizing` (doc/sizing.md), `make crossings` (each block's shortest
+bench at the crossings of the ranges, doc/crossings.md), `make cal-offset`,
+`make range-ends` (the DC mismatch bench with 40 seeds at ss, 85 C, 1.08 V and at ff, -40 C,
+1.32 V, doc/range_ends.md), `make mismatch-200` (200 seeds at ss_cold,
+doc/mismatch_200.md), `make mismatch-tran` (the transient mismatch bench: power-up and the
+logic in Icarus, 40 seeds, doc/mismatch.md), `make flow`.
 
 ## Layout of the repository
 
