@@ -28,7 +28,9 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
        shifted by +-5 mV, ss_cold and tt/1.08 V: the passes split by 12 and 9 codes, their
        mean lands at 35 and 34 (36 unshifted at ss_cold), gm error -1.3 and -0.4 %;
-       doc/cal_offset.md). The 200-seed run is not built (signoff/pending).
+       doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 199 of 200
+       within 8 % (-1.07 +- 1.51 %, worst -4.97 %), 2 clipped passes, one seed failed to
+       converge (signoff/pending: mismatch_200; doc/mismatch_200.md).
    * - R2
      - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
        needed 145 of 127 units.

@@ -263,3 +263,12 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Seen: the search's .control loop echoed "&code: no such variable". Cause: a vector made
   by `let` belongs to one plot and is gone after the next analysis. Fix: the search state
   lives in `set` variables.
+
+## A mismatch seed with no operating point (make mismatch-200)
+- Seen: seed 48 of 200 at ss_cold (DC mismatch bench, schematic, 2026-12-24) stopped with
+  "Transient op failed, timestep too small; trouble with node cmp" in the comparator's
+  offset bisection; the other 199 ran.
+- Cause: not found yet; the comparator's latch output node, in the operating point that
+  starts one of the bisection's short transients.
+- Fix: none yet (signoff/pending: mismatch_200). The seed is counted as failed, not as
+  met.
