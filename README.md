@@ -31,55 +31,65 @@ mirror, so that M1, the replica and M3 share one drain voltage at any supply abo
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of this design (`bash .ci/run` in a fresh
-clone with an empty HOME, 2026-12-24: `signoff run signoff/nowla.toml` ended **SIGNOFF OPEN**,
-exit 0, in 1843 s on 8 cores, 160 min of CPU) on the **schematic** netlists. A later
-clean-clone run of the commit that begins the layout (a clone in a folder named Nowla_clone,
-empty HOME, 2026-12-24) gave the same figures to the printed digits, SIGNOFF OPEN for
-signoff/nowla.toml and for signoff/nowla_core.toml, exit 0, in 2517 s, with two other
-simulations sharing the 8 cores; the figures are with the kit's
-junction areas and estimated wire loads. The core is **not drawn in full yet**, so none of these is
-an extracted-layout figure, and the verdict stays open on purpose until it is
-(signoff/pending). Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff,
-1.32 V, 85 C) unless a corner is named.
+Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone with
+an empty HOME, 2026-12-24, commit "200 seeds at ss_cold on the DC mismatch bench"): its
+`signoff run signoff/nowla.toml` met all 24 rows (spec: 24 of 24, 1849 s). Source: **extracted**
+is the drawn core (nowla_core: layout/, Magic extraction, capacitance only) with nowla_iref,
+nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route loads) as schematics;
+**schematic** is every cell from cells/. (signoff's tables label a row "schematic" whenever a
+listed cell has no layout, so they say "schematic" for the extracted-core rows too; the run
+folders' netlists show which.) That run stopped at its goals check, which measured no core area
+in this configuration of kind models: the area, DRC, LVS and the layout fault now sit in
+signoff/nowla_core.toml, and CI was run again on the commit that moved them (the
+CI time paragraph below). Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C;
+ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
 
-| row | limit | result (schematic) | where / range |
-|---|---|---|---|
-| S21 at 5.5 GHz, after calibration | >= 10 dB | 16.78 dB | tt (16.78 .. 16.86) |
-| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.10 dB | ff_hot (1.55 .. 2.10) |
-| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -16.16 dB | ff_hot |
-| least Rollett K, 1 to 15 GHz | > 1 | 17.5 | ff_hot |
-| clocks from reset release to the final code | <= 64 | 27 | ff_hot (26 .. 27) |
-| replica gm error, \|gm*R - 1\| | <= 5 % | 1.04 % | tt (codes 24, 36, 18 at tt, ss_cold, ff_hot) |
-| gm within 8 % after calibration, 40 mismatch seeds | >= 38 of 40 | 40 of 40 | ss_cold (-3.8 .. +2.6 %, doc/mismatch.md) |
-| supply power after calibration | <= 25 mW | 12.31 mW | tt |
-| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 16.72 dB | tt |
-| the same at every corner (function) | >= 10 dB | 16.71 dB | ff_hot (16.71 .. 16.80) |
-| reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.19 dB | ff_hot (0.17 .. 0.19) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 16.57 dB | tt |
-| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | Icarus |
-| flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | OpenROAD, ihp-sg13g2 |
-| stretch: two-tone IIP3 | >= -12 dBm | -8.42 dBm | tt |
+| row | limit | result | source | where / range |
+|---|---|---|---|---|
+| S21 at 5.5 GHz, after calibration | >= 10 dB | 15.92 dB | extracted | ss_cold (15.92 .. 16.24) |
+| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.23 dB | extracted | ff_hot (1.70 .. 2.23) |
+| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -13.17 dB | extracted | ss_cold |
+| least Rollett K, 1 to 15 GHz | > 1 | 12.9 | extracted | tt |
+| clocks from reset release to the final code | <= 64 | 27 | extracted | ff_hot (26 .. 27) |
+| replica gm error, \|gm*R - 1\| | <= 5 % | 2.95 % | extracted | ss_cold (codes 25 at tt) |
+| gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-0.81 +- 1.76 %, worst -4.97 %, doc/mismatch.md) |
+| supply power after calibration | <= 25 mW | 12.72 mW | extracted | tt |
+| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 15.80 dB | extracted | tt |
+| the same at every corner (function) | >= 10 dB | 15.79 dB | extracted | ss_cold (15.79 .. 16.13) |
+| reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | schematic | all corners |
+| model S21 against the transistors | <= 0.5 dB | 0.32 dB | extracted | ss_cold (0.31 .. 0.32) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.90 dB | extracted | ss_cold |
+| logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | Icarus |
+| flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | RTL | OpenROAD, ihp-sg13g2 |
+| stretch: two-tone IIP3 | >= -12 dBm | -7.92 dBm | extracted | tt |
 
-The project's own rows (same run): the comparator decides +-1 mV correctly at common modes
-0.7 to 1.05 V at every corner; its input noise is 328 uV at most (an estimate from .noise,
-ss_cold; limit 500 uV); V(vb) moves by at most 85 uV 100 ns after cal_en falls (ff_hot; limit
-110 uV, 0.1 LSB); the bias and calibration blocks draw 0.846 mW after calibration at tt (limit
-1 mW); the held code's static state equals the end of the calibration run within 2 uV. The
-three planted faults (tests/faults/: a replica resistor, a follower capacitor, the logic's
-chop polarity) were each caught. The model figures are the Verilog-A model's (OpenVAF)
-against the schematic transistors.
+The drawn core alone (signoff/nowla_core.toml, `signoff run` from /work/main on the commit
+that moved the area there, 2026-12-24, SIGNOFF PASS): 0 DRC errors, LVS match, extraction,
+58,282 um2 (goal 250,000), LU.b distance 13.9 um (limit 20), 0 wide-line space violations,
+and its layout fault caught by LVS.
 
-![S-parameters and Rollett K after calibration, schematic](doc/sparams.png)
+The project's own rows (the same CI run, schematic blocks): the comparator decides +-1 mV
+correctly at every corner; its input noise is 328 uV at most (ss_cold; limit 500 uV); V(vb)
+moves by at most 87 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bias and
+calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the held code's static
+state equals the end of the calibration run within 3 uV. The faults (tests/faults/: one of
+Iref''s mirror devices left out, the drain coil mistyped, the logic's chop polarity, and a
+layout slip) were each shown caught on a patched copy (doc/design_review.rst, L2); in CI
+they are judged by the second run named below. The model figures are the Verilog-A model's
+(OpenVAF) fitted to and compared with the extracted core.
 
-(The plots: the same CI run's rf and mismatch benches, schematic, drawn by
-tools/plot_results.py.)
+![S-parameters and Rollett K after calibration, extracted core](doc/sparams.png)
 
-Runs outside CI, schematic: `make cal-offset` (one comparator input shifted by +-5 mV: the
-two passes split by 9 to 12 codes and the final gm stays within -1.3 %, doc/cal_offset.md);
-`make crossings` (codes 16 to 49 at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, doc/crossings.md);
-doc/mismatch.md (the mismatch seeds); doc/sizing.md (`make sizing`).
+(The plot: the same CI run's rf bench on the extracted core, drawn by tools/plot_results.py.)
+
+Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
+bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against
+them, schematic: codes 20 to 47 except one clipped point at ss, 85 C, 1.08 V with bcs
+passives; doc/crossings.md); `make range-ends` (40 seeds at each end of the ranges, DC
+mismatch bench, schematic: 40 of 40 within 8 % at both ends, 5 clipped passes at ss, 85 C,
+1.08 V; doc/range_ends.md); `make mismatch-200` (199 of 200 within 8 %, one seed without an
+operating point; doc/mismatch_200.md); `make cal-offset` (doc/cal_offset.md); doc/sizing.md
+(`make sizing`). The open items, with their best figures, are on signoff/pending.
 
 ## Layout
 
