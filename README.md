@@ -40,8 +40,9 @@ nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route loads) as
 listed cell has no layout, so they say "schematic" for the extracted-core rows too; the run
 folders' netlists show which.) That run stopped at its goals check, which measured no core area
 in this configuration of kind models: the area, DRC, LVS and the layout fault now sit in
-signoff/nowla_core.toml, and CI was run again on the commit that moved them (the
-CI time paragraph below). Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C;
+signoff/nowla_core.toml, and a second clean-clone CI run on the commit that moved them
+ended SIGNOFF PASS on both configurations (the CI time paragraph below), with the
+same 24 rows met. Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C;
 ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
 
 | row | limit | result | source | where / range |
@@ -74,8 +75,8 @@ moves by at most 87 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bi
 calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the held code's static
 state equals the end of the calibration run within 3 uV. The faults (tests/faults/: one of
 Iref''s mirror devices left out, the drain coil mistyped, the logic's chop polarity, and a
-layout slip) were each shown caught on a patched copy (doc/design_review.rst, L2); in CI
-they are judged by the second run named below. The model figures are the Verilog-A model's
+layout slip) were each shown caught on a patched copy (doc/design_review.rst, L2); in the
+second CI run named below all four were caught (faults 3 of 3 and 1 of 1). The model figures are the Verilog-A model's
 (OpenVAF) fitted to and compared with the extracted core.
 
 ![S-parameters and Rollett K after calibration, extracted core](doc/sparams.png)
@@ -146,12 +147,12 @@ Two commands do all the set-up on a fresh machine:
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
-HOME, `git clone . /tmp/x && bash .ci/run`, 2026-12-24) took 1613 s on 8 cores, inside the 30
-minutes aimed at (an earlier one, with two other simulations sharing the cores, 2517 s). The first clean-clone CI run took
-1843 s on this machine's 8 cores (a second one, on the commit that recorded these results,
-1853 s, also SIGNOFF OPEN with the same rows met) (160 min of CPU: the 40 mismatch seeds, about 2.5 min each,
-and the faults' reruns dominate). On a 2-core machine the same CPU time would take some 80
-to 90 minutes (an estimate from the CPU time, not run), inside CI's 120.
+HOME, `git clone . /tmp/ci && bash .ci/run`, 2026-12-24, commit "Longest benches listed
+first", with the core drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 24 of 24, faults 3 of 3) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the layout fault), exit 0, in 2349 s on 8 cores, over the
+30 minutes aimed at: its spec check alone took 1679 s, as the extracted core's transients
+(rf, cal, whole, model, power; iip3 about 18 min) run two to three times longer than the
+schematic's did (the schematic-only run before the core was drawn took 1613 s). On a
+2-core machine this would take well over an hour (an estimate from the CPU time, not run).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`
