@@ -81,7 +81,8 @@ second CI run named below all four were caught (faults 3 of 3 and 1 of 1). The m
 
 ![S-parameters and Rollett K after calibration, extracted core](doc/sparams.png)
 
-(The plot: the same CI run's rf bench on the extracted core, drawn by tools/plot_results.py.)
+(The plot: the same CI run's rf bench on the extracted core, drawn by tools/plot_results.py,
+which also drew doc/mismatch.png from that run's 40 DC mismatch seeds, schematic.)
 
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
 bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against

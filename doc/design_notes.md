@@ -272,3 +272,20 @@ Each entry names the run that showed it (schematic simulations unless said other
   starts one of the bisection's short transients.
 - Fix: none yet (signoff/pending: mismatch_200). The seed is counted as failed, not as
   met.
+
+## Sign-off configuration slips met while giving nowla_core its layout
+- Seen: `signoff run signoff/nowla_core.toml` refused the layout rule rows: "the command of
+  bench layout_rules never read $SIGNOFF_NETLIST". Cause: a bench with a cell must use the
+  netlist it is given. Fix: benches/layout_rules.py takes the cell and its ports from the
+  extracted netlist and fails unless the GDS's top cell is that cell with every port labelled
+  (tests/test_layout_rules.py).
+- Seen: the first clean-clone CI run with the drawn core (2026-12-24) met 24 of 24 rows but
+  ended with a goals error: "this run measured no figure nowla_core.area_um2". Cause:
+  signoff/nowla.toml is of kind models, which simulates the extracted core but runs no drawn
+  checks, so it measures no area and runs no LVS (the layout fault listed there could not
+  have been caught either). Fix: the area and the layout fault are judged in
+  signoff/nowla_core.toml (kind analog); the second CI run ended SIGNOFF PASS on both.
+- Seen: that CI run took 2349 s, over the 30-minute aim (1613 s before the core was drawn).
+  Cause: the extracted core's transients run two to three times longer (each finger is a
+  device; iip3 about 18 min). Fix: the longest benches listed first; not enough
+  (signoff/pending: ci_time).
