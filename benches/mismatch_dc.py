@@ -174,9 +174,10 @@ def figures(text):
             "gm_within_8pct": 1 if abs(err) <= LIMIT_PCT else 0}
 
 
-def write_include(run_dir):
+def write_include(run_dir, schematic_core=True):
     """mismatch_inc.spice: signoff's header and cells, the kit's standard cells when the
-    header lacks them, the schematic core and nowla_top; and the run folder's .spiceinit."""
+    header lacks them, the schematic core (unless signoff's cells hold nowla_core, as for
+    a bench that lists it) and nowla_top; and the run folder's .spiceinit."""
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -189,27 +190,48 @@ def write_include(run_dir):
     lines = [f".include {header}"]
     if "sg13g2_stdcell" not in header.read_text():
         lines.append(f".include {std}")
-    lines += [f".include {netlist}",
-              f".include {ROOT / 'cells' / 'nowla_core.spice'}",
-              f".include {ROOT / 'cells' / 'nowla_top.spice'}"]
+    has_core = re.search(r"^\s*\.subckt\s+nowla_core\b", netlist.read_text(), re.M | re.I)
+    if schematic_core and has_core:
+        raise MeasureError("signoff's cells hold nowla_core: this bench runs the schematic core")
+    if not schematic_core and not has_core:
+        raise MeasureError("signoff's cells hold no nowla_core: list it for this bench")
+    lines.append(f".include {netlist}")
+    if schematic_core:
+        lines.append(f".include {ROOT / 'cells' / 'nowla_core.spice'}")
+    lines.append(f".include {ROOT / 'cells' / 'nowla_top.spice'}")
     (run_dir / "mismatch_inc.spice").write_text("\n".join(lines) + "\n")
+
+
+def trim_search(run_dir, schematic_core=True):
+    """Runs the DC trim search (benches/mismatch/dc_trim.sp) in run_dir on signoff's netlist
+    and returns its checked figures (see figures()). schematic_core: include the schematic
+    nowla_core (the mismatch row); else signoff's cells must hold it (extracted or not)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    from nowla_bench import BenchError, run_ngspice  # noqa: E402
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            raise MeasureError(f"{name} is not set: this bench runs under signoff")
+    write_include(run_dir, schematic_core)
+    try:
+        log = run_ngspice(run_dir, "dc_trim", DECK.read_text(), minutes=20)
+    except BenchError as e:
+        raise MeasureError(str(e)) from e
+    bad = [ln for ln in log.splitlines() if CONTROL_FAULT.search(ln)]
+    if bad:
+        raise MeasureError("the deck's control script failed: " + "; ".join(bad[:3]))
+    return figures(log)
 
 
 def main():
     sys.path.insert(0, str(ROOT / "benches"))
-    from nowla_bench import BenchError, run_ngspice  # noqa: E402
+    from nowla_bench import BenchError  # noqa: E402
     try:
         for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
             if not os.environ.get(name):
                 raise MeasureError(f"{name} is not set: this bench runs under signoff")
         run_dir = Path(os.environ["SIGNOFF_DIR"])
         run_dir.mkdir(parents=True, exist_ok=True)
-        write_include(run_dir)
-        log = run_ngspice(run_dir, "dc_trim", DECK.read_text(), minutes=20)
-        bad = [ln for ln in log.splitlines() if CONTROL_FAULT.search(ln)]
-        if bad:
-            raise MeasureError("the deck's control script failed: " + "; ".join(bad[:3]))
-        out = figures(log)
+        out = trim_search(run_dir)
     except (BenchError, MeasureError, OSError, KeyError) as e:
         print(f"mismatch_dc: {e}", file=sys.stderr)
         return 1

@@ -45,6 +45,8 @@ F0 = 5.5e9
 CLOCK = 25e-9            # 40 MHz from the bench
 BAND = (5.3e9, 5.7e9)    # S11 band
 K_BAND = (1e9, 15e9)     # Rollett K band
+NF_BAND = (1e9, 15e9)    # NF sweep (the datasheet's curve), 0.25 GHz steps through F0
+NF_POINTS = 57
 LS_NH = 0.4              # the source coil (cells/nowla_top.spice), for the gm measurement
 Q_COIL = 10.0
 K_B = 1.380649e-23
@@ -65,8 +67,10 @@ def env(name):
     return val
 
 
-def setup(run_dir):
-    """.spiceinit with the kit's OSDI models, and the logic include with $ROOT resolved."""
+def setup(run_dir, schematic_core=False):
+    """.spiceinit with the kit's OSDI models, and the logic include with $ROOT resolved.
+    schematic_core: the bench lists no nowla_core (a row set on the schematic), so the
+    schematic cells/nowla_core.spice is included beside signoff's netlist."""
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     osdi = pdk / "libs.tech" / "ngspice" / "osdi"
     (run_dir / ".spiceinit").write_text(
@@ -87,7 +91,14 @@ def setup(run_dir):
     header = Path(env("SIGNOFF_HEADER")).read_text()
     std = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     extra = "" if "sg13g2_stdcell" in header else f".include {std}\n"
-    return (f".include {env('SIGNOFF_HEADER')}\n{extra}.include {env('SIGNOFF_NETLIST')}\n"
+    netlist = env("SIGNOFF_NETLIST")
+    core = ""
+    if schematic_core:
+        if re.search(r"^\s*\.subckt\s+nowla_core\b", Path(netlist).read_text(), re.M | re.I):
+            raise BenchError("this bench runs the schematic core, but signoff's netlist "
+                             "holds nowla_core too: list it in no cell of this bench")
+        core = f".include {ROOT / 'cells' / 'nowla_core.spice'}\n"
+    return (f".include {env('SIGNOFF_HEADER')}\n{extra}.include {netlist}\n{core}"
             f".include {ROOT / 'cells' / 'nowla_top.spice'}\n")
 
 
@@ -256,27 +267,49 @@ def bench_rf(run_dir, inc):
     body = f"""sp lin 146 0.5e9 15e9
 set wr_vecnames
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
-noise v(rfout) Vp1 lin 2 {F0} {F0 * 1.001}
+noise v(rfout) Vp1 lin {NF_POINTS} {NF_BAND[0]} {NF_BAND[1]}
 setplot noise1
-let in2 = inoise_spectrum[0]^2
-echo "in2 = $&in2"
+let in2 = inoise_spectrum^2
+wrdata noise.txt in2
 """
     log = run_ngspice(run_dir, "rf", held_deck(inc, cal["code"], body))
-    held = figures(log, ["vb_op", "in2"])
+    held = figures(log, ["vb_op"])
     net = meas.read_sparams(run_dir / "sp.txt")
     out = dict(cal)
     out["vb_settle_mv"] = check_held(cal, held)
     out["s21_db"] = meas.s21_db(net, F0)
     out["s11_max_db"] = meas.s11_max_db(net, *BAND)
     out["k_min"] = meas.k_min(net, *K_BAND)
-    # ngspice's port resistance (z0) makes no noise, so the input-referred noise is the
-    # circuit's own; adding the source's 4kTRs at the simulated temperature and letting
-    # nf_db replace it by 4kT0Rs gives F = 1 + vn^2/(4 k T0 Rs) (IEEE)
     temp_k = float(env("SIGNOFF_TEMP")) + 273.15
-    nsrc = 4 * K_B * temp_k * 50.0
-    out["nf_db"] = meas.nf_db(held["in2"] + nsrc, nsrc, temp_k, T0)
+    freq, nf = nf_sweep(run_dir / "noise.txt", temp_k)
+    out["nf_db"] = float(nf[at_freq(freq, F0)])
+    (run_dir / "nf_sweep.txt").write_text(
+        "# NF (dB) against frequency after calibration (benches/nowla_bench.py rf)\n"
+        "# freq_hz nf_db\n" + "".join(f"{f:.6g} {n:.6g}\n" for f, n in zip(freq, nf)))
     print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "vb_settle_mv",
                      "s21_db", "s11_max_db", "k_min", "nf_db"])
+
+
+def at_freq(freq, f0):
+    """Index of the point at f0 (within 1 Hz) in a frequency list; fails when it is absent."""
+    k = np.flatnonzero(np.abs(np.asarray(freq) - f0) < 1.0)
+    if k.size != 1:
+        raise BenchError(f"no single point at {f0:g} Hz in the noise sweep")
+    return int(k[0])
+
+
+def nf_sweep(path, temp_k):
+    """NF (dB, IEEE) at each frequency of a .noise sweep (wrdata of in2 = inoise_spectrum^2,
+    the input-referred PSD in V^2/Hz). ngspice's port resistance (z0) makes no noise, so
+    inoise is the circuit's own; adding the source's 4kTRs at the simulated temperature and
+    letting nf_db replace it by 4kT0Rs gives F = 1 + vn^2/(4 k T0 Rs)."""
+    _, vec = meas.read_wrdata(path)
+    freq, in2 = vec.get("frequency"), vec.get("in2")
+    if freq is None or in2 is None:
+        raise BenchError(f"{path}: frequency or in2 missing")
+    freq, in2 = np.real(freq), np.real(in2)
+    nsrc = 4 * K_B * temp_k * 50.0
+    return freq, np.atleast_1d(meas.nf_db(in2 + nsrc, nsrc, temp_k, T0))
 
 
 def rref_ohm(run_dir, inc):
@@ -451,37 +484,44 @@ def bench_mismatch(run_dir, inc):
 
 
 def bench_iip3(run_dir, inc):
-    """Two-tone IIP3 at 5.5 GHz after calibration: tones at 5.50 and 5.51 GHz, -35 dBm
-    each from 50 ohm (small signal: -25 dBm compressed the output by 1 dB), into 50 ohm;
+    """Two-tone IIP3 at 5.5 GHz after calibration, on the schematic core: tones at 5.50 and
+    5.51 GHz, -35 dBm each from 50 ohm (small signal: -25 dBm compressed the output by 1 dB),
+    into 50 ohm;
     the fundamentals and the IM3 products (5.49, 5.52 GHz) by single-bin DFTs over 100 ns
-    after 60 ns of settling."""
-    cal = calibrate(run_dir, inc)
+    after 20 ns of settling (the held state starts from its operating point; windows ending
+    at 110 to 160 ns read the same IIP3 within 0.02 dB: doc/design_notes.md)."""
+    # the calibrated code by the DC trim search (benches/mismatch_dc.py, the logic's rule on
+    # operating points) on the same schematic: the code of the transient search in less time
+    import mismatch_dc as md
+    try:
+        srch = md.trim_search(run_dir, schematic_core=True)
+    except md.MeasureError as e:
+        raise BenchError(f"DC trim search: {e}") from e
+    cal = {k: srch[k] for k in ("code", "code_a", "code_b", "clip")}
     pin = -35.0
     emf = math.sqrt(8 * 50.0 * 10 ** (pin / 10) * 1e-3)
     f1, f2 = 5.50e9, 5.51e9
     rf = (f"V1 s1 0 dc 0 sin(0 {emf:.6g} {f1:g})\nV2 s2 s1 dc 0 sin(0 {emf:.6g} {f2:g})\n"
           "Rsrc s2 rfin 50\nRload rfout 0 50\n")
-    body = """tran 2p 160n 0 4p
+    body = """tran 2p 120n 0 4p
 set wr_vecnames
 wrdata two_tone.txt v(rfout)
 """
     log = run_ngspice(run_dir, "iip3", held_deck(inc, cal["code"], body, rf=rf), minutes=40)
-    held = figures(log, ["vb_op"])
     _, vec = meas.read_wrdata(run_dir / "two_tone.txt")
     t = vec.get("time")
     v = vec.get("v(rfout)")
     if t is None or v is None:
         raise BenchError("two_tone.txt: time or v(rfout) missing")
     t, v = t.real, v.real
-    amp = {f: meas.tone_amplitude(t, v, f, period=100e-9, t_start=60e-9)
+    amp = {f: meas.tone_amplitude(t, v, f, period=100e-9, t_start=20e-9)
            for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
     p = {f: meas.power_dbm(a, 50.0) for f, a in amp.items()}
     out = dict(cal)
-    out["vb_settle_mv"] = check_held(cal, held)
     out["pfund_dbm"] = min(p[f1], p[f2])
     out["pim3_dbm"] = max(p[2 * f1 - f2], p[2 * f2 - f1])
     out["iip3_dbm"] = meas.iip3_dbm(pin, (p[f1], p[f2]), (p[2 * f1 - f2], p[2 * f2 - f1]))
-    print_figs(out, ["code", "vb_settle_mv", "pfund_dbm", "pim3_dbm", "iip3_dbm"])
+    print_figs(out, ["code", "code_a", "code_b", "clip", "pfund_dbm", "pim3_dbm", "iip3_dbm"])
 
 
 def main(argv):
@@ -490,8 +530,9 @@ def main(argv):
         return 2
     run_dir = Path(env("SIGNOFF_DIR"))
     run_dir.mkdir(parents=True, exist_ok=True)
-    inc = setup(run_dir)
     try:
+        # the stretch row iip3 is set on the schematic: the bench lists no nowla_core
+        inc = setup(run_dir, schematic_core=argv[1] == "iip3")
         {"rf": bench_rf, "cal": bench_cal, "mismatch_tran": bench_mismatch,
          "iip3": bench_iip3}[argv[1]](run_dir, inc)
     except (BenchError, ValueError, OSError) as e:

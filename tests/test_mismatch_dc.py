@@ -223,3 +223,25 @@ def test_without_signoff_the_bench_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert md.main() == 1
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("holds_core, schematic_core, ok", [
+    (False, True, True), (True, False, True), (True, True, False), (False, False, False)])
+def test_include_takes_one_core(tmp_path, monkeypatch, holds_core, schematic_core, ok):
+    # the schematic core is added only when signoff's cells lack it; a second nowla_core, or
+    # none at all, fails before ngspice runs
+    header = tmp_path / "header.spice"
+    header.write_text("* header with sg13g2_stdcell\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt nowla_core a b\n.ends\n" if holds_core else
+                     ".subckt nowla_iref a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    if not ok:
+        with pytest.raises(md.MeasureError, match="nowla_core"):
+            md.write_include(tmp_path, schematic_core)
+        return
+    md.write_include(tmp_path, schematic_core)
+    inc = (tmp_path / "mismatch_inc.spice").read_text()
+    assert ("cells/nowla_core.spice" in inc) == schematic_core
+    assert inc.count(".include") == (4 if schematic_core else 3)

@@ -93,3 +93,45 @@ def test_check_held():
     assert nb.check_held({"vb_end": 0.650}, {"vb_op": 0.653}) == pytest.approx(3.0)
     with pytest.raises(nb.BenchError):
         nb.check_held({"vb_end": float("nan")}, {"vb_op": 0.65})
+
+
+def write_noise(path, freq, in2):
+    """A wrdata file of .noise as the rf bench writes it (in2 = inoise_spectrum^2)."""
+    lines = [" frequency in2"] + [f" {f:.12e} {v:.12e}" for f, v in zip(freq, in2)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_nf_sweep_known_answer(tmp_path):
+    # at T0, an input-referred circuit noise equal to the source's 4kT0Rs gives F = 2 (3.01 dB);
+    # nine times it gives F = 10 (10 dB): the curve keeps its order over frequency
+    freq = np.array([1e9, nb.F0, 15e9])
+    nsrc = 4 * nb.K_B * nb.T0 * 50.0
+    p = tmp_path / "noise.txt"
+    write_noise(p, freq, [nsrc, 9 * nsrc, 0.0])
+    f, nf = nb.nf_sweep(p, nb.T0)
+    assert nf == pytest.approx([10 * math.log10(2), 10.0, 0.0], abs=1e-6)
+    assert f[nb.at_freq(f, nb.F0)] == nb.F0
+
+
+def test_nf_sweep_temperature(tmp_path):
+    # the same circuit noise read at 2 T0: the source's part is rescaled to T0, so F stays 2;
+    # left at 2 T0 it would read 1.5 (1.76 dB)
+    nsrc0 = 4 * nb.K_B * nb.T0 * 50.0
+    p = tmp_path / "noise.txt"
+    write_noise(p, [nb.F0], [nsrc0])
+    _, nf = nb.nf_sweep(p, 2 * nb.T0)
+    assert nf[0] == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_nf_sweep_missing_and_garbled(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        nb.nf_sweep(tmp_path / "none.txt", nb.T0)
+    p = tmp_path / "noise.txt"
+    p.write_text(" frequency in2\n 5.5e9 abc\n")
+    with pytest.raises(ValueError):
+        nb.nf_sweep(p, nb.T0)
+    p.write_text(" frequency other\n 5.5e9 1e-18\n")
+    with pytest.raises(nb.BenchError):
+        nb.nf_sweep(p, nb.T0)
+    with pytest.raises(nb.BenchError):
+        nb.at_freq(np.array([1e9, 5.25e9, 5.75e9]), nb.F0)

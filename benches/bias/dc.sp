@@ -11,6 +11,7 @@
 *   iref_ua       current through Rref, dV/Rref (Rref from a probe pair of the same rppd halves)
 *   dv_mv         V(gb) - V(ga)
 *   irefp_ratio_a, irefp_ratio_b   Iref'/Iref-sink (cal_en = 1; chop = 0 from xa, chop = 1 from xb)
+*   irefp_err_pct  the larger |Iref'/Iref-sink - 1| of the two, in per cent
 *   ierr_ua, ierr_pct   source minus sink current flowing into vb (cal_en = 0), and per cent of Iref
 *   dvb_cal_uv    V(vb) with cal_en = 1 minus V(vb) with cal_en = 0 (code 32)
 *   ixa_off_na    current drawn from xa with cal_en = 0 (switch open)
@@ -136,6 +137,7 @@ let ra = -i(vxa)/isink
 let o_sg1 = -i(vdd_gm)*1e6
 let o_dvb = (v(vb) - $vb0s)*1e6
 echo "irefp_ratio_a = $&ra"
+set ras = "$&ra"
 echo "isup_gmref_cal1_ua = $&o_sg1"
 echo "dvb_cal_uv = $&o_dvb"
 alter vch dc = 1
@@ -143,5 +145,9 @@ op
 let isink = @n.xgm.xmns0.nsg13_lv_nmos[ids] + @n.xgm.xmns1.nsg13_lv_nmos[ids] + @n.xgm.xmns2.nsg13_lv_nmos[ids] + @n.xgm.xmns3.nsg13_lv_nmos[ids] + @n.xgm.xmns4.nsg13_lv_nmos[ids]
 let rb = -i(vxb)/isink
 echo "irefp_ratio_b = $&rb"
+let ea = abs($ras - 1)
+let eb = abs(rb - 1)
+let o_irp = 50*(ea + eb + abs(ea - eb))
+echo "irefp_err_pct = $&o_irp"
 .endc
 .end

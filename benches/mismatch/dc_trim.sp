@@ -59,6 +59,9 @@ Rload rfout 0 50
 Xtop rfin rfout p_strobe p_b0 p_b1 p_b2 p_b3 p_b4 p_b5 p_cal_en p_chop cmp vdd vss nowla_top
 * probes on nowla_top's nets (by their expanded names): offset injection (xb -> xa) and
 * the Rref probe (ga -> gb)
+* the SR latch holds either state with the strobe low: a guess for its output lets each
+* operating point settle (one seed of 200 found none without it: doc/design_notes.md)
+.nodeset v(cmp)=0
 Ioff xtop.xb xtop.xa dc 0
 Irr xtop.ga xtop.gb dc 0 ac 0
 

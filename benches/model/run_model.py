@@ -5,7 +5,11 @@ Run by signoff per corner (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR; see
 benches/nowla_bench.py, whose calibrate(), held_deck(), run_ngspice() and figures() it uses).
 Needs build/model/nowla_lna.osdi (`make model`) and the logic's image (`make rtl`).
 
-1. calibrate: the logic's search on transistors (nowla_bench.calibrate); the code is held.
+1. the calibrated code: the DC trim search (benches/mismatch_dc.py trim_search, the deck
+   benches/mismatch/dc_trim.sp: the logic's chopped search replayed on operating points, the
+   comparator's offset measured first) on this netlist; the code is then held. The transient
+   search with the logic in Icarus (benches cal, rf, whole) is the one that the calibration
+   rows judge; this bench needs only the code, which the DC search finds in less time.
 2. transistors: S21 at 5.5 GHz of nowla_top with the code held (.sp), and its DC operating
    point (V(s), V(d), V(vb)).
 3. extraction, on the same held netlist with the coils and the top's wire loads taken away
@@ -38,6 +42,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "meas"))
 
+import mismatch_dc as md  # noqa: E402
 import nowla_bench as nb  # noqa: E402
 import nowla_meas as meas  # noqa: E402
 
@@ -343,6 +348,10 @@ def s21_from(path):
 def bench(run_dir, inc):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing: run `make model` first")
+    # 1. the calibrated code: the DC trim search on this netlist (it rewrites .spiceinit, so
+    # it runs before the model's OSDI is added there)
+    srch = md.trim_search(run_dir, schematic_core=False)
+    code = int(round(srch["code"]))
     with open(run_dir / ".spiceinit", "a") as fh:
         fh.write(f"osdi {OSDI}\n")
     header = Path(nb.env("SIGNOFF_HEADER")).read_text()
@@ -352,8 +361,6 @@ def bench(run_dir, inc):
         raise BenchError("SIGNOFF_HEADER has no .temp or .param vdd line")
     temp_line = m.group(0) + "\n" + pv.group(0) + "\n"
 
-    cal = nb.calibrate(run_dir, inc)
-    code = int(round(cal["code"]))
 
     # 2. transistors in nowla_top: operating point and S21
     body = ("let vs_op = v(xtop.s)\nlet vd_op = v(xtop.d)\n"
@@ -362,7 +369,6 @@ def bench(run_dir, inc):
             "wrdata sp_tran.txt s_1_1 s_2_1 s_1_2 s_2_2\n")
     log = nb.run_ngspice(run_dir, "tran_sp", nb.held_deck(inc, code, body))
     op = nb.figures(log, ["vb_op", "vs_op", "vd_op"])
-    nb.check_held(cal, op)
     s21_tran = s21_from(run_dir / "sp_tran.txt")
 
     # 3. extraction on the held core with its RF ports at the operating point, vb held
@@ -416,7 +422,8 @@ def bench(run_dir, inc):
         s21m[tag] = s21_from(run_dir / "sp_model.txt")
         (run_dir / "sp_model.txt").rename(run_dir / f"sp_model_{tag}.txt")
 
-    out = dict(code=code, s21_tran_db=s21_tran, s21_model_db=s21m["nom"],
+    out = dict(code=code, code_a=srch["code_a"], code_b=srch["code_b"], clip=srch["clip"],
+               s21_tran_db=s21_tran, s21_model_db=s21m["nom"],
                s21_err_db=abs(s21m["nom"] - s21_tran), s21_gm_lo_db=s21m["lo"],
                s21_gm_hi_db=s21m["hi"], s21_gm_worst_db=worst_db(s21m["lo"], s21m["hi"]),
                gm_ms=p["gm"] * 1e3, gm_dc_ms=poly["gm"] * 1e3, id0_ma=poly["id0"] * 1e3,
@@ -442,7 +449,7 @@ def main():
     try:
         inc = nb.setup(run_dir)
         bench(run_dir, inc)
-    except (BenchError, ValueError, OSError, KeyError) as e:
+    except (BenchError, md.MeasureError, ValueError, OSError, KeyError) as e:
         print(f"run_model: {e}", file=sys.stderr)
         return 1
     return 0

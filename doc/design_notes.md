@@ -268,10 +268,17 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Seen: seed 48 of 200 at ss_cold (DC mismatch bench, schematic, 2026-12-24) stopped with
   "Transient op failed, timestep too small; trouble with node cmp" in the comparator's
   offset bisection; the other 199 ran.
-- Cause: not found yet; the comparator's latch output node, in the operating point that
-  starts one of the bisection's short transients.
-- Fix: none yet (signoff/pending: mismatch_200). The seed is counted as failed, not as
-  met.
+- Cause: the log places it in the trim search, not the bisection (which had ended at
+  -0.38 mV): the operating point of pass A's trial at code 18 found no solution by gmin or
+  source stepping, nor by the transient fallback, at node cmp. With the strobe low the
+  comparator's NAND SR latch holds either state, so its operating point has two stable
+  solutions and a third between them; nothing tells Newton which.
+- Fix: benches/mismatch/dc_trim.sp gives the latch's output an initial guess
+  (`.nodeset v(cmp)=0`); no step reads the latch's state at an operating point, and each
+  bisection transient sets it at the strobe. The deck of seed 48's run folder
+  (build/mismatch_200, same header and seed), rerun by hand with ngspice: every trial
+  solved, code_a 19, code_b 23, code 21, gm 35.83 mS against Rref 274.50 ohm: a gm error of
+  -1.64 % (the failing run had stopped at code 18). The 200-seed run was not repeated after the fix (signoff/pending: mismatch_200).
 
 ## Sign-off configuration slips met while giving nowla_core its layout
 - Seen: `signoff run signoff/nowla_core.toml` refused the layout rule rows: "the command of
@@ -289,3 +296,15 @@ Each entry names the run that showed it (schematic simulations unless said other
   Cause: the extracted core's transients run two to three times longer (each finger is a
   device; iip3 about 18 min). Fix: the longest benches listed first; not enough
   (signoff/pending: ci_time).
+
+## The iip3 bench spent most of its time settling
+- Seen: the iip3 bench at tt on the schematic (`signoff sim signoff/nowla.toml iip3 --corner
+  tt`, 2026-12-24) took 7 min, 6 of them in the two-tone transient of 160 ns, of which the
+  DFT reads the last 100 ns; on the extracted core it had taken 16 min in the CI run.
+- Cause: 60 ns of settling, set before the held state started from its operating point. On
+  that run's waveform (build/dev, tt, schematic), windows of 100 ns ending at 110, 120,
+  130, 140, 150 and 160 ns gave IIP3 -7.283, -7.286, -7.296, -7.300, -7.300 and -7.301 dBm:
+  the tones settle within 10 ns.
+- Fix: 20 ns of settling, a transient of 120 ns; the row is set on the schematic, so the
+  bench includes cells/nowla_core.spice itself and lists no nowla_core; its code comes from
+  the DC trim search (61 s against 130 s for the transient search on the schematic).
