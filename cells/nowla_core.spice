@@ -1,10 +1,7 @@
-* nowla_core: the drawn core of Nowla: cascode, follower, bias mirror, gm replica and bias DAC.
-* Ports: g s d (the cascode's gate side, source and drain, to the off-core coils Lg, Ls, Ld),
-* gi (M1's gate bus, behind Cin: a port so that benches probe it by one name in the schematic
-* and in the extracted netlist),
-* rfout (follower output, AC coupled), vb (bias node, to nowla_gmref's centre tap), ga gb xa xb
-* (replica gates and drains), b0..b5 (DAC code, b5 the MSB), cal_en, chop (logic, full swing),
-* pb (DAC unit bias from nowla_iref), vdd, vss.
+* nowla_core: the drawn core: cascode, follower, bias mirror, gm replica and bias DAC.
+* Ports: g s d (to the coils Lg, Ls, Ld), gi (M1's gate bus, a port so that benches probe it
+* by one name in the schematic and the extracted netlist), rfout, vb, ga gb xa xb, b0..b5
+* (b5 the MSB), cal_en, chop, pb, vdd, vss. Blocks: doc/datasheet.md.
 .include nowla_cascode.spice
 .include nowla_follower.spice
 .include nowla_mirror.spice

@@ -1,22 +1,12 @@
-* nowla_top: the whole Nowla IP for the benches (included by the decks, never listed as a cell,
-* so that the core's layout, once drawn, is what the benches simulate).
-* Ports: rfin (50 ohm source), rfout (50 ohm load, AC coupled), clk_cmp (comparator strobe),
-* b0..b5 (DAC code, b5 the MSB), cal_en, chop (logic inputs from nowla_cal), cmp (comparator
-* decision to nowla_cal), vdd, vss.
-* Every logic input passes a kit buffer (sg13g2_buf_1) so the analog blocks see the kit's real
-* edges and drive, whatever drives the port.
-* Port contract: rst_n of nowla_cal stays low until at least 2 us after vdd has reached 1.08 V
-* (the reference's start-up time, benches/startup.sp); a search run earlier freezes a code
-* for a reference that has not settled. A new calibration while powered needs rst_n low for
-* at least 1 us (Iref' and the bias settle within 0.9 us after cal_en rises: benches/bias/edge.sp).
+* nowla_top: the whole Nowla IP for the benches (included by the decks, never listed as a
+* cell, so that the benches simulate the drawn core's layout).
+* Ports: rfin, rfout (50 ohm), clk_cmp (comparator strobe), b0..b5 (b5 the MSB), cal_en,
+* chop (from nowla_cal), cmp (to nowla_cal), vdd, vss. Port contract: doc/datasheet.md.
 .include nowla_coil.spice
-* nowla_core, nowla_iref, nowla_gmref and nowla_comparator are the listed cells: signoff
-* supplies them (schematic or extracted layout) to every deck that includes this file.
+* nowla_core, nowla_iref, nowla_gmref and nowla_comparator: supplied by signoff
 .subckt nowla_top rfin rfout clk_cmp b0 b1 b2 b3 b4 b5 cal_en chop cmp vdd vss
-* off-core coils, lumped with Q = 10 at 5.5 GHz (nowla_coil). Lg and Ls set the input match:
-* Re(Zin) = wT*Ls = 50 ohm and (Lg + Ls) resonates the gate's capacitance at 5.5 GHz; Ld
-* resonates the drain node. The plan's 3.3 nH for Lg and Ld put both resonances near 5.0 GHz
-* (Cin's plates, Cgd's Miller term and the wire loads add to Cgs and to the drain node);
+* off-core coils, Q = 10: Lg and Ls set the match, Ld resonates the drain. The plan's 3.3 nH
+* put both resonances near 5.0 GHz (Cin, Cgd's Miller term and the wire loads add to them);
 * 2.7 nH centres them (S11 -16 dB at worst over 5.3-5.7 GHz, schematic, every corner).
 XLg rfin g nowla_coil l=2.7n q=10
 XLs s vss nowla_coil l=0.4n q=10
@@ -31,7 +21,7 @@ Xcore g gi s d rfout vb ga gb xa xb kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd
 Xiref pb nb vdd vss nowla_iref
 Xgmref vb ga gb xa xb kchop kcal_en pb nb vdd vss nowla_gmref
 Xcmp xa xb kclk q vdd vss nowla_comparator
-* kit buffers on every logic input, and one after the comparator's output
+* kit buffers on every logic input (the blocks see the kit's edges), one after the comparator
 Xbuf0 kb0 b0 vdd vss sg13g2_buf_1
 Xbuf1 kb1 b1 vdd vss sg13g2_buf_1
 Xbuf2 kb2 b2 vdd vss sg13g2_buf_1
