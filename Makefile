@@ -9,6 +9,10 @@
 #   make cal-offset the calibration with one comparator input shifted by +-5 mV, not a CI row
 #   make range-ends the mismatch bench, 40 seeds at each end of the ranges (doc/range_ends.md), not a CI row
 #   make mismatch-200 the mismatch bench, 200 seeds at ss_cold (doc/mismatch_200.md), not a CI row
+#   make code-sweep gm and S21 against the DAC code at each corner (build/code_sweep), not a CI row
+#   make datasheet-plots  the datasheet's plots and results table (doc/datasheet/, doc/datasheet.md)
+#                   from the last `signoff run signoff/nowla.toml` (build/signoff/nowla) and code-sweep
+#   make s2p        Touchstone views (views/nowla_CORNER.s2p) from the same run's rf bench
 # The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
 
 VENV    := build/venv
@@ -21,7 +25,8 @@ include Makefile.logic
 include Makefile.model
 include Makefile.layout
 
-.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran mismatch-200 clean
+.PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran mismatch-200 \
+	code-sweep datasheet-plots s2p clean
 
 all: venv rtl model layout
 
@@ -60,6 +65,17 @@ mismatch-200: all
 
 mismatch-tran: all
 	$(PYTHON) benches/mismatch_doc.py tran
+
+code-sweep: all
+	for c in tt ss_cold ff_hot; do \
+	  signoff sim signoff/nowla.toml code_sweep --corner $$c --out build/code_sweep/$$c || exit 1; done
+
+datasheet-plots: venv
+	$(PYTHON) tools/datasheet_plots.py build/signoff/nowla \
+	  --code-sweep build/code_sweep/tt build/code_sweep/ss_cold build/code_sweep/ff_hot
+
+s2p: venv
+	$(PYTHON) tools/write_s2p.py build/signoff/nowla views
 
 clean:
 	rm -rf build
