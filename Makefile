@@ -13,6 +13,8 @@
 #   make datasheet-plots  the datasheet's plots and results table (doc/datasheet/, doc/datasheet.md)
 #                   from the last `signoff run signoff/nowla.toml` (build/signoff/nowla) and code-sweep
 #   make s2p        Touchstone views (views/nowla_CORNER.s2p) from the same run's rf bench
+#   make model-records the model's records (linearity over input power, calibration over 1000
+#                   seeds a corner and range end; doc/model.md), not a CI row
 # The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
 
 VENV    := build/venv
@@ -26,7 +28,7 @@ include Makefile.model
 include Makefile.layout
 
 .PHONY: all venv whole check unit signoff sizing crossings cal-offset range-ends mismatch-tran mismatch-200 \
-	code-sweep datasheet-plots s2p clean
+	code-sweep datasheet-plots s2p model-records clean
 
 all: venv rtl model layout
 
@@ -76,6 +78,9 @@ datasheet-plots: venv
 
 s2p: venv
 	$(PYTHON) tools/write_s2p.py build/signoff/nowla views
+
+model-records: all
+	$(PYTHON) benches/model/records.py --sim -j 2
 
 clean:
 	rm -rf build
