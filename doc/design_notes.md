@@ -308,3 +308,23 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Fix: 20 ns of settling, a transient of 120 ns; the row is set on the schematic, so the
   bench includes cells/nowla_core.spice itself and lists no nowla_core; its code comes from
   the DC trim search (61 s against 130 s for the transient search on the schematic).
+
+## The model's records: its IM3 is far below the transistors' (make model-records)
+- Seen: benches/model/records.py (model parameters fitted to the extracted core at tt,
+  ss_cold, ff_hot and both range ends, 2026-12-24, doc/model.md): at tt and -35 dBm a tone
+  the model's fundamental is within 0.02 dB of the transistor iip3 bench's, but its IM3 is
+  -106.3 dBm against -74.1 dBm: IIP3 +8.8 dBm against -7.3 dBm.
+- Cause: only M1's gm(v) is nonlinear in the model, fitted to a DC sweep; its IM3 comes
+  mostly from a2 (a3 = 0 gives -107.1 dBm, a2 = 0 gives -126.7 dBm). The transistors' IM3
+  comes from parts the model keeps linear (the follower, whose swing set IIP3 when RD was
+  chosen, the cascode and the capacitances) or from gm at RF; not separated yet.
+- Fix: none yet (signoff/pending: model_records); the next step is a third-order term fitted
+  to a transistor two-tone run, or a nonlinear follower fitted to its own DC sweep.
+- Seen in the same runs: one-tone runs at -5 dBm (ss_cold, ss at 85 C) and -2.5 dBm (tt,
+  ff_hot) stopped with "timestep too small"; with a3 = -20 /V^2 the model's operating point
+  lands at V(s) = -1.76 V. Cause: the cubic gm(v) used far outside its +-40 mV fit has other
+  DC solutions. Fix in the records: each one-tone sweep ends at its first failed run and
+  the doc names it (the P1dB is then a bound); the model would need a bounded gm(v).
+- Seen: the calibration part's two-pass search at ss, 85 C, 1.08 V: 154 of 1000 runs clip a
+  pass (transistors: 5 of 40). Cause: the need sits at code 43.7 with the shared current's
+  spread of 8.9 %; it agrees with the range-end run (signoff/pending: trim_range_ends).
