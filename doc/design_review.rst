@@ -28,9 +28,10 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
        shifted by +-5 mV, ss_cold and tt/1.08 V: the passes split by 12 and 9 codes, their
        mean lands at 35 and 34 (36 unshifted at ss_cold), gm error -1.3 and -0.4 %;
-       doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 199 of 200
-       within 8 % (-1.07 +- 1.51 %, worst -4.97 %), 2 clipped passes, one seed failed to
-       converge (signoff/pending: mismatch_200; doc/mismatch_200.md).
+       doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 200 of 200
+       within 8 % (-1.07 +- 1.51 %, worst -4.97 %), 2 clipped passes, after an initial
+       guess for the comparator latch's output let one seed's operating point converge
+       (doc/mismatch_200.md, doc/design_notes.md).
    * - R2
      - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
        needed 145 of 127 units.
@@ -81,7 +82,10 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - an honest CPU table; runs spread by signoff over all cores; faults aimed at short
        three-corner rows.
      - the first clean-clone CI time, recorded in the README: 1843 s on 8 cores, 160 min of
-       CPU (the 40 mismatch seeds of 2.5 min each dominate, against the plan's 15 s).
+       CPU (the 40 mismatch seeds of 2.5 min each dominate, against the plan's 15 s). With
+       the core drawn and extracted: 2349 s; after the iip3 row moved to the schematic, the
+       model and iip3 benches took their code from the DC trim search and the Iref' fault
+       was aimed at the bias_dc bench: 1525 s (clean clone, 2026-12-25; doc/design_notes.md).
    * - R9
      - a 12 x 12 DAC array cannot hold 127 units and a ring of dummies.
      - moderate

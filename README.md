@@ -32,18 +32,18 @@ mirror, so that M1, the replica and M3 share one drain voltage at any supply abo
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone with
-an empty HOME, 2026-12-24, commit "200 seeds at ss_cold on the DC mismatch bench"): its
-`signoff run signoff/nowla.toml` met all 24 rows (spec: 24 of 24, 1849 s). Source: **extracted**
-is the drawn core (nowla_core: layout/, Magic extraction, capacitance only) with nowla_iref,
-nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route loads) as schematics;
-**schematic** is every cell from cells/. (signoff's tables label a row "schematic" whenever a
-listed cell has no layout, so they say "schematic" for the extracted-core rows too; the run
-folders' netlists show which.) That run stopped at its goals check, which measured no core area
-in this configuration of kind models: the area, DRC, LVS and the layout fault now sit in
-signoff/nowla_core.toml, and a second clean-clone CI run on the commit that moved them
-ended SIGNOFF PASS on both configurations (the CI time paragraph below), with the
-same 24 rows met. Worst of the three corners (tt; ss_cold: ss, 1.08 V, -40 C;
-ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
+an empty HOME, 2026-12-25, commit "200 seeds at ss_cold again after the latch guess"): its
+`signoff run signoff/nowla.toml` ended SIGNOFF PASS (spec 25 of 25 rows, faults 3 of 3),
+and so did `signoff run signoff/nowla_core.toml`, in 1525 s. The datasheet
+(doc/datasheet.md, section 5) lists every row at each corner with its limit, value, margin
+and source, written by tools/datasheet_plots.py from that run's folder. Source:
+**extracted** is the drawn core (nowla_core: layout/, Magic extraction, capacitance only)
+with nowla_iref, nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route
+loads) as schematics; **schematic** is every cell from cells/; **model** is the Verilog-A
+model (OpenVAF) fitted to the extracted core at the same corner. (signoff's tables label a
+row "schematic" whenever a listed cell has no layout, so they say "schematic" for the
+extracted-core rows too; the run folders' netlists show which.) Worst of the three corners
+(tt; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
 
 | row | limit | result | source | where / range |
 |---|---|---|---|---|
@@ -52,46 +52,46 @@ ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
 | largest S11, 5.3 to 5.7 GHz | <= -7 dB | -13.17 dB | extracted | ss_cold |
 | least Rollett K, 1 to 15 GHz | > 1 | 12.9 | extracted | tt |
 | clocks from reset release to the final code | <= 64 | 27 | extracted | ff_hot (26 .. 27) |
-| replica gm error, \|gm*R - 1\| | <= 5 % | 2.95 % | extracted | ss_cold (codes 25 at tt) |
+| replica gm error, \|gm*R - 1\| | <= 5 % | 2.95 % | extracted | ss_cold |
 | gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-0.81 +- 1.76 %, worst -4.97 %, doc/mismatch.md) |
 | supply power after calibration | <= 25 mW | 12.72 mW | extracted | tt |
 | whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 15.80 dB | extracted | tt |
 | the same at every corner (function) | >= 10 dB | 15.79 dB | extracted | ss_cold (15.79 .. 16.13) |
 | reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | schematic | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.32 dB | extracted | ss_cold (0.31 .. 0.32) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.90 dB | extracted | ss_cold |
+| model S21 against the transistors | <= 0.5 dB | 0.31 dB | model vs extracted | ss_cold (0.31 .. 0.31) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.97 dB | model | tt (15.97 .. 16.25) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | Icarus |
 | flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | RTL | OpenROAD, ihp-sg13g2 |
-| stretch: two-tone IIP3 | >= -12 dBm | -7.92 dBm | extracted | tt |
+| stretch: two-tone IIP3 | >= -12 dBm | -7.29 dBm | schematic | tt |
 
-The drawn core alone (signoff/nowla_core.toml, `signoff run` from /work/main on the commit
-that moved the area there, 2026-12-24, SIGNOFF PASS): 0 DRC errors, LVS match, extraction,
-58,282 um2 (goal 250,000), LU.b distance 13.9 um (limit 20), 0 wide-line space violations,
-and its layout fault caught by LVS.
-
-The project's own rows (the same CI run, schematic blocks): the comparator decides +-1 mV
-correctly at every corner; its input noise is 328 uV at most (ss_cold; limit 500 uV); V(vb)
-moves by at most 87 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bias and
+The project's own rows (the same run): the comparator decides +-1 mV correctly at every
+corner; its input noise is 328 uV at most (ss_cold; limit 500 uV, an estimate from .noise);
+V(vb) moves by at most 87 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bias and
 calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the held code's static
-state equals the end of the calibration run within 3 uV. The faults (tests/faults/: one of
-Iref''s mirror devices left out, the drain coil mistyped, the logic's chop polarity, and a
-layout slip) were each shown caught on a patched copy (doc/design_review.rst, L2); in the
-second CI run named below all four were caught (faults 3 of 3 and 1 of 1). The model figures are the Verilog-A model's
-(OpenVAF) fitted to and compared with the extracted core.
+state equals the end of the calibration run within 3 uV; Iref' copies Iref within 0.58 %
+(ff_hot; limit 1 %). The drawn core alone (signoff/nowla_core.toml, same run): 0 DRC errors,
+LVS match, extraction, 58,282 um2 (goal 250,000), LU.b distance 13.9 um (limit 20), 0
+wide-line space violations. The faults (tests/faults/: one of Iref''s mirror devices left
+out, caught by irefp_copy; the drain coil mistyped, caught by the model's row
+model_gm_error; the logic's chop polarity, caught by the logic bench; a layout slip, caught
+by LVS) were all caught in that run.
 
-![S-parameters and Rollett K after calibration, extracted core](doc/sparams.png)
+![S-parameters after calibration, extracted core (doc/datasheet/plots.md names the run)](doc/datasheet/sparams.png)
 
-(The plot: the same CI run's rf bench on the extracted core, drawn by tools/plot_results.py,
-which also drew doc/mismatch.png from that run's 40 DC mismatch seeds, schematic.)
+Views for the user: doc/datasheet.md (the reference manual: ports, port contract, results,
+the calibration, each block), views/nowla_CORNER.s2p (Touchstone, the IP with its coils
+after calibration, from the same run's rf bench), model/nowla_lna.va (the Verilog-A model of
+the RF path; doc/model.md: its equations, fit and records; not yet a linearity model).
 
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
 bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against
 them, schematic: codes 20 to 47 except one clipped point at ss, 85 C, 1.08 V with bcs
 passives; doc/crossings.md); `make range-ends` (40 seeds at each end of the ranges, DC
 mismatch bench, schematic: 40 of 40 within 8 % at both ends, 5 clipped passes at ss, 85 C,
-1.08 V; doc/range_ends.md); `make mismatch-200` (199 of 200 within 8 %, one seed without an
-operating point; doc/mismatch_200.md); `make cal-offset` (doc/cal_offset.md); doc/sizing.md
-(`make sizing`). The open items, with their best figures, are on signoff/pending.
+1.08 V; doc/range_ends.md); `make mismatch-200` (200 of 200 within 8 %;
+doc/mismatch_200.md); `make model-records` (doc/model.md); `make cal-offset`
+(doc/cal_offset.md); doc/sizing.md (`make sizing`). The open items, with their best
+figures, are on signoff/pending.
 
 ## Layout
 
@@ -148,12 +148,14 @@ Two commands do all the set-up on a fresh machine:
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
-HOME, `git clone . /tmp/ci && bash .ci/run`, 2026-12-24, commit "Longest benches listed
-first", with the core drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 24 of 24, faults 3 of 3) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the layout fault), exit 0, in 2349 s on 8 cores, over the
-30 minutes aimed at: its spec check alone took 1679 s, as the extracted core's transients
-(rf, cal, whole, model, power; iip3 about 18 min) run two to three times longer than the
-schematic's did (the schematic-only run before the core was drawn took 1613 s). On a
-2-core machine this would take well over an hour (an estimate from the CPU time, not run).
+HOME, `git clone . /tmp/ci2 && bash .ci/run`, 2026-12-25, commit "200 seeds at ss_cold again
+after the latch guess", with the core drawn and extracted) ended SIGNOFF PASS on
+signoff/nowla.toml (spec 25 of 25 in 1038 s, faults 3 of 3 in 428 s) and on
+signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the layout fault), exit 0, in 1525 s
+on 8 cores, within the 30 minutes aimed at (2349 s before the iip3 row moved to the
+schematic, as the specification sets it, and the model and iip3 benches took their code
+from the DC trim search: doc/design_notes.md). On a 2-core machine this would take about an
+hour (an estimate from the CPU time, not run).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`
@@ -162,7 +164,12 @@ bench at the crossings of the ranges, doc/crossings.md), `make cal-offset`,
 `make range-ends` (the DC mismatch bench with 40 seeds at ss, 85 C, 1.08 V and at ff, -40 C,
 1.32 V, doc/range_ends.md), `make mismatch-200` (200 seeds at ss_cold,
 doc/mismatch_200.md), `make mismatch-tran` (the transient mismatch bench: power-up and the
-logic in Icarus, 40 seeds, doc/mismatch.md), `make flow`.
+logic in Icarus, 40 seeds, doc/mismatch.md), `make flow`, `make model-records` (the model's
+linearity over input power and its calibration part over 1000 seeds a corner,
+doc/model.md), `make code-sweep` (gm and S21 against the DAC code at each corner),
+`make datasheet-plots` (the datasheet's plots and results table from the last
+`signoff run signoff/nowla.toml` and the code sweeps) and `make s2p` (the Touchstone views
+in views/ from the same run).
 
 ## Layout of the repository
 
@@ -176,4 +183,7 @@ logic in Icarus, 40 seeds, doc/mismatch.md), `make flow`.
 - signoff/: the configurations (nowla.toml; nowla_core.toml for the drawn core), the locked
   limits (nowla.limits.toml) and the pending list. The commands in nowla.toml run the
   project's interpreter (build/venv), so `signoff run` works after `make` from any shell.
-- doc/: design review, design notes, sizing.
+- doc/: the datasheet (doc/datasheet.md, its plots in doc/datasheet/), design review, design
+  notes, sizing, the model and the recorded runs.
+- views/: the Touchstone files (nowla_tt.s2p, nowla_ss_cold.s2p, nowla_ff_hot.s2p) of the
+  IP with its coils after calibration, written by tools/write_s2p.py from a CI run (generated).

@@ -294,8 +294,16 @@ Each entry names the run that showed it (schematic simulations unless said other
   signoff/nowla_core.toml (kind analog); the second CI run ended SIGNOFF PASS on both.
 - Seen: that CI run took 2349 s, over the 30-minute aim (1613 s before the core was drawn).
   Cause: the extracted core's transients run two to three times longer (each finger is a
-  device; iip3 about 18 min). Fix: the longest benches listed first; not enough
-  (signoff/pending: ci_time).
+  device); iip3, about 16 min on the extracted core, is the last locked row, so signoff
+  started it some 12 min into the spec check (the order of the rows sets the order of the
+  runs, not the order of the benches); the faults ran the cal and model benches (4.5 to
+  5.5 min each on the extracted core) at three corners, two at a time. Attempt 1, the
+  longest benches listed first, changed nothing. Fix: the iip3 row runs on the schematic as
+  the specification sets it, with 20 ns of settling (note above); the model and iip3
+  benches take their code from the DC trim search (2.2 min against 4.6 min on the
+  extracted core); the Iref' fault is caught by the new row irefp_copy of the bias_dc
+  bench (35 s) instead of replica_gm. The clean-clone CI run on the commit "200 seeds at
+  ss_cold again after the latch guess" took 1525 s (spec 1038 s, faults 428 s).
 
 ## The iip3 bench spent most of its time settling
 - Seen: the iip3 bench at tt on the schematic (`signoff sim signoff/nowla.toml iip3 --corner
@@ -318,8 +326,15 @@ Each entry names the run that showed it (schematic simulations unless said other
   mostly from a2 (a3 = 0 gives -107.1 dBm, a2 = 0 gives -126.7 dBm). The transistors' IM3
   comes from parts the model keeps linear (the follower, whose swing set IIP3 when RD was
   chosen, the cascode and the capacitances) or from gm at RF; not separated yet.
-- Fix: none yet (signoff/pending: model_records); the next step is a third-order term fitted
-  to a transistor two-tone run, or a nonlinear follower fitted to its own DC sweep.
+- Fix, attempt 1 (not kept): the follower's M4 sits at M1's current density, so its
+  current was given M1's normalised gm(u) (a2, a3 on u = V(d,fs) - vgs40); at -35 dBm a tone
+  its output current swings by some 60 % of its bias, which makes it the likely source. In
+  the records' two-tone deck at tt (parameters of the CI run's model bench, build/dev/va)
+  the transient stopped at 0.1 ns with "timestep too small" at rfout, with the quadratic
+  term alone too and with looser tolerances; the linear follower written the same way ran
+  and gave the old figures. Cause of the stop not found. Next: a third-order term fitted to
+  a transistor two-tone run, or the follower's own DC sweep with a bounded form
+  (signoff/pending: model_records).
 - Seen in the same runs: one-tone runs at -5 dBm (ss_cold, ss at 85 C) and -2.5 dBm (tt,
   ff_hot) stopped with "timestep too small"; with a3 = -20 /V^2 the model's operating point
   lands at V(s) = -1.76 V. Cause: the cubic gm(v) used far outside its +-40 mV fit has other
