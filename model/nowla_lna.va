@@ -9,13 +9,15 @@
 // fs (follower source, before Cout).
 //
 // Equations (v = V(gi,s) - vgs0, the gate-source deviation from the calibrated bias):
-//   M1:  I(m -> s) = id0 + gm*(v + a2*v^2/2 + a3*v^3/3) - gmb*(V(s,vss) - vs0)
-//                    + gds1*(V(m,s) - (vm0 - vs0))       so that dI/dv = gm*(1 + a2*v + a3*v^2)
+//   M1:  I(m -> s) = id0 + gm*c(v) - gmb*(V(s,vss) - vs0) + gds1*(V(m,s) - (vm0 - vs0)),
+//        c(x) = x + a2*x^2/2 + a3*x^3/3 for |x| <= vlin (so dI/dv = gm*(1 + a2*v + a3*v^2)),
+//        continued by its tangent beyond, so that the cubic has no far roots
 //   M2:  I(d -> m) = id0 + gm2*(V(vdd,m) - (vdd0 - vm0)) + gds2*(V(d,m) - (vd0 - vm0))
 //   gate: Cin from g to gx, Rbias from gx to the bias voltage vg0, cg from gx to vss,
 //         rg from gx to gi, Cgs from gi to s, Cgd from gi to m
 //   s: cs to vss;  m: cm to vss;  d: rd and cd to vdd (rd holds RD and Ld's absence)
-//   follower: I(vdd -> fs) = gm4*(V(d,fs) - vgs40), I(fs -> vss) = gfs*(V(fs,vss) - vfs0)
+//   follower: I(vdd -> fs) = gm4*c(V(d,fs) - vgs40), I(fs -> vss) = gfs*(V(fs,vss) - vfs0)
+//             (M4 is M1's width at M1's current, so its normalised gm(u) is taken as M1's)
 //             (gfs: M4's gmb and gds with M5's gds), Cgs4 from d to fs, cfs to vss,
 //             Cout from fs to rfout. The follower's DC current is left out (deviations only).
 // The DC levels (vg0, vgs0, vs0, vm0, vd0, vdd0, vgs40, vfs0) put the model's operating point
@@ -33,6 +35,7 @@ module nowla_lna(g, s, d, rfout, vdd, vss);
     parameter real gm    = 40e-3   from (0:inf);   // M1's small-signal gm at 5.5 GHz (S)
     parameter real a2    = 0.0;                    // gm(v) = gm*(1 + a2*v + a3*v^2) (1/V)
     parameter real a3    = 0.0;                    // (1/V^2)
+    parameter real vlin  = 0.1     from (0:inf);   // the cubic holds for |v| <= vlin; its tangent beyond (V)
     parameter real gmb   = 10e-3   from [0:inf);   // M1's body transconductance (S)
     parameter real gds1  = 3e-3    from [0:inf);   // M1's output conductance (S)
     parameter real gm2   = 50e-3   from (0:inf);   // M2's gm + gmb (S)
@@ -63,11 +66,23 @@ module nowla_lna(g, s, d, rfout, vdd, vss);
     parameter real cfs   = 300e-15 from [0:inf);   // fs to vss (F)
     parameter real cout  = 3e-12   from (0:inf);   // AC coupling fs-rfout (F)
 
-    real v;
+    real v, u;
+
+    // x + a2 x^2/2 + a3 x^3/3 for |x| <= vlin, continued by its tangent beyond: gm(x)/gm =
+    // 1 + a2 x + a3 x^2 as fitted, without the cubic's far roots (other DC solutions)
+    analog function real cubic;
+        input x, c2, c3, xl;
+        real x, c2, c3, xl, xc;
+        begin
+            xc = (x > xl) ? xl : ((x < -xl) ? -xl : x);
+            cubic = xc + c2 * xc * xc / 2.0 + c3 * xc * xc * xc / 3.0
+                    + (1.0 + c2 * xc + c3 * xc * xc) * (x - xc);
+        end
+    endfunction
 
     analog begin
         v = V(gi, s) - vgs0;
-        I(m, s)    <+ id0 + gm * (v + a2 * v * v / 2.0 + a3 * v * v * v / 3.0)
+        I(m, s)    <+ id0 + gm * cubic(v, a2, a3, vlin)
                       - gmb * (V(s, vss) - vs0) + gds1 * (V(m, s) - (vm0 - vs0));
         I(d, m)    <+ id0 + gm2 * (V(vdd, m) - (vdd0 - vm0)) + gds2 * (V(d, m) - (vd0 - vm0));
         I(g, gx)   <+ cin * ddt(V(g, gx));
@@ -80,7 +95,8 @@ module nowla_lna(g, s, d, rfout, vdd, vss);
         I(m, vss)  <+ cm * ddt(V(m, vss));
         I(d, vdd)  <+ V(d, vdd) / rd;
         I(d, vdd)  <+ cd * ddt(V(d, vdd));
-        I(vdd, fs) <+ gm4 * (V(d, fs) - vgs40);
+        u = V(d, fs) - vgs40;
+        I(vdd, fs) <+ gm4 * cubic(u, a2, a3, vlin);
         I(fs, vss) <+ gfs * (V(fs, vss) - vfs0);
         I(d, fs)   <+ cgs4 * ddt(V(d, fs));
         I(fs, vss) <+ cfs * ddt(V(fs, vss));

@@ -854,10 +854,13 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
                          "used.")
     x = lin["tt"]
     parts = im3_parts(a.out / "tones_tt", runs["tt"])
+    made = (f"`signoff run signoff/nowla.toml`, run folder {rel(iip3_dir)}"
+            if (Path(iip3_dir) / "report.json").is_file() else
+            f"`signoff sim signoff/nowla.toml iip3 --corner tt --out {rel(iip3_dir)}`")
     L += ["", f"Against the transistors at tt, {PIN_CMP:.0f} dBm a tone: the iip3 bench "
-          f"(`signoff sim signoff/nowla.toml iip3 --corner tt --out {rel(iip3_dir)}`, "
-          "benches/nowla_bench.py iip3: calibration by the logic, then the same tones; the "
-          "schematic core, as its row sets it):", "",
+          f"({made}, "
+          "benches/nowla_bench.py iip3: the code by the DC trim search, then the same "
+          "tones; the schematic core, as its row sets it):", "",
           "| | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |", "|---|---|---|---|",
           f"| transistors (iip3 bench, code {tr['code']:.0f}) | {tr['pfund_dbm']:.2f} | "
           f"{tr['pim3_dbm']:.2f} | {tr['iip3_dbm']:+.2f} |",
@@ -865,17 +868,20 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
           f"{x['iip3_35']:+.2f} |",
           f"| model − transistors | {x['pfund_35'] - tr['pfund_dbm']:+.2f} | "
           f"{x['pim3_35'] - tr['pim3_dbm']:+.2f} | {x['iip3_35'] - tr['iip3_dbm']:+.2f} |", "",
-          f"The model's only nonlinearity is M1's gm(v) (a2, a3 from the model bench's DC "
-          f"sweep of the gate bias). At tt and {PIN_CMP:.0f} dBm its IM3 is "
-          f"{x['pim3_35']:.1f} dBm; with a3 = 0 it is {parts['a3']:.1f} dBm and with a2 = 0 "
-          f"{parts['a2']:.1f} dBm, so the model's IM3 comes mostly from a2 (second order "
-          "products mixed again through the source coil), and it lies "
-          f"{tr['pim3_dbm'] - x['pim3_35']:.0f} dB under the transistors': their IM3 comes "
-          "from what the model leaves linear (the cascode, the follower, the capacitances, "
-          "the bias node) or from M1's gm at 5.5 GHz rather than at DC; these records do not "
-          "separate them. A one-tone sweep ends where the model's run fails (its cubic "
-          "gm(v), fitted over ±40 mV, far outside that range); the table gives the "
-          "compression reached before it. On transistors, two tones of -25 dBm each "
+          f"The model's nonlinearity is M1's gm(v) (a2, a3 from the model bench's DC sweep "
+          "of the gate bias) and the follower's, which takes the same normalised gm(u) (M4 "
+          "is M1's width at M1's current); both hold over +-vlin = 0.1 V and go on by their "
+          f"tangents. At tt and {PIN_CMP:.0f} dBm its IM3 is {x['pim3_35']:.1f} dBm; with "
+          f"a3 = 0 it is {parts['a3']:.1f} dBm and with a2 = 0 {parts['a2']:.1f} dBm, so "
+          "it comes mostly from a2, and it lies "
+          f"{abs(tr['pim3_dbm'] - x['pim3_35']):.1f} dB "
+          f"{'under' if x['pim3_35'] < tr['pim3_dbm'] else 'over'} the transistors'. "
+          "With M1 alone nonlinear the model's IM3 lay some 32 dB under them "
+          "(doc/design_notes.md): in the model the follower's term, whose output current "
+          "swings by a large share of its bias, makes most of the IM3 (a2 and a3 act on M1 "
+          "and the follower alike in the two runs above). A one-tone sweep ends "
+          "where the model's run fails, if it does; the table gives the compression reached "
+          "before it. On transistors, two tones of -25 dBm each "
           "compress the output by 1 dB (benches/nowla_bench.py, iip3's notes).", ""]
     L += ["### Calibration over many seeds (model's calibration part)", "",
           "The calibration part (run_model.fit_cal's k_i, i_off, p from each model run's "

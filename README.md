@@ -81,7 +81,7 @@ by LVS) were all caught in that run.
 Views for the user: doc/datasheet.md (the reference manual: ports, port contract, results,
 the calibration, each block), views/nowla_CORNER.s2p (Touchstone, the IP with its coils
 after calibration, from the same run's rf bench), model/nowla_lna.va (the Verilog-A model of
-the RF path; doc/model.md: its equations, fit and records; not yet a linearity model).
+the RF path; doc/model.md: its equations, fit and records).
 
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
 bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against

@@ -317,7 +317,7 @@ Each entry names the run that showed it (schematic simulations unless said other
   bench includes cells/nowla_core.spice itself and lists no nowla_core; its code comes from
   the DC trim search (61 s against 130 s for the transient search on the schematic).
 
-## The model's records: its IM3 is far below the transistors' (make model-records)
+## The model's records: its IM3 was far below the transistors' (make model-records)
 - Seen: benches/model/records.py (model parameters fitted to the extracted core at tt,
   ss_cold, ff_hot and both range ends, 2026-12-24, doc/model.md): at tt and -35 dBm a tone
   the model's fundamental is within 0.02 dB of the transistor iip3 bench's, but its IM3 is
@@ -326,20 +326,24 @@ Each entry names the run that showed it (schematic simulations unless said other
   mostly from a2 (a3 = 0 gives -107.1 dBm, a2 = 0 gives -126.7 dBm). The transistors' IM3
   comes from parts the model keeps linear (the follower, whose swing set IIP3 when RD was
   chosen, the cascode and the capacitances) or from gm at RF; not separated yet.
-- Fix, attempt 1 (not kept): the follower's M4 sits at M1's current density, so its
-  current was given M1's normalised gm(u) (a2, a3 on u = V(d,fs) - vgs40); at -35 dBm a tone
-  its output current swings by some 60 % of its bias, which makes it the likely source. In
-  the records' two-tone deck at tt (parameters of the CI run's model bench, build/dev/va)
-  the transient stopped at 0.1 ns with "timestep too small" at rfout, with the quadratic
-  term alone too and with looser tolerances; the linear follower written the same way ran
-  and gave the old figures. Cause of the stop not found. Next: a third-order term fitted to
-  a transistor two-tone run, or the follower's own DC sweep with a bounded form
-  (signoff/pending: model_records).
+- Fix: the follower's M4 is M1's width at M1's current (the same density), so its current
+  takes M1's normalised gm(u) (a2, a3 on u = V(d,fs) - vgs40); at -35 dBm a tone its output
+  current swings by some 60 % of its bias. First try: the model's transient stopped at
+  0.1 ns with "timestep too small" at rfout, even with no input; a probe showed V(rfout)
+  growing tenfold every 37 ps from the operating point. Cause: the quadratic's second root
+  (u near -0.48 V at tt): the operating point, started from 0 V, had landed on it, an
+  unstable state. Fix: the cubic holds for |u| <= 0.1 V and goes on by its tangent beyond
+  (monotonic at every corner's a2, a3), for M1 and the follower alike; the one-tone runs'
+  lost operating points (note below) had the same cause. Records at tt (build/dev/va,
+  2026-12-25): IM3 -70.7 dBm against the transistors' -74.1 dBm, IIP3 -9.1 dBm against
+  -7.3 dBm (1.8 dB); the model's S21 at tt moved from 16.30 to 16.21 dB (0.22 dB from the
+  transistors' instead of 0.31), since the follower's gm now follows the model's own DC
+  level at d.
 - Seen in the same runs: one-tone runs at -5 dBm (ss_cold, ss at 85 C) and -2.5 dBm (tt,
   ff_hot) stopped with "timestep too small"; with a3 = -20 /V^2 the model's operating point
   lands at V(s) = -1.76 V. Cause: the cubic gm(v) used far outside its +-40 mV fit has other
-  DC solutions. Fix in the records: each one-tone sweep ends at its first failed run and
-  the doc names it (the P1dB is then a bound); the model would need a bounded gm(v).
+  DC solutions. Fix: the bounded cubic above; with it every one-tone sweep reaches its 1 dB
+  point (the records still end a sweep at a failed run, and say so, should one fail).
 - Seen: the calibration part's two-pass search at ss, 85 C, 1.08 V: 154 of 1000 runs clip a
   pass (transistors: 5 of 40). Cause: the need sits at code 43.7 with the shared current's
   spread of 8.9 %; it agrees with the range-end run (signoff/pending: trim_range_ends).

@@ -14,11 +14,11 @@ With v = V(gi,s) − vgs0:
 
 | part | equation |
 |---|---|
-| M1 | I(m→s) = id0 + gm·(v + a2·v²/2 + a3·v³/3) − gmb·(V(s) − vs0) + gds1·(V(m,s) − (vm0 − vs0)), so dI/dv = gm·(1 + a2·v + a3·v²) |
+| M1 | I(m→s) = id0 + gm·c(v) − gmb·(V(s) − vs0) + gds1·(V(m,s) − (vm0 − vs0)), with c(x) = x + a2·x²/2 + a3·x³/3 for \|x\| ≤ vlin = 0.1 V (so dI/dv = gm·(1 + a2·v + a3·v²)) and its tangent beyond, so that the cubic's far roots give no other DC solution |
 | M2 (cascode) | I(d→m) = id0 + gm2·(V(vdd,m) − (vdd0 − vm0)) + gds2·(V(d,m) − (vd0 − vm0)) |
 | gate | Cin g–gx; Rbias gx to the bias voltage vg0; cg gx–vss; rg gx–gi; Cgs gi–s; Cgd gi–m |
 | nodes | cs s–vss; cm m–vss; rd and cd d–vdd |
-| follower | I(vdd→fs) = gm4·(V(d,fs) − vgs40); I(fs→vss) = gfs·(V(fs) − vfs0); Cgs4 d–fs; cfs fs–vss; Cout fs–rfout |
+| follower | I(vdd→fs) = gm4·c(V(d,fs) − vgs40) (M4 is M1's width at M1's current: its normalised gm(u) is taken as M1's, not fitted to its own sweep); I(fs→vss) = gfs·(V(fs) − vfs0); Cgs4 d–fs; cfs fs–vss; Cout fs–rfout |
 
 All terms are continuous-time (ddt only): no cross, timer, transition, idtmod or absdelay.
 
@@ -95,13 +95,13 @@ S21 −5.40 dB transistors, −5.25 dB model at tt.
 
 - Noise: the model has no noise sources (NF stays a transistor figure).
 - The follower's DC current and the supply current; DC levels of m and fs are nominal.
-- The nonlinearity of gmb, the cascode, the follower and the capacitances: only M1's
-  gm(v) is nonlinear (a2, a3 from a DC sweep, so no frequency dependence of the distortion).
-  The records below show what that costs: at tt and -35 dBm a tone the model's IM3 lies
-  32 dB below the transistors' (IIP3 +8.8 dBm against -7.3 dBm), so the model is not a
-  linearity model yet (signoff/pending: model_records). Far outside the ±40 mV of its fit
-  the cubic gm(v) also has other DC solutions (one-tone runs from -5 dBm up fail at some
-  corners).
+- The nonlinearity of gmb, the cascode and the capacitances: M1's gm(v) (a2, a3 from a DC
+  sweep, so no frequency dependence of the distortion) and the follower's, which takes M1's
+  normalised curve rather than its own sweep, are the only nonlinear terms. With M1's
+  alone the model's IM3 lay 32 dB under the transistors' at tt and -35 dBm a tone; with
+  the follower's it lies 3.5 dB over them (IIP3 -9.1 dBm against -7.3 dBm, records below;
+  doc/design_notes.md). Both hold over +-vlin = 0.1 V and go on by their tangents, so the
+  cubic's far roots give no other DC solution.
 - Non-quasi-static effects except what the fit absorbs into rg, cm and gm2: the fitted RF gm
   differs from the DC gm (48.2 against 40.3 mS at tt on the extracted core, records below), which the Y fit trades against Cin and Cgs; Cin itself
   is weakly determined by Y at these frequencies (it varies between corners in the fit).
@@ -113,7 +113,7 @@ S21 −5.40 dB transistors, −5.25 dB model at tt.
 ## Records
 
 <!-- records begin -->
-Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=build/dev/records/model_tt --model ss_cold=build/dev/records/model_ss_cold --model ff_hot=build/dev/records/model_ff_hot --model ss_hot=build/dev/records/model_ss_hot --model ff_cold=build/dev/records/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 build/dev/records/iip3 --bias build/dev/records/bias_ss_cold` on 2026-12-24 (UTC). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
+Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=build/dev/records/model_tt --model ss_cold=build/dev/records/model_ss_cold --model ff_hot=build/dev/records/model_ff_hot --model ss_hot=build/dev/records/model_ss_hot --model ff_cold=build/dev/records/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 /tmp/ci2/build/signoff/nowla --bias build/dev/records/bias_ss_cold` on 2026-12-25 (UTC). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
 
 ### Model parameters per corner
 
@@ -169,29 +169,21 @@ The model in nowla_top's coil environment (run_model.model_deck and top_lines, t
 
 | corner | gain (dB) | P1dB in (dBm) | IIP3 fitted (dBm) | fitted over (dBm) | IM3 slope | IIP3 at -35 dBm (dBm) |
 |---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | 16.29 | above -5.0 (0.52 dB down there) | +8.8 | -42.5 to -17.5 | 3.03 | +8.8 |
-| ss_cold (1.08 V, -40 C) | 16.42 | above -7.5 (0.41 dB down there) | +6.6 | -42.5 to -17.5 | 3.05 | +6.7 |
-| ff_hot (1.32 V, 85 C) | 16.54 | above -5.0 (0.60 dB down there) | +8.5 | -42.5 to -17.5 | 3.01 | +8.6 |
-| ss, 85 C, 1.08 V, wcs | 16.30 | above -7.5 (0.35 dB down there) | +7.3 | -42.5 to -17.5 | 3.02 | +7.3 |
-| ff, -40 C, 1.32 V, bcs | 16.38 | -3.0 | +9.0 | -40.0 to -15.0 | 3.05 | +9.1 |
+| tt (1.2 V, 27 C) | 16.20 | -7.9 | -8.9 | -50.0 to -32.5 | 3.07 | -9.1 |
+| ss_cold (1.08 V, -40 C) | 16.32 | -16.9 | -10.9 | -50.0 to -35.0 | 3.07 | -11.2 |
+| ff_hot (1.32 V, 85 C) | 16.46 | -3.4 | -6.3 | -47.5 to -32.5 | 3.07 | -6.5 |
+| ss, 85 C, 1.08 V, wcs | 16.21 | -9.9 | -9.0 | -47.5 to -32.5 | 3.07 | -9.2 |
+| ff, -40 C, 1.32 V, bcs | 16.29 | -8.3 | -8.5 | -50.0 to -32.5 | 3.07 | -8.7 |
 
-tt (1.2 V, 27 C): the one-tone sweep ends at -2.5 dBm, where the model's run failed (ngspice tone failed (exit 1): doAnalyses: TRAN:  Timestep too small); the points below it are used.
-
-ss_cold (1.08 V, -40 C): the one-tone sweep ends at -5.0 dBm, where the model's run failed (ngspice tone failed (exit 1): doAnalyses: TRAN:  Timestep too small); the points below it are used.
-
-ff_hot (1.32 V, 85 C): the one-tone sweep ends at -2.5 dBm, where the model's run failed (ngspice tone failed (exit 1): doAnalyses: TRAN:  Timestep too small); the points below it are used.
-
-ss, 85 C, 1.08 V, wcs: the one-tone sweep ends at -5.0 dBm, where the model's run failed (ngspice tone failed (exit 1): doAnalyses: TRAN:  Timestep too small); the points below it are used.
-
-Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff sim signoff/nowla.toml iip3 --corner tt --out build/dev/records/iip3`, benches/nowla_bench.py iip3: calibration by the logic, then the same tones; the schematic core, as its row sets it):
+Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff run signoff/nowla.toml`, run folder /tmp/ci2/build/signoff/nowla, benches/nowla_bench.py iip3: the code by the DC trim search, then the same tones; the schematic core, as its row sets it):
 
 | | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |
 |---|---|---|---|
-| transistors (iip3 bench, code 25) | -18.74 | -74.06 | -7.34 |
-| model (tt parameters) | -18.72 | -106.30 | +8.79 |
-| model − transistors | +0.02 | -32.25 | +16.13 |
+| transistors (iip3 bench, code 26) | -18.68 | -74.11 | -7.29 |
+| model (tt parameters) | -18.87 | -70.65 | -9.11 |
+| model − transistors | -0.19 | +3.46 | -1.82 |
 
-The model's only nonlinearity is M1's gm(v) (a2, a3 from the model bench's DC sweep of the gate bias). At tt and -35 dBm its IM3 is -106.3 dBm; with a3 = 0 it is -107.1 dBm and with a2 = 0 -126.7 dBm, so the model's IM3 comes mostly from a2 (second order products mixed again through the source coil), and it lies 32 dB under the transistors': their IM3 comes from what the model leaves linear (the cascode, the follower, the capacitances, the bias node) or from M1's gm at 5.5 GHz rather than at DC; these records do not separate them. A one-tone sweep ends where the model's run fails (its cubic gm(v), fitted over ±40 mV, far outside that range); the table gives the compression reached before it. On transistors, two tones of -25 dBm each compress the output by 1 dB (benches/nowla_bench.py, iip3's notes).
+The model's nonlinearity is M1's gm(v) (a2, a3 from the model bench's DC sweep of the gate bias) and the follower's, which takes the same normalised gm(u) (M4 is M1's width at M1's current); both hold over +-vlin = 0.1 V and go on by their tangents. At tt and -35 dBm its IM3 is -70.7 dBm; with a3 = 0 it is -70.9 dBm and with a2 = 0 -102.1 dBm, so it comes mostly from a2, and it lies 3.5 dB over the transistors'. With M1 alone nonlinear the model's IM3 lay some 32 dB under them (doc/design_notes.md): in the model the follower's term, whose output current swings by a large share of its bias, makes most of the IM3 (a2 and a3 act on M1 and the follower alike in the two runs above). A one-tone sweep ends where the model's run fails, if it does; the table gives the compression reached before it. On transistors, two tones of -25 dBm each compress the output by 1 dB (benches/nowla_bench.py, iip3's notes).
 
 ### Calibration over many seeds (model's calibration part)
 
