@@ -85,7 +85,8 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        CPU (the 40 mismatch seeds of 2.5 min each dominate, against the plan's 15 s). With
        the core drawn and extracted: 2349 s; after the iip3 row moved to the schematic, the
        model and iip3 benches took their code from the DC trim search and the Iref' fault
-       was aimed at the bias_dc bench: 1525 s (clean clone, 2026-12-25; doc/design_notes.md).
+       was aimed at the bias_dc bench: 1525 s, and 1506 s on the latest commit (clean clones,
+       2026-12-25; doc/design_notes.md).
    * - R9
      - a 12 x 12 DAC array cannot hold 127 units and a ring of dummies.
      - moderate

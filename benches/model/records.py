@@ -800,7 +800,7 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
          "at the same corner; the transistor figures come from the benches named beside "
          "them.", "",
          "### Model parameters per corner", "",
-         "From `signoff sim signoff/nowla.toml model --corner C [--at temp=T] --out DIR` "
+         "From the model bench's run folders (`signoff sim signoff/nowla.toml model --corner C [--at temp=T] --out DIR`, or a `signoff run` folder's spec/model/C) "
          "(model_params.txt and command.log of each run folder; need: the replica's need "
          "without mismatch, where the passes of the bench's DC trim search cross 0 V):", ""]
     L += ["| corner | run folder | code | need (code) | S21 transistors / model (dB) | "

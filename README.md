@@ -32,9 +32,9 @@ mirror, so that M1, the replica and M3 share one drain voltage at any supply abo
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone with
-an empty HOME, 2026-12-25, commit "200 seeds at ss_cold again after the latch guess"): its
+an empty HOME, 2026-12-25, commit "Model: the follower's current takes M1's normalised gm curve"): its
 `signoff run signoff/nowla.toml` ended SIGNOFF PASS (spec 25 of 25 rows, faults 3 of 3),
-and so did `signoff run signoff/nowla_core.toml`, in 1525 s. The datasheet
+and so did `signoff run signoff/nowla_core.toml`, in 1506 s. The datasheet
 (doc/datasheet.md, section 5) lists every row at each corner with its limit, value, margin
 and source, written by tools/datasheet_plots.py from that run's folder. Source:
 **extracted** is the drawn core (nowla_core: layout/, Magic extraction, capacitance only)
@@ -58,8 +58,8 @@ extracted-core rows too; the run folders' netlists show which.) Worst of the thr
 | whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 15.80 dB | extracted | tt |
 | the same at every corner (function) | >= 10 dB | 15.79 dB | extracted | ss_cold (15.79 .. 16.13) |
 | reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | schematic | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.31 dB | model vs extracted | ss_cold (0.31 .. 0.31) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.97 dB | model | tt (15.97 .. 16.25) |
+| model S21 against the transistors | <= 0.5 dB | 0.22 dB | model vs extracted | tt (0.22 .. 0.22) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.88 dB | model | tt (15.88 .. 16.15) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | Icarus |
 | flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | RTL | OpenROAD, ihp-sg13g2 |
 | stretch: two-tone IIP3 | >= -12 dBm | -7.29 dBm | schematic | tt |
@@ -148,11 +148,11 @@ Two commands do all the set-up on a fresh machine:
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
-HOME, `git clone . /tmp/ci2 && bash .ci/run`, 2026-12-25, commit "200 seeds at ss_cold again
-after the latch guess", with the core drawn and extracted) ended SIGNOFF PASS on
-signoff/nowla.toml (spec 25 of 25 in 1038 s, faults 3 of 3 in 428 s) and on
-signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the layout fault), exit 0, in 1525 s
-on 8 cores, within the 30 minutes aimed at (2349 s before the iip3 row moved to the
+HOME, `git clone . /tmp/ci3 && bash .ci/run`, 2026-12-25, commit "Model: the follower's current takes M1's normalised gm curve", with the core
+drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 of 25 in 1039 s,
+faults 3 of 3 in 408 s) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the
+layout fault), exit 0, in 1506 s on 8 cores (1525 s on the commit before, whose model had
+M1 alone nonlinear), within the 30 minutes aimed at (2349 s before the iip3 row moved to the
 schematic, as the specification sets it, and the model and iip3 benches took their code
 from the DC trim search: doc/design_notes.md). On a 2-core machine this would take about an
 hour (an estimate from the CPU time, not run).

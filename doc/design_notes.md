@@ -303,7 +303,8 @@ Each entry names the run that showed it (schematic simulations unless said other
   benches take their code from the DC trim search (2.2 min against 4.6 min on the
   extracted core); the Iref' fault is caught by the new row irefp_copy of the bias_dc
   bench (35 s) instead of replica_gm. The clean-clone CI run on the commit "200 seeds at
-  ss_cold again after the latch guess" took 1525 s (spec 1038 s, faults 428 s).
+  ss_cold again after the latch guess" took 1525 s (spec 1038 s, faults 428 s), and the one
+  after the model's follower change 1506 s (spec 1039 s, faults 408 s).
 
 ## The iip3 bench spent most of its time settling
 - Seen: the iip3 bench at tt on the schematic (`signoff sim signoff/nowla.toml iip3 --corner

@@ -113,19 +113,19 @@ S21 −5.40 dB transistors, −5.25 dB model at tt.
 ## Records
 
 <!-- records begin -->
-Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=build/dev/records/model_tt --model ss_cold=build/dev/records/model_ss_cold --model ff_hot=build/dev/records/model_ff_hot --model ss_hot=build/dev/records/model_ss_hot --model ff_cold=build/dev/records/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 /tmp/ci2/build/signoff/nowla --bias build/dev/records/bias_ss_cold` on 2026-12-25 (UTC). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
+Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=/tmp/ci3/build/signoff/nowla/spec/model/tt --model ss_cold=/tmp/ci3/build/signoff/nowla/spec/model/ss_cold --model ff_hot=/tmp/ci3/build/signoff/nowla/spec/model/ff_hot --model ss_hot=build/dev/va/model_ss_hot --model ff_cold=build/dev/va/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 /tmp/ci3/build/signoff/nowla --bias build/dev/records/bias_ss_cold` on 2026-12-25 (UTC). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
 
 ### Model parameters per corner
 
-From `signoff sim signoff/nowla.toml model --corner C [--at temp=T] --out DIR` (model_params.txt and command.log of each run folder; need: the replica's need without mismatch, where the passes of the bench's DC trim search cross 0 V):
+From the model bench's run folders (`signoff sim signoff/nowla.toml model --corner C [--at temp=T] --out DIR`, or a `signoff run` folder's spec/model/C) (model_params.txt and command.log of each run folder; need: the replica's need without mismatch, where the passes of the bench's DC trim search cross 0 V):
 
 | corner | run folder | code | need (code) | S21 transistors / model (dB) | y_fit_err | gm RF / DC (mS) | a2 (1/V) | a3 (1/V²) | gm_cal model / transistors (mS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | build/dev/records/model_tt/spec/model/tt | 26 | 25.99 | 15.99 / 16.30 | 0.009 | 48.2 / 40.3 | 5.14 | -0.76 | 40.13 / 40.33 |
-| ss_cold (1.08 V, -40 C) | build/dev/records/model_ss_cold/spec/model/ss_cold | 28 | 27.75 | 16.11 / 16.42 | 0.011 | 42.2 / 37.0 | 5.78 | -1.79 | 36.83 / 37.00 |
-| ff_hot (1.32 V, 85 C) | build/dev/records/model_ff_hot/spec/model/ff_hot | 36 | 36.54 | 16.24 / 16.55 | 0.007 | 59.1 / 45.2 | 3.26 | -10.01 | 44.87 / 45.18 |
-| ss, 85 C, 1.08 V, wcs | build/dev/records/model_ss_hot/spec/model/ss_cold_temp_85.0 | 43 | 43.68 | 16.01 / 16.31 | 0.009 | 49.2 / 38.0 | 3.68 | -9.62 | 37.75 / 37.95 |
-| ff, -40 C, 1.32 V, bcs | build/dev/records/model_ff_cold/spec/model/ff_hot_temp_-40.0 | 22 | 21.90 | 16.05 / 16.38 | 0.009 | 49.3 / 43.3 | 5.68 | 1.91 | 43.14 / 43.28 |
+| tt (1.2 V, 27 C) | /tmp/ci3/build/signoff/nowla/spec/model/tt | 26 | 25.99 | 15.99 / 16.21 | 0.009 | 48.2 / 40.3 | 5.14 | -0.76 | 40.13 / 40.33 |
+| ss_cold (1.08 V, -40 C) | /tmp/ci3/build/signoff/nowla/spec/model/ss_cold | 28 | 27.75 | 16.11 / 16.33 | 0.011 | 42.2 / 37.0 | 5.78 | -1.79 | 36.83 / 37.00 |
+| ff_hot (1.32 V, 85 C) | /tmp/ci3/build/signoff/nowla/spec/model/ff_hot | 36 | 36.54 | 16.24 / 16.46 | 0.007 | 59.1 / 45.2 | 3.26 | -10.01 | 44.87 / 45.18 |
+| ss, 85 C, 1.08 V, wcs | build/dev/va/model_ss_hot/spec/model/ss_cold_temp_85.0 | 43 | 43.68 | 16.01 / 16.22 | 0.009 | 49.2 / 38.0 | 3.68 | -9.62 | 37.75 / 37.95 |
+| ff, -40 C, 1.32 V, bcs | build/dev/va/model_ff_cold/spec/model/ff_hot_temp_-40.0 | 22 | 21.90 | 16.05 / 16.30 | 0.009 | 49.3 / 43.3 | 5.68 | 1.91 | 43.14 / 43.28 |
 
 Every parameter of the model (model_params.txt; DC levels in V, conductances in S, capacitances in F, resistances in ohm):
 
@@ -175,7 +175,7 @@ The model in nowla_top's coil environment (run_model.model_deck and top_lines, t
 | ss, 85 C, 1.08 V, wcs | 16.21 | -9.9 | -9.0 | -47.5 to -32.5 | 3.07 | -9.2 |
 | ff, -40 C, 1.32 V, bcs | 16.29 | -8.3 | -8.5 | -50.0 to -32.5 | 3.07 | -8.7 |
 
-Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff run signoff/nowla.toml`, run folder /tmp/ci2/build/signoff/nowla, benches/nowla_bench.py iip3: the code by the DC trim search, then the same tones; the schematic core, as its row sets it):
+Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff run signoff/nowla.toml`, run folder /tmp/ci3/build/signoff/nowla, benches/nowla_bench.py iip3: the code by the DC trim search, then the same tones; the schematic core, as its row sets it):
 
 | | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |
 |---|---|---|---|
