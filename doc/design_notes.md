@@ -348,3 +348,18 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Seen: the calibration part's two-pass search at ss, 85 C, 1.08 V: 154 of 1000 runs clip a
   pass (transistors: 5 of 40). Cause: the need sits at code 43.7 with the shared current's
   spread of 8.9 %; it agrees with the range-end run (signoff/pending: trim_range_ends).
+
+## The trim range at its ends: what a shift of the need would buy (analysis, not built)
+- Seen: `make range-ends` (2026-12-24): 5 of 40 runs clip a pass at ss, 85 C, 1.08 V; 1 of
+  40 at ff, -40 C, 1.32 V; the needs without mismatch lie at codes 43.7 and 21.9 (the model
+  bench's DC search at each end).
+- Cause: the passes split by the replica pair's dVT (sigma 6.6 mV at xa - xb at the hot end,
+  about 6.7 codes a pass) on top of the need's spread (sigma 8 to 9 codes) and its 22-code
+  move between the ends.
+- Tried on the model's calibration part (terms fitted to each end's 40 seeds, 4000 draws, a
+  script in build/dev/va, not committed): moving the need down uniformly by 2, 4, 6 and 8
+  codes (what a smaller M3 or a larger DAC base would do) gives clipped passes of 11.6, 8.0,
+  5.8 and 3.9 % at the hot end and 2.2, 3.3, 5.5 and 8.5 % at the cold end (15.1 and 1.7 %
+  now): no shift brings both to 2 of 40 (5 %). Fix: none built; the range has to widen (a
+  larger step on a smaller base, a change of the drawn DAC) or the split narrow (a larger
+  pair or a larger dV) (signoff/pending: trim_range_ends).
