@@ -23,6 +23,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PYTHONPATH := $(abspath meas)
 
 LOGIC_PYTHON := $(PYTHON)
+# a plain `make` builds everything (the included files' first targets would win otherwise)
+.DEFAULT_GOAL := all
 include Makefile.logic
 include Makefile.model
 include Makefile.layout

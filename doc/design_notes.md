@@ -363,3 +363,12 @@ Each entry names the run that showed it (schematic simulations unless said other
   now): no shift brings both to 2 of 40 (5 %). Fix: none built; the range has to widen (a
   larger step on a smaller base, a change of the drawn DAC) or the split narrow (a larger
   pair or a larger dV) (signoff/pending: trim_range_ends).
+
+## A plain `make` built only the logic
+- Seen: a clone under a path with capitals (/tmp/CapT2/Nowla_Cap, 2026-12-25): `make`, then
+  `signoff run signoff/nowla_core.toml` outside make: "there is no file
+  build/gds/nowla_core.gds"; the Python env, the model and the GDS were missing too.
+- Cause: the Makefile includes Makefile.logic before its `all:` target, so make's default
+  goal was the logic's first target; `make whole` and `make check` (README, CI) depend on
+  `all` and never showed it.
+- Fix: `.DEFAULT_GOAL := all` in the Makefile.
