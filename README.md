@@ -80,7 +80,7 @@ by LVS) were all caught in that run.
 
 Views for the user: doc/datasheet.md (the reference manual: ports, port contract, results,
 the calibration, each block), views/nowla_CORNER.s2p (Touchstone, the IP with its coils
-after calibration, from the same run's rf bench), model/nowla_lna.va (the Verilog-A model of
+after calibration, from the same run's rf bench: extracted core), model/nowla_lna.va (the Verilog-A model of
 the RF path; doc/model.md: its equations, fit and records).
 
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
@@ -88,8 +88,10 @@ bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives a
 them, schematic: codes 20 to 47 except one clipped point at ss, 85 C, 1.08 V with bcs
 passives; doc/crossings.md); `make range-ends` (40 seeds at each end of the ranges, DC
 mismatch bench, schematic: 40 of 40 within 8 % at both ends, 5 clipped passes at ss, 85 C,
-1.08 V; doc/range_ends.md); `make mismatch-200` (200 of 200 within 8 %;
-doc/mismatch_200.md); `make model-records` (doc/model.md); `make cal-offset`
+1.08 V; doc/range_ends.md); `make mismatch-200` (DC mismatch bench, schematic,
+2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md); `make model-records` (the model
+with parameters fitted to the extracted core, against the transistor runs it names;
+doc/model.md); `make cal-offset`
 (doc/cal_offset.md); doc/sizing.md (`make sizing`). The open items, with their best
 figures, are on signoff/pending.
 

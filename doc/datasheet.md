@@ -435,7 +435,8 @@ with its own strobe, the logic's two passes replayed at held codes, and the core
 In a first 200-seed run, seed 48 stopped without a figure: one trial's operating point found
 no solution at the comparator's SR latch, which holds either state while the strobe is low.
 The deck now gives the latch's output an initial guess, and the run repeated with it has a
-figure for every seed (seed 48: code 21, -1.64 %; doc/design_notes.md). The run's final
+figure for every seed (`make mismatch-200`, schematic, 2026-12-24; seed 48: code 21,
+-1.64 %; doc/design_notes.md). The run's final
 codes lie from 3 to 52. In the 40-seed row the comparator's offset is -0.60 +- 1.09 mV, and dV
 ranges from 90 to 128 mV over the trials (under the plan's 100 mV in some seeds,
 signoff/pending: dv_mismatch_ss_cold). The transient run's seeds are not the DC run's draws
@@ -753,8 +754,9 @@ a DC sweep for a2 and a3) and compares the model's S21 with the transistors': wi
 at every corner, and 15.88 dB at the worst with gm moved by -8 % and +8 % (rows model_s21 and
 model_gm_error, extracted core against the model, CI run 1). The model has no noise sources,
 and its nonlinear terms are M1's gm(v) and the follower's (taken as M1's normalised curve):
-at tt and -35 dBm a tone its IIP3 is -9.1 dBm against the transistors' -7.3 dBm (doc/model.md,
-Records). Its calibration part,
+at tt and -35 dBm a tone its IIP3 is -9.1 dBm (model, with the parameters that CI run 1's
+model bench fitted to the extracted core; `make model-records`) against -7.3 dBm from CI run
+1's iip3 bench (schematic) (doc/model.md, Records). Its calibration part,
 with offset and mismatch terms fitted from the mismatch bench's seeds, runs the two-pass
 search over 1000 seeds a corner in `make model-records`.
 

@@ -372,3 +372,20 @@ Each entry names the run that showed it (schematic simulations unless said other
   goal was the logic's first target; `make whole` and `make check` (README, CI) depend on
   `all` and never showed it.
 - Fix: `.DEFAULT_GOAL := all` in the Makefile.
+
+## The code sweep's bit read-back named a net the probe test could not find
+- Seen: `pytest tests` (2026-12-24): tests/test_probe_names.py failed on benches/code_sweep.py:
+  "k is no net of nowla_top".
+- Cause: the read-back of the six code bits was built as `v(xtop.k{b})`, so no net name stood
+  in the file for the test (which reads every xtop. probe against nowla_top and an
+  extracted-style netlist) to check.
+- Fix: the nets are written out (xtop.kb0 .. xtop.kb5, CODE_NETS); the test passes, and the
+  sweep ran on the extracted core at the three corners (`make code-sweep`).
+
+## One unit test failed once under load (cause not found)
+- Seen: `pytest tests` in /work/main while two model-bench simulations ran (2026-12-25): 1 of
+  285 failed and the suite took 130 s instead of about 10 s; the failing test's name was not
+  kept. Run again at once: 285 passed; every clean-clone CI run passed them (9.7 to 11.6 s).
+- Cause: not found. The likeliest is tests/test_cosim_path.py, whose co-simulation deck runs
+  under a 2-minute guard (a guard against a hang, not a measure).
+- Fix: none; CI runs the tests with nothing else on the machine.
