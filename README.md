@@ -154,8 +154,10 @@ HOME, `git clone . /tmp/ci3 && bash .ci/run`, 2026-12-25, commit "Model: the fol
 drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 of 25 in 1039 s,
 faults 3 of 3 in 408 s) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the
 layout fault), exit 0, in 1506 s on 8 cores (1525 s on the commit before, whose model had
-M1 alone nonlinear; 1466 s, with the same figures, on the commit "Trim range ends: a uniform
-shift of the need cannot meet both ends", which changed only documents and a record script), within the 30 minutes aimed at (2349 s before the iip3 row moved to the
+M1 alone nonlinear; with the same figures, 1466 s on the commit "Trim range ends: a uniform
+shift of the need cannot meet both ends" and 1361 s on the commit "Docs: sources and runs
+named for the new figures", which changed only documents, a record script and make's default
+goal), within the 30 minutes aimed at (2349 s before the iip3 row moved to the
 schematic, as the specification sets it, and the model and iip3 benches took their code
 from the DC trim search: doc/design_notes.md). On a 2-core machine this would take about an
 hour (an estimate from the CPU time, not run).
