@@ -4,10 +4,12 @@
 #   make whole      the main job: the whole circuit at typical (power-up, calibration by the
 #                   logic, a 5.5 GHz tone), printing the code and the gain
 #   make check      the tests: unit tests, then `signoff run` on every configuration in signoff/
+#                   (nowla.toml, nowla_core.toml, nowla_ends.toml; not the *.limits.toml)
 #   make sizing     the inversion-coefficient sizing tables (doc/sizing.md), not a CI row
 #   make crossings  each block's shortest bench at the crossings of the ranges (doc/crossings.md), not a CI row
 #   make cal-offset the calibration with one comparator input shifted by +-5 mV, not a CI row
-#   make range-ends the mismatch bench, 40 seeds at each end of the ranges (doc/range_ends.md), not a CI row
+#   make range-ends the mismatch bench, 40 seeds at each of the four range ends of
+#                   signoff/nowla_ends.toml (doc/range_ends.md), not a CI row (CI runs 20)
 #   make mismatch-200 the mismatch bench, 200 seeds at ss_cold (doc/mismatch_200.md), not a CI row
 #   make code-sweep gm and S21 against the DAC code at each corner (build/code_sweep), not a CI row
 #   make datasheet-plots  the datasheet's plots and results table (doc/datasheet/, doc/datasheet.md)

@@ -2,7 +2,8 @@
 """Bench `mismatch` (row gm_mismatch): one mismatch sample of the calibration as a DC trim
 search, on the schematic core.
 
-    python3 benches/mismatch_dc.py      run by signoff (signoff/nowla.toml, bench mismatch)
+    python3 benches/mismatch_dc.py      run by signoff (signoff/nowla.toml and
+                                        signoff/nowla_ends.toml, bench mismatch)
 
 signoff lists nowla_iref, nowla_gmref and nowla_comparator for this bench and sets
 SIGNOFF_HEADER (models, temperature, vdd, seed), SIGNOFF_NETLIST (those cells) and SIGNOFF_DIR.
@@ -12,7 +13,9 @@ there in one ngspice run (so one draw for every step), and then:
 - replays the deck's trial records with the rule of rtl/nowla_cal.sv and the measured
   comparator offset, and fails unless they give the deck's code_a, code_b, code and clip;
 - prints code, code_a, code_b, clip, cmp_offset_mv, gm_core_ms, rref_ohm, gm_err_pct
-  (100*(gm*Rref/N - 1), N = 10) and gm_within_8pct (1 or 0).
+  (100*(gm*Rref/N - 1), N = 10) and gm_within_8pct (1 or 0), and for the range-end rows
+  (signoff/nowla_ends.toml) gm_within_4pct (1 or 0), clip_passes (0, 1 or 2: how many of the
+  two passes ended at code 0 or 63) and code_at_end (1 when the final code is 0 or 63).
 Any ngspice error, missing or unparsed figure, or a search that does not replay exits 1.
 """
 import math
@@ -25,6 +28,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mismatch" / "dc_trim.sp"
 N_REPLICA = 10           # replica = core pair / N: the target gm is N/Rref
 LIMIT_PCT = 8.0          # the specification's band for the residual gm error
+NARROW_PCT = 4.0         # the range-end rows' narrower band (signoff/nowla_ends.toml)
 BITS = 6
 MID = 1 << (BITS - 1)
 TOP = (1 << BITS) - 1
@@ -39,7 +43,7 @@ MAX_DV_SPREAD = 0.01
 DECK_FIGS = ("cmp_cm_v", "offset_slope_ohm", "cmp_offset_v", "cmp_offset_res_v", "code_a",
              "code_b", "code", "clip", "gm_core_s", "rref_ohm", "rref_imag_ohm", "deck_bad")
 OUT_FIGS = ("code", "code_a", "code_b", "clip", "cmp_offset_mv", "gm_core_ms", "rref_ohm",
-            "gm_err_pct", "gm_within_8pct")
+            "gm_err_pct", "gm_within_8pct", "gm_within_4pct", "clip_passes", "code_at_end")
 
 FIG_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 # faults of the .control script that ngspice reports without the word error
@@ -110,6 +114,32 @@ def final_code(code_a, code_b):
     return code, clip
 
 
+def _code_value(name, c):
+    """c as an int code 0..63; anything else (missing, not a number, fractional, out of
+    range) fails."""
+    if isinstance(c, bool) or not isinstance(c, (int, float)):
+        raise MeasureError(f"{name} {c!r} is not a number")
+    if not math.isfinite(c) or c != int(c) or not 0 <= c <= TOP:
+        raise MeasureError(f"{name} {c!r} is not a code 0..{TOP}")
+    return int(c)
+
+
+def end_figures(code_a, code_b, code, err_pct):
+    """The range-end rows' figures of one sample: gm_within_4pct (1 when |gm error| <= 4 %),
+    clip_passes (how many of the two passes ended at code 0 or 63) and code_at_end (1 when
+    the final code is 0 or 63). code must be the passes' rounded mean (final_code)."""
+    a, b, c = (_code_value(n, v) for n, v in
+               (("code_a", code_a), ("code_b", code_b), ("code", code)))
+    if final_code(a, b)[0] != c:
+        raise MeasureError(f"final code {c} is not the mean of the passes {a} and {b}")
+    if isinstance(err_pct, bool) or not isinstance(err_pct, (int, float)) \
+            or not math.isfinite(err_pct):
+        raise MeasureError(f"gm error {err_pct!r} % is not a finite number")
+    return {"gm_within_4pct": 1 if abs(err_pct) <= NARROW_PCT else 0,
+            "clip_passes": sum(x in (0, TOP) for x in (a, b)),
+            "code_at_end": 1 if c in (0, TOP) else 0}
+
+
 def replay(trials, vos):
     """Replays the deck's trials: each trial's cmp must be (vd > vos), each pass must try the
     codes that the RTL tries after those decisions, and every trial's dV must show the
@@ -171,7 +201,8 @@ def figures(text):
     return {"code": code, "code_a": code_a, "code_b": code_b, "clip": clip,
             "cmp_offset_mv": f["cmp_offset_v"] * 1e3, "gm_core_ms": f["gm_core_s"] * 1e3,
             "rref_ohm": f["rref_ohm"], "gm_err_pct": err,
-            "gm_within_8pct": 1 if abs(err) <= LIMIT_PCT else 0}
+            "gm_within_8pct": 1 if abs(err) <= LIMIT_PCT else 0,
+            **end_figures(code_a, code_b, code, err)}
 
 
 def write_include(run_dir, schematic_core=True):

@@ -1,6 +1,7 @@
 """Tests of benches/mismatch_dc.py, the measurement of the gm_mismatch row's DC trim search:
-the logic's search rule, the final code and clip, the gm error, the replay of the deck's
-trials, and the parsing of the deck's log (a missing or garbled figure fails)."""
+the logic's search rule, the final code and clip, the gm error, the range-end rows' figures
+(signoff/nowla_ends.toml: within 4 %, clipped passes, final code at an end), the replay of
+the deck's trials, and the parsing of the deck's log (a missing or garbled figure fails)."""
 import sys
 from pathlib import Path
 
@@ -73,6 +74,52 @@ def test_final_code_out_of_range_fails(bad):
         md.final_code(bad, 30)
 
 
+# ---- the range-end rows' figures ----
+
+def test_end_figures_known_answers():
+    assert md.end_figures(40, 39, 40, 3.0) == {"gm_within_4pct": 1, "clip_passes": 0,
+                                               "code_at_end": 0}
+    assert md.end_figures(63, 63, 63, -5.8) == {"gm_within_4pct": 0, "clip_passes": 2,
+                                                "code_at_end": 1}
+    assert md.end_figures(0, 0, 0, 1.0) == {"gm_within_4pct": 1, "clip_passes": 2,
+                                            "code_at_end": 1}
+    # one pass at an end, the final code inside; 1 and 62 are not ends
+    assert md.end_figures(1, 62, 32, 0.0)["clip_passes"] == 0
+
+
+@pytest.mark.parametrize("a, b, code", [(0, 40, 20), (40, 0, 20), (63, 10, 37), (10, 63, 37)])
+def test_one_clipped_pass_in_either_order(a, b, code):
+    assert md.end_figures(a, b, code, 0.0) == {"gm_within_4pct": 1, "clip_passes": 1,
+                                               "code_at_end": 0}
+
+
+def test_final_code_at_an_end_with_one_pass_clipped():
+    # 62 and 63 round up to 63: the final code is at the end though pass A is not
+    assert md.end_figures(62, 63, 63, 0.0) == {"gm_within_4pct": 1, "clip_passes": 1,
+                                               "code_at_end": 1}
+    assert md.end_figures(63, 62, 63, 0.0)["code_at_end"] == 1
+
+
+def test_within_4pct_both_signs():
+    assert md.end_figures(30, 30, 30, 3.99)["gm_within_4pct"] == 1
+    assert md.end_figures(30, 30, 30, -3.99)["gm_within_4pct"] == 1
+    assert md.end_figures(30, 30, 30, 4.01)["gm_within_4pct"] == 0
+    assert md.end_figures(30, 30, 30, -4.01)["gm_within_4pct"] == 0
+    # twice the band is outside, whatever the sign
+    assert md.end_figures(30, 30, 30, 8.0)["gm_within_4pct"] == 0
+
+
+@pytest.mark.parametrize("a, b, code, err", [
+    (None, 30, 30, 1.0), ("30", 30, 30, 1.0), (30, float("nan"), 30, 1.0),
+    (30, 30, 30.5, 1.0), (64, 30, 47, 1.0), (-1, 30, 15, 1.0), (True, 1, 1, 1.0),
+    (30, 30, 30, None), (30, 30, 30, float("nan")), (30, 30, 30, "1.0"),
+    (20, 26, 24, 1.0),                    # not the passes' rounded mean (23)
+])
+def test_end_figures_missing_or_garbled_input_fails(a, b, code, err):
+    with pytest.raises(md.MeasureError):
+        md.end_figures(a, b, code, err)
+
+
 # ---- gm error against N/Rref ----
 
 def test_gm_error_known_answers():
@@ -130,6 +177,9 @@ def test_known_sample():
     assert out["gm_core_ms"] == pytest.approx(41.2)
     assert out["gm_err_pct"] == pytest.approx(3.0, rel=1e-6)
     assert out["gm_within_8pct"] == 1
+    assert (out["gm_within_4pct"], out["clip_passes"], out["code_at_end"]) == (1, 0, 0)
+    # the bench prints every figure that it names
+    assert set(md.OUT_FIGS) <= set(out)
 
 
 def test_offset_sign_moves_the_passes_apart():
@@ -150,6 +200,24 @@ def test_within_band_both_signs():
 def test_clipped_sample():
     out = md.figures(synthetic_log(need=70.0))
     assert (out["code_a"], out["code_b"], out["clip"]) == (63, 63, 1)
+    assert (out["clip_passes"], out["code_at_end"]) == (2, 1)
+
+
+def test_one_pass_clipped_sample():
+    # the passes split by the offset: pass B runs past the top, the mean stays below it
+    out = md.figures(synthetic_log(need=61.3, vos=-2.5e-3))
+    assert (out["code_a"], out["code_b"], out["code"]) == (58, 63, 61)
+    assert (out["clip"], out["clip_passes"], out["code_at_end"]) == (1, 1, 0)
+    out = md.figures(synthetic_log(need=2.0, vos=2.5e-3))
+    assert (out["code_a"], out["code_b"], out["code"]) == (4, 0, 2)
+    assert (out["clip"], out["clip_passes"], out["code_at_end"]) == (1, 1, 0)
+
+
+def test_within_4pct_of_a_sample():
+    assert md.figures(synthetic_log(gm=0.0415))["gm_within_4pct"] == 1    # +3.75 %
+    assert md.figures(synthetic_log(gm=0.0417))["gm_within_4pct"] == 0    # +4.25 %
+    assert md.figures(synthetic_log(gm=0.0385))["gm_within_4pct"] == 1    # -3.75 %
+    assert md.figures(synthetic_log(gm=0.0383))["gm_within_4pct"] == 0    # -4.25 %
 
 
 def test_decision_against_the_offset_is_checked():
@@ -216,6 +284,7 @@ def test_recorded_deck_log():
     assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (26, 20, 23, 0)
     assert out["cmp_offset_mv"] == pytest.approx(-0.232368, rel=1e-5)
     assert out["gm_err_pct"] == pytest.approx(100 * (0.036811 * 271.952 / 10 - 1), abs=2e-3)
+    assert (out["gm_within_4pct"], out["clip_passes"], out["code_at_end"]) == (1, 0, 0)
 
 
 def test_without_signoff_the_bench_fails(monkeypatch, capsys):

@@ -24,8 +24,10 @@ Ends: tt, ss_cold, ff_hot, ss_hot (ss, 85 C, 1.08 V, wcs: ss_cold at 85 C) and f
            (default OUT/model_END)
   mismatch DIR of `signoff sim signoff/nowla.toml mismatch --corner C [--at temp=T]
            --samples S --out DIR` (defaults: build/mismatch_200 for ss_cold (`make
-           mismatch-200`), build/range_ends/ss_cold and build/range_ends/ff_hot for the range
-           ends (`make range-ends`), OUT/mismatch_tt and OUT/mismatch_ff_hot)
+           mismatch-200`), build/range_ends/ss_hot_wcs and build/range_ends/ff_cold_bcs for
+           the range ends (`make range-ends` runs the same points and seeds there, by
+           signoff/nowla_ends.toml's corners of those names), OUT/mismatch_tt and
+           OUT/mismatch_ff_hot)
   iip3     DIR of `signoff sim signoff/nowla.toml iip3 --corner tt --out DIR` (OUT/iip3)
   bias     DIR of `signoff sim signoff/nowla.toml bias_dc --corner ss_cold --samples 40
            --out DIR` (OUT/bias_dc_ss_cold): a cross-check of the shared current's spread
@@ -71,8 +73,8 @@ ENDS = (("tt", "tt", None, "tt (1.2 V, 27 C)"),
         ("ff_cold", "ff_hot", "temp=-40", "ff, -40 C, 1.32 V, bcs"))
 END_NAMES = tuple(e[0] for e in ENDS)
 MISMATCH_DEFAULT = {"ss_cold": ROOT / "build" / "mismatch_200",
-                    "ss_hot": ROOT / "build" / "range_ends" / "ss_cold",
-                    "ff_cold": ROOT / "build" / "range_ends" / "ff_hot"}
+                    "ss_hot": ROOT / "build" / "range_ends" / "ss_hot_wcs",
+                    "ff_cold": ROOT / "build" / "range_ends" / "ff_cold_bcs"}
 MISMATCH_SAMPLES = {"tt": 40, "ss_cold": 200, "ff_hot": 40, "ss_hot": 40, "ff_cold": 40}
 
 # the model's parameters that model_params.txt must hold (model/nowla_lna.va)
@@ -922,8 +924,9 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
     L += ["", "The mismatch runs: " + "; ".join(
         f"{title[e]}: `signoff sim signoff/nowla.toml mismatch --corner {c}"
         f"{' --at ' + at if at else ''} --samples {len(mm[e])} --out {rel(mm_dirs[e])}`"
-        for e, c, at, _ in ENDS) + " (ss_cold's as `make mismatch-200` makes it, the range "
-        "ends' as `make range-ends` does, when their folders are the defaults)."]
+        for e, c, at, _ in ENDS) + " (ss_cold's as `make mismatch-200` makes it; `make "
+        "range-ends` runs the range ends' points and seeds by signoff/nowla_ends.toml's corners "
+        "ss_hot_wcs and ff_cold_bcs into the same folders, when they are the defaults)."]
     need = np.array([b["code_need"] for b in bias_smp])
     iu = np.array([b["iu_ua"] for b in bias_smp])
     L += ["", "(mean ± sigma over the seeds.) The architecture's budget at ss_cold "

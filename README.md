@@ -147,7 +147,7 @@ Two commands do all the set-up on a fresh machine:
                     # at typical (power-up, calibration by the logic, a 5.5 GHz tone): prints
                     # the code and the gain
     make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
-                    # (signoff/nowla.toml, then signoff/nowla_core.toml)
+                    # (signoff/nowla.toml, signoff/nowla_core.toml, then signoff/nowla_ends.toml)
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
 HOME, `git clone . /tmp/ci3 && bash .ci/run`, 2026-12-25, commit "Model: the follower's current takes M1's normalised gm curve", with the core
@@ -161,13 +161,16 @@ goal), within the 30 minutes aimed at (2349 s before the iip3 row moved to the
 schematic, as the specification sets it, and the model and iip3 benches took their code
 from the DC trim search: doc/design_notes.md). On a 2-core machine this would take about an
 hour (an estimate from the CPU time, not run).
+signoff/nowla_ends.toml (the DC mismatch bench, 20 seeds at each of the four range ends: ss,
+85 C, 1.08 V and ff, -40 C, 1.32 V, each with wcs and bcs passives) came after that run and
+adds about 9 minutes on 8 cores (an estimate from 43 to 61 CPU-s a sample, not yet run whole).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`
 (doc/layout.png), `make sizing` (doc/sizing.md), `make crossings` (each block's shortest
 bench at the crossings of the ranges, doc/crossings.md), `make cal-offset`,
-`make range-ends` (the DC mismatch bench with 40 seeds at ss, 85 C, 1.08 V and at ff, -40 C,
-1.32 V, doc/range_ends.md), `make mismatch-200` (200 seeds at ss_cold,
+`make range-ends` (the DC mismatch bench with 40 seeds at each corner of
+signoff/nowla_ends.toml, doc/range_ends.md), `make mismatch-200` (200 seeds at ss_cold,
 doc/mismatch_200.md), `make mismatch-tran` (the transient mismatch bench: power-up and the
 logic in Icarus, 40 seeds, doc/mismatch.md), `make flow`, `make model-records` (the model's
 linearity over input power and its calibration part over 1000 seeds a corner,
@@ -188,6 +191,8 @@ in views/ from the same run).
 - signoff/: the configurations (nowla.toml; nowla_core.toml for the drawn core), the locked
   limits (nowla.limits.toml) and the pending list. The commands in nowla.toml run the
   project's interpreter (build/venv), so `signoff run` works after `make` from any shell.
+- signoff/nowla_ends.toml: the project's rows for the calibration under mismatch (DC trim
+  search, schematic) at the four ends of the ranges, with their own corners.
 - doc/: the datasheet (doc/datasheet.md, its plots in doc/datasheet/), design review, design
   notes, sizing, the model and the recorded runs.
 - views/: the Touchstone files (nowla_tt.s2p, nowla_ss_cold.s2p, nowla_ff_hot.s2p) of the

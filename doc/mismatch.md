@@ -36,7 +36,10 @@ at its logic ports. In one ngspice run:
    fails unless the probe reads resistive (|Im| under 0.1 % of Re).
 
 It prints code, code_a, code_b, clip, cmp_offset_mv, gm_core_ms, rref_ohm,
-gm_err_pct = 100*(gm*Rref/N - 1) with N = 10, and gm_within_8pct (1 or 0). The search is the
+gm_err_pct = 100*(gm*Rref/N - 1) with N = 10, and gm_within_8pct (1 or 0); for the rows of
+signoff/nowla_ends.toml (the four ends of the ranges) also gm_within_4pct (1 or 0),
+clip_passes (0, 1 or 2: the passes that ended at code 0 or 63) and code_at_end (1 when the
+final code is 0 or 63). The search is the
 settled (DC) decision: it leaves out the comparator's noise (an estimate from .noise, row
 cmp_noise) and the settling within a trial clock, which the transient calibration below
 includes.
