@@ -33,6 +33,10 @@ XM2a  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2b  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2c  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2d  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2e  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2f  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2g  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
+XM2h  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 * rd: 210 ohm beside ld's loss sets s21 near 16 db (iip3) and damps the drain for k
 XRD d vdd vss rppd w=2u l=1.48u
 .ends nowla_cascode

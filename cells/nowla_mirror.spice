@@ -3,9 +3,9 @@
 * Ports: vb, vc, pb (DAC unit bias from nowla_iref), vdd, vss.
 .subckt nowla_mirror vb vc pb vdd vss
 * m3: 1/58 of m1 at its l; 2.76 um centres the need in the code range
-XM3  m3 vb vss vss sg13_lv_nmos w=2.76u l=0.13u ng=3
+XM3  m3 vb vss vss sg13_lv_nmos w=2.1u l=0.13u ng=3
 * m3c: m3's cascode at vc, m2's density: vds3 = vds1
-XM3c vb vc m3 vss sg13_lv_nmos w=2.76u l=0.13u ng=3
+XM3c vb vc m3 vss sg13_lv_nmos w=4.2u l=0.13u ng=6
 * cvb: 2 pf with m3's 1 kohm: 2 ns, a code step settles well within a clock
 XCvb vb vss cap_cmim w=36u l=36u
 * vc = two stacked vgs, 1 um each: vds1 near 0.41 v at 1.32 v

@@ -7,7 +7,7 @@ Each unit is its own instance (no m=, so every unit draws its own mismatch). Usa
 import sys
 
 BITS = 6
-BASE = 48                               # always-on units: the needed code sits near 25 at tt
+BASE = 32                               # always-on units: the needed codes centre in the range (doc/sizing.md)
 UNIT = "sg13_lv_pmos w=2u l=1u ng=1"    # the pb unit of nowla_iref: ~1 uA at tt
 CASC_W_PER_UNIT = 0.5                   # um of l=0.5u cascode per unit: 2 uA/um, as the bias diode
 
