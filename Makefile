@@ -56,6 +56,7 @@ check: unit signoff
 
 sizing: all
 	$(PYTHON) benches/sizing/ic_sizing.py
+	$(PYTHON) benches/sizing/headroom.py -j 4
 
 crossings: all
 	$(PYTHON) benches/crossings.py
