@@ -28,7 +28,7 @@ XM1q  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1r  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1s  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM1t  m gi s vss sg13_lv_nmos w=8u l=0.13u ng=4
-* m2: cascode at vc, m1's width and l (vgs2 = vgs1), isolates cgd1; 4 x 20 fingers
+* m2: cascode at vc, twice m1's width: vgs2 down ~60 mv, so m1 keeps vds at 1.08 v (doc/sizing.md)
 XM2a  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2b  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM2c  d vc m vss sg13_lv_nmos w=40u l=0.13u ng=20

@@ -7,7 +7,7 @@ XM4a vdd d fs vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM4b vdd d fs vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM4c vdd d fs vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM4d vdd d fs vss sg13_lv_nmos w=40u l=0.13u ng=20
-* m5: sink, 58 x m3 at its l; vds = vdd - vgs4 >= 0.35 v against vdsat 0.15 v
+* m5: sink, 76 x m3 at its l (m1 x 1); vds = vdd - vgs4 >= 0.35 v against vdsat 0.15 v
 XM5a fs vb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM5b fs vb vss vss sg13_lv_nmos w=40u l=0.13u ng=20
 XM5c fs vb vss vss sg13_lv_nmos w=40u l=0.13u ng=20

@@ -2,9 +2,9 @@
 * cascode gate bias. Sizes and reasons: doc/datasheet.md, "nowla_mirror".
 * Ports: vb, vc, pb (DAC unit bias from nowla_iref), vdd, vss.
 .subckt nowla_mirror vb vc pb vdd vss
-* m3: 1/58 of m1 at its l; 2.76 um centres the need in the code range
+* m3: 1/76 of m1 at its l; 2.1 um with the dac's 32-unit base centres the needs (doc/sizing.md)
 XM3  m3 vb vss vss sg13_lv_nmos w=2.1u l=0.13u ng=3
-* m3c: m3's cascode at vc, m2's density: vds3 = vds1
+* m3c: m3's cascode at vc, m2's density (2 x m3): vds3 = vds1
 XM3c vb vc m3 vss sg13_lv_nmos w=4.2u l=0.13u ng=6
 * cvb: 2 pf with m3's 1 kohm: 2 ns, a code step settles well within a clock
 XCvb vb vss cap_cmim w=36u l=36u

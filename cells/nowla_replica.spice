@@ -24,7 +24,7 @@ XMB1 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMB2 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 * rs: shared, n*r(ls)/2 = 6.9 ohm of rsil: ls's dc drop, no differential degeneration
 XRs sr vss vss rsil w=10u l=8u
-* cascodes: 16 um of m2's density; their gates are the cut (vc on, vss off)
+* cascodes: 32 um, m2's density (2 x ma); their gates are the cut (vc on, vss off)
 XMA2c xa cg ma vss sg13_lv_nmos w=32u l=0.13u ng=16
 XMB2c xb cg mb vss sg13_lv_nmos w=32u l=0.13u ng=16
 * cut driver: pmos from vc (no dc current, gate exactly at vc), nmos to vss

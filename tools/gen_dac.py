@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out cells/nowla_dac.spice: 48 always-on PMOS units plus binary groups of 1..32 units.
+"""Type out cells/nowla_dac.spice: 32 always-on PMOS units plus binary groups of 1..32 units.
 
 Each unit is its own instance (no m=, so every unit draws its own mismatch). Usage:
     python3 tools/gen_dac.py [output]      (default: cells/nowla_dac.spice)

@@ -192,7 +192,7 @@ def fit_cal(codes, i_core, gm):
 
     I_core(code) = k_i*(64 + code) + i_off   (k_i = M1/M3 ratio x Iu per DAC unit; i_off takes
                                               the mirror's offset and the difference between
-                                              64 and the DAC's base of 48 units)
+                                              64 and the DAC's base of 32 units)
     gm(I)        = k_g * I^p                 (between square law p = 0.5 and exponential p = 1)
     Fitted by least squares (linear, and log-log) to DC simulations at several codes.
     Returns dict(k_i, i_off, k_g, p). Raises ValueError on fewer than 3 codes or bad data."""
