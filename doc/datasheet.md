@@ -784,9 +784,11 @@ cells/nowla_core.spice, extraction (Magic, capacitance: 2624 fF of wiring), area
 and the project's own measure of two kit rules (benches/layout_rules.py): the largest distance
 from N+ outside a well to a substrate tie 13.9 um (LU.b, limit 20 um) and 0 wide-line space
 violations; the layout fault (Cout drawn 4.5 um wide) was caught by LVS. The kit's
-recommended total MIM area per chip (MIM.gR, 1,748 um2) is exceeded by the core alone (about
-8,100 um2 of cmim); signoff's DRC does not run that recommendation, and the chip-level check
-decides (signoff/pending: mim_area_recommended).
+recommended total MIM area per chip (MIM.gR, 174,800 um2, in the kit's
+sg13g2_tech_default.json of its KLayout DRC decks; MIM.g, one device, is 5,625 um2) is met:
+the core's cmim (Cin, Cout, Cvb, Cvc, CLa, CLb and the DAC's CPC, 8,089 um2 from the
+netlists' sizes) is 4.6 % of it. signoff's DRC does not run that recommendation, which
+counts the whole chip: the chip's own check adds the user's MIM.
 
 ## 8. Open items
 
@@ -801,5 +803,4 @@ From signoff/pending (each row there carries its figures and attempts):
   design target, not a row).
 - dv_mismatch_ss_cold: dV below the plan's 100 mV in 7 of 20 seeds at ss_cold (least 93 mV; a
   design target, not a row).
-- mim_area_recommended: the kit's recommended MIM area rule, exceeded by the core alone.
 
