@@ -339,9 +339,10 @@ def results_table(info, rows, command):
             "folder's cells.spice holds the schematic core; iip3 and mismatch include the "
             "schematic core themselves; model is the Verilog-A model, fitted on and "
             "compared with the extracted core at the same corner; logic runs in Icarus and "
-            "flow in the kit's OpenROAD flow. signoff's spec/values.csv labels every "
-            "simulated row 'schematic' in its netlist column, also where the extracted core "
-            "was simulated: that column is not used here."]
+            "flow in the kit's OpenROAD flow. signoff's spec/values.csv labels a row "
+            "'schematic' while any cell that its bench lists has no layout (nowla_iref, "
+            "nowla_gmref and nowla_comparator have none): right, but it does not tell which "
+            "core was simulated, so that column is not used here."]
     return "\n".join(head + body + foot) + "\n"
 
 

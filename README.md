@@ -40,9 +40,10 @@ and source, written by tools/datasheet_plots.py from that run's folder. Source:
 **extracted** is the drawn core (nowla_core: layout/, Magic extraction, capacitance only)
 with nowla_iref, nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route
 loads) as schematics; **schematic** is every cell from cells/; **model** is the Verilog-A
-model (OpenVAF) fitted to the extracted core at the same corner. (signoff's tables label a
-row "schematic" whenever a listed cell has no layout, so they say "schematic" for the
-extracted-core rows too; the run folders' netlists show which.) Worst of the three corners
+model (OpenVAF) fitted to the extracted core at the same corner. (signoff labels a row
+"schematic" while any cell that its bench lists has no layout; nowla_iref, nowla_gmref and
+nowla_comparator have none, so that label is right, also for the extracted-core rows, until
+they are drawn.) Worst of the three corners
 (tt; ss_cold: ss, 1.08 V, -40 C; ff_hot: ff, 1.32 V, 85 C) unless a corner is named.
 
 | row | limit | result | source | where / range |
