@@ -5,7 +5,7 @@
 
 No row reads it: it draws the datasheet's curves against the code (tools/datasheet_plots.py).
 There is no calibration run: the deck of benches/nowla_bench.py that holds a code after
-calibration (cal_en = 0, chop = 0, strobe low, the bits as levels through the kit buffers)
+calibration (cal_en = 0, chop = 1, strobe low, the bits as levels through the kit buffers)
 is run once, and its .control steps the held bits with `alter` through the codes 0, 4, 8,
 ..., 60, 63. At each code: an operating point (the bits are read back behind the kit buffers
 and must give the code), the core's gm as the cal bench measures it (AC at 100 MHz from the

@@ -16,10 +16,11 @@ SIGNOFF_CORNER and SIGNOFF_VDD. Each bench runs two ngspice decks on the same ne
    chopped search on the transistors; the deck prints the codes, clip, the clocks to done and
    V(vb) at the end.
 2. measurement: the same netlist with the logic's outputs replaced, through the same kit
-   buffers, by levels that hold the final code (cal_en = 0, chop = 0, strobe low): the state
-   after done. The difference of its V(vb) from V(vb) at the end of the calibration run is
-   printed as vb_settle_mv (a row: the calibration run had settled). Then .sp (0.5 to
-   15 GHz), .noise and .ac as the bench needs.
+   buffers, by levels that hold the final code (cal_en = 0, chop = 1 as rtl/nowla_cal.sv
+   leaves it after pass B, strobe low): the state after done. The difference of its V(vb)
+   from V(vb) at the end of the calibration run is printed as vb_settle_mv (a row: the
+   calibration run had settled). Then .sp (0.5 to 15 GHz), .noise and .ac as the bench
+   needs.
 
 Figures are printed as `name = number`. Any simulation failure, missing figure or unparsed
 value exits non-zero.
@@ -230,11 +231,13 @@ def calibrate(run_dir, inc):
 
 
 def held_levels(code):
+    """The logic's levels after done (rtl/nowla_cal.sv): the final code, cal_en 0, chop 1 (it
+    stays as pass B leaves it), strobe low."""
     code = int(round(code))
     if not 0 <= code <= 63:
         raise BenchError(f"code {code} out of 0..63")
     hold = {b: (code >> i) & 1 for i, b in enumerate(BITS)}
-    hold.update(cal_en=0, chop=0, strobe=0)
+    hold.update(cal_en=0, chop=1, strobe=0)
     return hold
 
 

@@ -79,7 +79,8 @@ def test_figures_reads_and_fails():
 def test_held_levels():
     h = nb.held_levels(37)                          # 100101: b0, b2, b5
     assert [h[b] for b in nb.BITS] == [1, 0, 1, 0, 0, 1]
-    assert h["cal_en"] == 0 and h["chop"] == 0 and h["strobe"] == 0
+    # the state after done: chop stays 1 as pass B leaves it (rtl/nowla_cal.sv)
+    assert h["cal_en"] == 0 and h["chop"] == 1 and h["strobe"] == 0
     assert [nb.held_levels(1)[b] for b in nb.BITS] == [1, 0, 0, 0, 0, 0]
     with pytest.raises(nb.BenchError):
         nb.held_levels(64)

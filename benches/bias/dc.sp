@@ -13,7 +13,7 @@
 *   irefp_ratio_a, irefp_ratio_b   Iref'/Iref-sink (cal_en = 1; chop = 0 from xa, chop = 1 from xb)
 *   irefp_err_pct  the larger |Iref'/Iref-sink - 1| of the two, in per cent
 *   ierr_ua, ierr_pct   source minus sink current flowing into vb (cal_en = 0), and per cent of Iref
-*   dvb_cal_uv    V(vb) with cal_en = 1 minus V(vb) with cal_en = 0 (code 32)
+*   dvb_cal_uv    V(vb) with cal_en = 1 (chop 0) minus V(vb) with cal_en = 0 (chop 1), code 32
 *   ixa_off_na    current drawn from xa with cal_en = 0 (switch open)
 *   isup_iref_ua isup_gmref_cal0_ua isup_gmref_cal1_ua isup_dac_c32_ua   supply current by block
 *   bias_mw       (iref + gmref + dac at code 32) supply power, cal_en = 0
@@ -40,7 +40,8 @@ vxb xb 0 {vdd-0.3}
 vref vr 0 {vdd}
 vcd cd 0 0
 vcc cc 0 0
-vch ch 0 0
+* chop 1 with cal_en = 0: the logic's state after done (rtl/nowla_cal.sv)
+vch ch 0 1
 bl0 l0 0 v=v(vr)*(floor((v(cd)+0.25)/1) - 2*floor((v(cd)+0.25)/2))
 bl1 l1 0 v=v(vr)*(floor((v(cd)+0.25)/2) - 2*floor((v(cd)+0.25)/4))
 bl2 l2 0 v=v(vr)*(floor((v(cd)+0.25)/4) - 2*floor((v(cd)+0.25)/8))
@@ -65,7 +66,7 @@ xrp2 rp2 0 0 rppd w=4u l=1.66u
 .control
 set num_threads=1
 save all @n.xm3.nsg13_lv_nmos[gm]
-* ---- cal_en = 0: codes 0..63 ----
+* ---- cal_en = 0, chop = 1 (after done): codes 0..63 ----
 dc vcd 0 63 1
 let rref = v(rp1)/0.5e-3
 let idac = i(vvda)
