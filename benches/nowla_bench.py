@@ -2,7 +2,8 @@
 """Command benches of Nowla that calibrate on transistors, then measure with the code held.
 
     python3 benches/nowla_bench.py rf     S21, S11, Rollett K, NF after calibration
-    python3 benches/nowla_bench.py cal    settling clocks, codes, and the calibrated gm
+    python3 benches/nowla_bench.py cal    settling clocks, codes, the calibrated gm, and the
+                                         replica pair's own slope
     python3 benches/nowla_bench.py mismatch_tran   one mismatch sample of the transient
                                          calibration: codes, clip, gm error
     python3 benches/nowla_bench.py iip3   two-tone IIP3 after calibration
@@ -21,6 +22,10 @@ SIGNOFF_CORNER and SIGNOFF_VDD. Each bench runs two ngspice decks on the same ne
    from V(vb) at the end of the calibration run is printed as vb_settle_mv (a row: the
    calibration run had settled). Then .sp (0.5 to 15 GHz), .noise and .ac as the bench
    needs.
+
+The cal bench adds a third deck (replica_deck): the same netlist at the calibrated code with
+cal_en high and strobe low, as during a trial of the search, once with chop 0 (pass A) and
+once with chop 1 (pass B), for the replica pair's own slope (see bench_cal).
 
 Figures are printed as `name = number`. Any simulation failure, missing figure or unparsed
 value exits non-zero.
@@ -230,6 +235,16 @@ def calibrate(run_dir, inc):
     return f
 
 
+def replica_levels(code, chop):
+    """The logic's levels during a trial of the search at `code` with strobe low: cal_en 1
+    (replica and Iref' on), chop 0 (pass A) or 1 (pass B)."""
+    if chop not in (0, 1):
+        raise BenchError(f"chop {chop!r} is not 0 or 1")
+    hold = held_levels(code)
+    hold.update(cal_en=1, chop=chop)
+    return hold
+
+
 def held_levels(code):
     """The logic's levels after done (rtl/nowla_cal.sv): the final code, cal_en 0, chop 1 (it
     stays as pass B leaves it), strobe low."""
@@ -330,7 +345,165 @@ def rref_ohm(run_dir, inc):
     return figures(log, ["rref"])["rref"]
 
 
+# the replica pair's slope, at two DC operating points of the held code with cal_en high:
+# point 1 as the calibration has it (V(gb) - V(ga) = dV), point 2 with a DC current from gb
+# into ga that brings V(gb) - V(ga) near 0 (both gates near vb). At each point three AC runs
+# at 1 kHz (quasi-static: CLa, CLb, Cvb and the gate nets are open there): a floating current
+# from ga into gb, then a current into xa, then into xb (the drains' 2 x 2 impedance, which
+# turns the drains' voltages back into the pair's currents). Probes on nowla_top's nets: the
+# core's ports keep their names when extracted.
+REP_F = 1e3
+REP_NODES = ("ga", "gb", "xa", "xb")
+REP_VECS = tuple(f"v(xtop.{n})" for n in REP_NODES)
+REP_DRIVES = ("ig", "ita", "itb")
+REP_PASSES = ((0, "a"), (1, "b"))         # chop 0: pass A; chop 1: pass B
+
+
+def replica_deck(inc, code):
+    """The deck of the replica's slope at `code`: for pass A (chop 0) then pass B (chop 1),
+    at points 1 and 2, the DC node voltages echoed as rep_PASSPOINT_NODE = V and an AC run
+    for each of REP_DRIVES written as rep_PASSPOINT_DRIVE.txt."""
+    body = ["set wr_vecnames", "let hv = c_vdd"]
+
+    def point(tag):
+        lines = ["op"]
+        for n in REP_NODES:
+            lines += [f"let dc_{n} = v(xtop.{n})", f'echo "rep_{tag}_{n} = $&dc_{n}"']
+        lines += ["let vg = v(xtop.gb) - v(xtop.ga)", 'set vg = "$&vg"']
+        for drv in REP_DRIVES:
+            lines += [f"alter @{drv}[acmag] = 1",
+                      f"ac lin 1 {REP_F:g} {REP_F:g}",
+                      f"wrdata rep_{tag}_{drv}.txt " + " ".join(REP_VECS),
+                      f"alter @{drv}[acmag] = 0"]
+            if drv == "ig":
+                lines += ["let zg = real(v(xtop.gb) - v(xtop.ga))", 'set zg = "$&zg"']
+        return lines
+
+    for chop, pas in REP_PASSES:
+        body.append(f"alter vh_chop dc = {'$&hv' if chop else '0'}")
+        body.append("alter ig dc = 0")
+        body += point(f"{pas}1")
+        # point 2: the string's own impedance (zg, from the ga -> gb run) gives the current
+        # that takes dV to about 0
+        body += ["let i0 = 0 - $vg/$zg", "alter ig dc = $&i0"]
+        body += point(f"{pas}2")
+        body.append("alter ig dc = 0")
+    return ("* Nowla: the replica pair's slope at the calibrated code, cal_en high\n" + inc
+            + ".csparam c_vdd = {vdd}\n"
+            "Rsrc rfin 0 50\nRload rfout 0 50\n"
+            "* the comparator's SR latch holds either state with the strobe low: a guess\n"
+            ".nodeset v(cmp)=0\n"
+            "Ig xtop.ga xtop.gb dc 0 ac 0\n"
+            "Ita 0 xtop.xa dc 0 ac 0\n"
+            "Itb 0 xtop.xb dc 0 ac 0\n"
+            + sources(replica_levels(code, 0)) + ".control\n" + "\n".join(body)
+            + "\n.endc\n.end\n")
+
+
+def read_rep(path):
+    """{ga, gb, xa, xb}: the complex node voltages of one AC point of a replica run."""
+    _, vec = meas.read_wrdata(path)
+    missing = [n for n in REP_VECS if n not in vec]
+    if missing:
+        raise BenchError(f"{path}: {', '.join(missing)} missing")
+    out = {}
+    for n, name in zip(REP_NODES, REP_VECS):
+        v = np.atleast_1d(vec[name])
+        if v.size != 1:
+            raise BenchError(f"{path}: {v.size} points of {name}, not one")
+        out[n] = complex(v[0])
+    return out
+
+
+def drain_z(drive_a, drive_b):
+    """The drains' impedance (2 x 2, real, ohm) from the runs with a unit current into xa
+    and into xb: the loads RL with everything else on xa and xb."""
+    z = np.array([[drive_a["xa"], drive_b["xa"]], [drive_a["xb"], drive_b["xb"]]]).real
+    if not np.all(np.isfinite(z)):
+        raise BenchError("the drains' impedance is not finite")
+    if abs(np.linalg.det(z)) < 1e-9 * np.max(np.abs(z)) ** 2:
+        raise BenchError("the drains' impedance matrix is singular")
+    return z
+
+
+def _high_minus_low(i_a, i_b, chop):
+    """The change of I_high - I_low: the device on gb is MB's (drain xb) with chop 0 and
+    MA's (drain xa) with chop 1."""
+    if chop not in (0, 1):
+        raise BenchError(f"chop {chop!r} is not 0 or 1")
+    return (i_b - i_a) if chop == 0 else (i_a - i_b)
+
+
+def pair_gm(gate, drive_a, drive_b, chop):
+    """The pair's small-signal differential transconductance (S) at one operating point:
+    d(I_high - I_low)/d(V(gb) - V(ga)) for a unit AC current from ga into gb (gate: the node
+    voltages, read_rep), the drains' currents from their voltages by the drains' impedance
+    (drive_a, drive_b: unit currents into xa, into xb): i = -Z^-1 [V(xa), V(xb)], the
+    currents that the pair draws with its drains held (a Norton current)."""
+    vg = (gate["gb"] - gate["ga"]).real
+    if not (math.isfinite(vg) and abs(vg) > 0):
+        raise BenchError("the replica's gate run gives no V(gb) - V(ga)")
+    z = drain_z(drive_a, drive_b)
+    i_a, i_b = -np.linalg.solve(z, np.array([gate["xa"], gate["xb"]]).real)
+    return float(_high_minus_low(i_a, i_b, chop) / vg)
+
+
+def pair_secant(dc1, dc2, z1, z2, chop):
+    """The pair's slope as the calibration weighs it (S): the change of I_high - I_low from
+    point 2 (gates near vb) to point 1 (V(gb) - V(ga) = dV) over the change of V(gb) - V(ga),
+    the drains' voltage changes turned into currents by the mean of the two points' drain
+    impedances (z1, z2). dc1, dc2: the DC node voltages {ga, gb, xa, xb} of the two points.
+    Point 2 must bring V(gb) - V(ga) under a fifth of dV."""
+    vg1, vg2 = dc1["gb"] - dc1["ga"], dc2["gb"] - dc2["ga"]
+    if not (vg1 > 0 and abs(vg2) < 0.2 * vg1):
+        raise BenchError(f"V(gb) - V(ga) is {vg1:.4g} V at point 1 and {vg2:.4g} V at "
+                         "point 2: not dV and near 0")
+    z = (np.asarray(z1) + np.asarray(z2)) / 2
+    dv = np.array([dc1["xa"] - dc2["xa"], dc1["xb"] - dc2["xb"]])
+    i_a, i_b = -np.linalg.solve(z, dv)
+    return float(_high_minus_low(i_a, i_b, chop) / (vg1 - vg2))
+
+
+def replica_gm(run_dir, log):
+    """{pass: {secant, vb}} for pass a (chop 0) and b (chop 1): the pair's slope from dV to
+    about 0 (pair_secant) and its small-signal slope with both gates near vb (pair_gm at
+    point 2), from the replica deck's echoed DC voltages (log) and AC files."""
+    names = [f"rep_{pas}{pt}_{n}" for _, pas in REP_PASSES for pt in (1, 2) for n in REP_NODES]
+    f = figures(log, names)
+    out = {}
+    for chop, pas in REP_PASSES:
+        dc, runs = {}, {}
+        for pt in (1, 2):
+            dc[pt] = {n: f[f"rep_{pas}{pt}_{n}"] for n in REP_NODES}
+            runs[pt] = [read_rep(run_dir / f"rep_{pas}{pt}_{d}.txt") for d in REP_DRIVES]
+        z1, z2 = drain_z(*runs[1][1:]), drain_z(*runs[2][1:])
+        out[pas] = {"secant": pair_secant(dc[1], dc[2], z1, z2, chop),
+                    "vb": pair_gm(*runs[2], chop)}
+    return out
+
+
 def bench_cal(run_dir, inc):
+    """The calibration by the logic, then two held-code decks at the final code.
+
+    The row replica_gm (figure replica_gm_err_pct = |gm_err_pct|) judges the core's gm
+    against its target N/Rref in the held state (cal_en 0, chop 1): gm_err_pct =
+    100*(gm_core*Rref/N - 1), gm_core by AC at 100 MHz from the input port, Rref a copy of
+    nowla_gmref's rppd string at this corner (rref_ohm).
+
+    Beside it, the replica pair's own slope (no row reads these), at the same code with
+    cal_en 1 and strobe low, in both chop states (a: chop 0, pass A; b: chop 1, pass B),
+    from two DC operating points (replica_deck):
+      gm_rep_a_ms, gm_rep_b_ms  the pair's slope as the calibration sees it: the change of
+          the difference of the two drain currents (the device on gb minus the one on ga)
+          over the change of V(gb) - V(ga), from dV (the calibration's point) to about 0
+          (pair_secant); replica_pair_err_a_pct, _b_pct = 100*(gm_rep*Rref - 1);
+      gm_rep_vb_a_ms, gm_rep_vb_b_ms  the pair's small-signal slope with both gates near
+          vb (AC at 1 kHz): the replica's own gm at the core's bias, to set beside gm_core/N;
+          replica_vb_err_a_pct, _b_pct = 100*(gm_rep_vb*Rref - 1).
+    The pair's current difference bends with dV (ID(VGS) is curved), so a small-signal slope
+    taken at dV is not what the comparison weighs: at ff_hot (extracted) it read 4.2 % under
+    1/Rref where the secant read +0.25 % and the slope at vb +2.0 %. Without mismatch the two
+    chop states give the same figures; with it they split."""
     cal = calibrate(run_dir, inc)
     ls = LS_NH * 1e-9
     fm = 100e6
@@ -347,15 +520,25 @@ echo "gm_core = $&gm_core"
     log = run_ngspice(run_dir, "cal", held_deck(inc, cal["code"], body))
     held = figures(log, ["vb_op", "gm_core"])
     rref = rref_ohm(run_dir, inc)
+    rep = replica_gm(run_dir, run_ngspice(run_dir, "replica", replica_deck(inc, cal["code"])))
     out = dict(cal)
     out["vb_settle_mv"] = check_held(cal, held)
     out["gm_core_ms"] = held["gm_core"] * 1e3
     out["rref_ohm"] = rref
     out["gm_err_pct"] = 100.0 * (held["gm_core"] * rref / N_REPLICA - 1.0)
     out["replica_gm_err_pct"] = abs(out["gm_err_pct"])
+    for _, pas in REP_PASSES:
+        out[f"gm_rep_{pas}_ms"] = rep[pas]["secant"] * 1e3
+        out[f"replica_pair_err_{pas}_pct"] = 100.0 * (rep[pas]["secant"] * rref - 1.0)
+        out[f"gm_rep_vb_{pas}_ms"] = rep[pas]["vb"] * 1e3
+        out[f"replica_vb_err_{pas}_pct"] = 100.0 * (rep[pas]["vb"] * rref - 1.0)
     print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "vb_settle_mv",
                      "gm_core_ms",
-                     "rref_ohm", "gm_err_pct", "replica_gm_err_pct"])
+                     "rref_ohm", "gm_err_pct", "replica_gm_err_pct",
+                     "gm_rep_a_ms", "gm_rep_b_ms",
+                     "replica_pair_err_a_pct", "replica_pair_err_b_pct",
+                     "gm_rep_vb_a_ms", "gm_rep_vb_b_ms",
+                     "replica_vb_err_a_pct", "replica_vb_err_b_pct"])
 
 
 MISMATCH_CONTROL = """.option method=gear

@@ -136,3 +136,186 @@ def test_nf_sweep_missing_and_garbled(tmp_path):
         nb.nf_sweep(p, nb.T0)
     with pytest.raises(nb.BenchError):
         nb.at_freq(np.array([1e9, 5.25e9, 5.75e9]), nb.F0)
+
+
+# ---------------------------------------------------------------- the replica pair's slope
+
+
+def write_rep(path, volts, freq=1e3, points=1):
+    """A wrdata file of one AC run of the replica deck: each complex vector as ngspice writes
+    it (its scale, then real and imaginary columns under the vector's name)."""
+    names = ["v(xtop.ga)", "v(xtop.gb)", "v(xtop.xa)", "v(xtop.xb)"]
+    head = " ".join(f"frequency {n} {n}" for n in names)
+    rows = []
+    for k in range(points):
+        rows.append(" ".join(f"{freq * (1 + k):.12e} {complex(volts[n[7:-1]]).real:.12e} "
+                             f"{complex(volts[n[7:-1]]).imag:.12e}" for n in names))
+    Path(path).write_text(" " + head + "\n" + "\n".join(rows) + "\n")
+
+
+Z = ((400.0, 5.0), (3.0, 390.0))        # unequal drains, a little coupling
+
+
+def pair_runs(g_a, g_b, chop, rref=250.0, z=Z):
+    """The three AC runs of one chop state for a pair whose device MA has transconductance
+    g_a and MB g_b: a unit current from ga into gb moves gb up and ga down by rref/2 each;
+    the device on gb draws more current from its drain, the one on ga less; the drains'
+    impedance z turns the currents into voltages."""
+    z = np.array(z)
+    vg = rref
+    if chop == 0:      # MA (drain xa) on ga, MB (drain xb) on gb
+        d_ia, d_ib = -g_a * vg / 2, g_b * vg / 2
+    else:              # swapped: MA on gb, MB on ga
+        d_ia, d_ib = g_a * vg / 2, -g_b * vg / 2
+    vx = z @ np.array([-d_ia, -d_ib])      # drawn currents leave the drain nodes
+    gate = {"ga": 100.0 - vg / 2, "gb": 100.0 + vg / 2, "xa": vx[0], "xb": vx[1]}
+    drive_a = {"ga": 0.0, "gb": 0.0, "xa": z[0, 0], "xb": z[1, 0]}
+    drive_b = {"ga": 0.0, "gb": 0.0, "xa": z[0, 1], "xb": z[1, 1]}
+    return gate, drive_a, drive_b
+
+
+def dc_points(i_high, i_low, chop, dv=0.125, vg2=2e-5, z=Z, vb=0.65):
+    """The two DC points of one chop state: the device on gb draws i_high more and the one
+    on ga i_low less at point 1 (gates vb -/+ dV/2) than at point 2 (gates nearly at vb);
+    the drains' voltages follow through z from 0.9 V."""
+    z = np.array(z)
+    d_ia, d_ib = (-i_low, i_high) if chop == 0 else (i_high, -i_low)
+    vx1 = np.array([0.9, 0.9]) - z @ np.array([d_ia, d_ib])
+    p1 = {"ga": vb - dv / 2, "gb": vb + dv / 2, "xa": vx1[0], "xb": vx1[1]}
+    p2 = {"ga": vb - vg2 / 2, "gb": vb + vg2 / 2, "xa": 0.9, "xb": 0.9}
+    return p1, p2
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_pair_gm_known_answer(chop):
+    # the pair's slope is the mean of its devices' gm: 4.2 and 3.8 mS give 4.0 mS
+    gate, da, db = pair_runs(4.2e-3, 3.8e-3, chop)
+    assert nb.pair_gm(gate, da, db, chop) == pytest.approx(4.0e-3, rel=1e-9)
+    # a pair half as steep reads half: no factor of 2 hides in the gate or drain scaling
+    gate, da, db = pair_runs(2.1e-3, 1.9e-3, chop)
+    assert nb.pair_gm(gate, da, db, chop) == pytest.approx(2.0e-3, rel=1e-9)
+
+
+def test_pair_gm_sign_and_order():
+    # read with the other chop state, the pair's slope comes out negative, not the same
+    gate, da, db = pair_runs(4.2e-3, 3.8e-3, 0)
+    assert nb.pair_gm(gate, da, db, 1) == pytest.approx(-4.0e-3, rel=1e-9)
+    # the drains' runs swapped (xa's impedance taken for xb's): a different, wrong answer
+    gate, da, db = pair_runs(4.2e-3, 3.8e-3, 0, z=((400.0, 5.0), (3.0, 300.0)))
+    right = nb.pair_gm(gate, da, db, 0)
+    assert right == pytest.approx(4.0e-3, rel=1e-9)
+    assert abs(nb.pair_gm(gate, db, da, 0) - right) > 1e-4
+    with pytest.raises(nb.BenchError):
+        nb.pair_gm(gate, da, db, 2)
+
+
+def test_pair_gm_degenerate():
+    gate, da, db = pair_runs(4.2e-3, 3.8e-3, 0)
+    with pytest.raises(nb.BenchError, match="singular"):
+        nb.pair_gm(gate, da, da, 0)
+    flat = dict(gate, gb=gate["ga"])
+    with pytest.raises(nb.BenchError):
+        nb.pair_gm(flat, da, db, 0)
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_pair_secant_known_answer(chop):
+    # 0.3 mA more on the high side and 0.2 mA less on the low side over 0.125 V - 20 uV:
+    # 0.5 mA / 0.12498 V = 4.0006 mS; unequal, coupled drains
+    z = np.array(Z)
+    p1, p2 = dc_points(0.3e-3, 0.2e-3, chop)
+    got = nb.pair_secant(p1, p2, z, z, chop)
+    assert got == pytest.approx(0.5e-3 / (0.125 - 2e-5), rel=1e-9)
+    # the mean of the two points' impedances is used: 10 % off at one point, 5 % in the answer
+    assert nb.pair_secant(p1, p2, z, 1.1 * z, chop) == pytest.approx(got / 1.05, rel=1e-9)
+
+
+def test_pair_secant_sign_order_and_range():
+    z = np.array(Z)
+    p1, p2 = dc_points(0.3e-3, 0.2e-3, 0)
+    right = nb.pair_secant(p1, p2, z, z, 0)
+    assert nb.pair_secant(p1, p2, z, z, 1) == pytest.approx(-right, rel=1e-9)
+    # the points in the wrong order, or a point 2 that left the gates apart: refused
+    with pytest.raises(nb.BenchError, match="point 2"):
+        nb.pair_secant(p2, p1, z, z, 0)
+    far = dict(p2, gb=p2["ga"] + 0.05)
+    with pytest.raises(nb.BenchError, match="point 2"):
+        nb.pair_secant(p1, far, z, z, 0)
+    with pytest.raises(nb.BenchError, match="singular"):
+        nb.drain_z({"xa": 1.0, "xb": 2.0}, {"xa": 2.0, "xb": 4.0})
+
+
+def write_replica_run(d, passes):
+    """The replica deck's files and echoed log for {pass: (g_a at vb, g_b at vb, i_high,
+    i_low)}."""
+    log = []
+    for chop, pas in nb.REP_PASSES:
+        g_a, g_b, i_high, i_low = passes[pas]
+        p1, p2 = dc_points(i_high, i_low, chop)
+        for pt, dc in ((1, p1), (2, p2)):
+            log += [f"rep_{pas}{pt}_{n} = {dc[n]:.9g}" for n in nb.REP_NODES]
+            for drv, volts in zip(nb.REP_DRIVES, pair_runs(g_a, g_b, chop)):
+                write_rep(d / f"rep_{pas}{pt}_{drv}.txt", volts)
+    return "\n".join(log) + "\n"
+
+
+def test_replica_gm_from_files(tmp_path):
+    log = write_replica_run(tmp_path, {"a": (4.2e-3, 3.8e-3, 0.3e-3, 0.2e-3),
+                                       "b": (4.4e-3, 4.0e-3, 0.25e-3, 0.25e-3)})
+    got = nb.replica_gm(tmp_path, log)
+    assert got["a"]["vb"] == pytest.approx(4.0e-3, rel=1e-6)
+    assert got["b"]["vb"] == pytest.approx(4.2e-3, rel=1e-6)
+    assert got["a"]["secant"] == pytest.approx(0.5e-3 / (0.125 - 2e-5), rel=1e-6)
+    assert got["b"]["secant"] == pytest.approx(0.5e-3 / (0.125 - 2e-5), rel=1e-6)
+
+
+def test_replica_files_missing_and_garbled(tmp_path):
+    volts = {"ga": -125.0, "gb": 125.0, "xa": 10.0, "xb": -10.0}
+    with pytest.raises(FileNotFoundError):
+        nb.read_rep(tmp_path / "none.txt")
+    p = tmp_path / "rep.txt"
+    write_rep(p, volts)
+    assert nb.read_rep(p)["gb"] == pytest.approx(125.0)
+    p.write_text(p.read_text().replace("v(xtop.xb)", "v(xtop.other)"))
+    with pytest.raises(nb.BenchError, match="v\\(xtop.xb\\)"):
+        nb.read_rep(p)
+    write_rep(p, volts, points=2)
+    with pytest.raises(nb.BenchError, match="not one"):
+        nb.read_rep(p)
+    write_rep(p, volts)
+    p.write_text(p.read_text().replace("e+02", "x+02", 1))
+    with pytest.raises(ValueError):
+        nb.read_rep(p)
+    # one of the twelve runs missing, or a DC voltage missing from the log: the bench fails
+    passes = {"a": (4.2e-3, 3.8e-3, 0.3e-3, 0.2e-3), "b": (4.2e-3, 3.8e-3, 0.3e-3, 0.2e-3)}
+    log = write_replica_run(tmp_path, passes)
+    assert nb.replica_gm(tmp_path, log)["b"]["vb"] == pytest.approx(4.0e-3, rel=1e-6)
+    with pytest.raises(nb.BenchError, match="rep_b2_xa"):
+        nb.replica_gm(tmp_path, log.replace("rep_b2_xa", "rep_b2_xx"))
+    (tmp_path / "rep_b2_itb.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        nb.replica_gm(tmp_path, log)
+
+
+def test_replica_levels_and_deck():
+    for chop in (0, 1):
+        h = nb.replica_levels(37, chop)
+        assert [h[b] for b in nb.BITS] == [1, 0, 1, 0, 0, 1]
+        assert h["cal_en"] == 1 and h["chop"] == chop and h["strobe"] == 0
+    with pytest.raises(nb.BenchError):
+        nb.replica_levels(37, 2)
+    deck = nb.replica_deck("* inc\n", 37)
+    # both chop states, each with its two points and three drives; chop set before each
+    assert deck.index("alter vh_chop dc = 0") < deck.index("rep_a1_ig.txt")
+    assert deck.index("rep_a2_itb.txt") < deck.index("alter vh_chop dc = $&hv")
+    assert deck.index("alter vh_chop dc = $&hv") < deck.index("rep_b1_ig.txt")
+    for pas in ("a", "b"):
+        # point 2 after the current that brings the gates together
+        assert deck.index(f"rep_{pas}1_itb.txt") < deck.index("alter ig dc = $&i0",
+                                                              deck.index(f"rep_{pas}1_itb.txt"))
+        for pt in (1, 2):
+            for drv in nb.REP_DRIVES:
+                assert deck.count(f"wrdata rep_{pas}{pt}_{drv}.txt") == 1
+            for n in nb.REP_NODES:
+                assert deck.count(f'echo "rep_{pas}{pt}_{n} = ') == 1
+    assert "Vh_cal_en p_cal_en 0 {1*vdd}" in deck
