@@ -58,8 +58,9 @@ Q_COIL = 10.0
 K_B = 1.380649e-23
 T0 = 290.0
 BITS = ["b0", "b1", "b2", "b3", "b4", "b5"]
-# the logic image as benches/nowla_logic.inc names it, relative to a signoff deck's run folder
-LOGIC_VVP_REL = "../../../../../../build/rtl/nowla_cal_cosim.vvp"
+# the logic image as benches/nowla_logic.inc names it: signoff puts a lowercase link in a
+# deck's run folder in its place; the command benches copy the image into theirs
+LOGIC_VVP_ROOT = "$ROOT/build/rtl/nowla_cal_cosim.vvp"
 
 
 class BenchError(RuntimeError):
@@ -90,9 +91,9 @@ def setup(run_dir, schematic_core=False):
     # named relative to it, so that a project path with capitals still loads it
     shutil.copyfile(vvp, run_dir / "nowla_cal_cosim.vvp")
     inc = (ROOT / "benches" / "nowla_logic.inc").read_text()
-    if LOGIC_VVP_REL not in inc:
-        raise BenchError(f"benches/nowla_logic.inc does not name {LOGIC_VVP_REL}")
-    inc = inc.replace(LOGIC_VVP_REL, "./nowla_cal_cosim.vvp")
+    if LOGIC_VVP_ROOT not in inc:
+        raise BenchError(f"benches/nowla_logic.inc does not name {LOGIC_VVP_ROOT}")
+    inc = inc.replace(LOGIC_VVP_ROOT, "./nowla_cal_cosim.vvp")
     (run_dir / "nowla_logic.inc").write_text(inc)
     header = Path(env("SIGNOFF_HEADER")).read_text()
     std = pdk / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"

@@ -3,10 +3,13 @@
 *
 * Needs: `make rtl` (builds build/rtl/nowla_cal_cosim.vvp); a deck that sets .param vdd
 * (signoff does) and has analog nets clk, rst_n and cmp.
-* The image is named relative to the run folder that signoff gives a deck
-* (build/signoff/CONFIG/spec/BENCH/CORNER, six levels below the project's root), because
-* ngspice lowercases sim_args: an absolute path with capitals would not be found.
-* benches/nowla_bench.py copies the image into its run folder and names it ./ instead.
+* The image is named as $ROOT/build/rtl/nowla_cal_cosim.vvp: in a deck bench (whole, power)
+* signoff links it into the deck's run folder under a lowercase name and puts that name
+* here (`signoff help spec`: $ROOT is the project's, for d_cosim), which holds for any run
+* folder (`signoff sim ... --out DIR`) and any letter case of the project's path (ngspice
+* lowercases sim_args, so a path with capitals would not be found). benches/nowla_bench.py,
+* whose decks signoff does not rewrite, copies the image into its run folder and names it
+* ./nowla_cal_cosim.vvp instead.
 *
 * Inputs (analog -> digital, adc_bridge): clk, rst_n, cmp, each read against vdd/2 with
 * no band of unknown (in_low = in_high) and 10 ps of delay.
@@ -28,7 +31,7 @@
 .model nowla_logic_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + input_load=1f t_rise=80p t_fall=80p
 .model nowla_logic_cosim d_cosim simulation="ivlng"
-+ sim_args=["../../../../../../build/rtl/nowla_cal_cosim.vvp"] delay=1e-12
++ sim_args=["$ROOT/build/rtl/nowla_cal_cosim.vvp"] delay=1e-12
 
 a_lg_in  [clk rst_n cmp] [nlg_clk nlg_rst_n nlg_cmp] nowla_logic_adc
 a_lg_cal [nlg_clk nlg_rst_n nlg_cmp]

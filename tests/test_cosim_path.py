@@ -1,7 +1,13 @@
 """The calibrating benches from a folder whose path holds capitals: ngspice lowercases
 d_cosim's sim_args, so benches/nowla_bench.py copies the logic's image into the run folder
 and names it relative to it; a co-simulator that loads with mismatched ports fails the
-bench with a clear message. Needs `make rtl` (build/rtl/nowla_cal_cosim.vvp) and ngspice."""
+bench with a clear message. The plain decks (whole, power) name the image by $ROOT, which
+signoff turns into a lowercase link in each run folder: one `signoff sim` of the whole bench
+into a folder with capitals, elsewhere than the default run folder, shows it (marked slow:
+about 5 minutes, run by `make unit` as by CI). Needs `make rtl`
+(build/rtl/nowla_cal_cosim.vvp), ngspice, and for the slow test signoff and `make`."""
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -64,11 +70,40 @@ def test_mismatched_cosim_fails_clearly(capital_dir):
         nb.run_ngspice(capital_dir, "logic", DECK, minutes=2)
 
 
-def test_include_names_the_image_from_a_deck_run_folder():
-    # a deck's run folder, as signoff lays it: build/signoff/CONFIG/spec/BENCH/CORNER
-    run = ROOT / "build" / "signoff" / "nowla" / "spec" / "whole" / "tt"
+def test_include_names_the_image_by_root():
+    # the plain decks include benches/nowla_logic.inc as it is: the image by $ROOT, which
+    # signoff replaces by a link in the run folder; nothing relative to a fixed folder depth
     inc = (ROOT / "benches" / "nowla_logic.inc").read_text()
-    assert nb.LOGIC_VVP_REL in inc
-    assert nb.LOGIC_VVP_REL == nb.LOGIC_VVP_REL.lower()
-    target = (run / nb.LOGIC_VVP_REL).resolve()
-    assert target == (ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp").resolve()
+    args = re.findall(r"sim_args=\[\"([^\"]*)\"\]", inc)
+    assert args == [nb.LOGIC_VVP_ROOT]
+    assert "../" not in inc
+    assert (ROOT / nb.LOGIC_VVP_ROOT.replace("$ROOT/", "")).resolve() == \
+        (ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp").resolve()
+    for deck in ("whole.sp", "power.sp"):
+        assert ".include benches/nowla_logic.inc" in (ROOT / "benches" / deck).read_text()
+
+
+@pytest.mark.slow
+def test_whole_bench_into_a_folder_with_capitals(tmp_path):
+    """`signoff sim signoff/nowla.toml whole --corner tt --out DIR`, DIR with capitals and at
+    another depth than build/signoff/NAME: the logic loads and calibrates, the tone's gain
+    meets the function row."""
+    out = tmp_path / "Run_Out" / "Whole_Case"
+    proc = subprocess.run(["signoff", "sim", "signoff/nowla.toml", "whole", "--corner", "tt",
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL, timeout=40 * 60)
+    text = proc.stdout + proc.stderr
+    assert proc.returncode == 0, text[-3000:]
+    run = out / "spec" / "whole" / "tt"
+    deck = (run / "run.sp").read_text()
+    (arg,) = re.findall(r"sim_args=\[\"([^\"]*)\"\]", deck)
+    # a name inside the run folder, lowercase, that reaches the logic's image
+    assert arg == arg.lower() and "/" not in arg.removeprefix("./"), arg
+    assert (run / arg).resolve() == (ROOT / "build" / "rtl" / "nowla_cal_cosim.vvp").resolve()
+    log = (run / "run.log").read_text()
+    assert not re.search(r"mismatched XSPICE|unable to open", log, re.I)
+    fig = dict(re.findall(r"\b(done|clip|code|gain_db)=(\S+?),?(?=\s|$)", text))
+    assert float(fig["done"]) == 1 and float(fig["clip"]) == 0, text[-2000:]
+    assert 10 <= float(fig["code"]) <= 53
+    assert float(fig["gain_db"]) >= 10
+    assert re.search(r"row function_tt, met\b", text), text[-2000:]
