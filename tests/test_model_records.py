@@ -367,3 +367,23 @@ def test_make_runs_asks_signoff_for_what_is_missing(tmp_path, monkeypatch):
     assert ("bias_dc", "ss_cold", (), ("--samples", "40", "-j", "2")) in calls
     assert not any(c[0] == "mismatch" and c[1] == "tt" for c in calls)
     assert len(calls) == 5 + 4 + 1 + 1
+
+
+def test_other_checkouts_names_clone_runs_by_commit(tmp_path):
+    import subprocess
+    # folders of this project: nothing to add
+    assert rec.other_checkouts([rec.ROOT / "build" / "mismatch_200", rec.ROOT / "doc"]) == ""
+    # a run folder in another checkout (a clean clone) and one outside any
+    top = tmp_path / "Clone"
+    run = top / "build" / "signoff" / "nowla"
+    run.mkdir(parents=True)
+    (top / "f").write_text("1\n")
+    for args in (["init", "-q"], ["add", "f"], ["commit", "-q", "-m", "The clone's commit"]):
+        subprocess.run(["git", "-c", "user.name=t", "-c", "user.email=t@nokit.invalid", *args],
+                       cwd=top, check=True, capture_output=True)
+    out = tmp_path / "Loose"
+    out.mkdir()
+    s = rec.other_checkouts([run, rec.ROOT / "doc", out])
+    assert "CLONE/build/signoff/nowla" in s and '("The clone\'s commit")' in s
+    assert "OUTSIDE/Loose" in s and "commit unknown" in s
+    assert str(tmp_path) not in s and "doc" not in s.replace("OUTSIDE", "")

@@ -47,6 +47,8 @@ def test_round_trip(tmp_path):
     assert np.allclose(n.s[:, 1, 1], S["s_2_2"])
     text = paths[0].read_text()
     assert "code 25" in text and "generated" in text
+    # the run by its command and commit, never by a folder of the machine
+    assert str(tmp_path) not in text and "commit unknown (not in a git checkout)" in text
 
 
 def test_missing_corner_fails(tmp_path):

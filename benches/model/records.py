@@ -52,11 +52,12 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-for p in (HERE, ROOT / "benches", ROOT / "meas"):
+for p in (HERE, ROOT / "benches", ROOT / "meas", ROOT / "tools"):
     if str(p) not in sys.path:
         sys.path.insert(0, str(p))
 
 import run_model as rm  # noqa: E402
+import runref  # noqa: E402
 import mismatch_dc as md  # noqa: E402
 import nowla_meas as meas  # noqa: E402
 from nowla_bench import BenchError, run_ngspice  # noqa: E402
@@ -729,11 +730,26 @@ def draw_png(path, lin_tt, mc_ss, tran_ss, tr):
 
 
 def rel(p):
-    p = Path(p).resolve()
-    try:
-        return str(p.relative_to(ROOT))
-    except ValueError:
-        return str(p)
+    """A run folder as the records name it: relative to its checkout (tools/runref.py),
+    never a folder of the machine."""
+    return runref.shown(p)
+
+
+def other_checkouts(dirs):
+    """A sentence naming the run folders that lie in another checkout than this project's
+    (a clean clone's `signoff run`), each with that checkout's commit; '' when none does."""
+    here = runref.checkout(ROOT)
+    other = {}
+    for d in dirs:
+        top = runref.checkout(d)
+        if here is not None and top is not None and Path(top).resolve() == Path(here).resolve():
+            continue
+        other.setdefault(runref.commit(d), set()).add(rel(d))
+    if not other:
+        return ""
+    return (f" Run folders of another checkout ({runref.CLONE}: such as CI's clean clone) or "
+            f"of none ({runref.OUTSIDE}): " + "; ".join(
+                f"{', '.join(sorted(v))} ({k})" for k, v in sorted(other.items())) + ".")
 
 
 def main(argv):
@@ -792,9 +808,11 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
         mc[e] = monte_carlo(cals[e], needs[e][0], terms[e], a.seeds, [SEED, k])
     title = {e[0]: e[3] for e in ENDS}
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    cmd = " ".join(["python3 benches/model/records.py"] + [rel(x) if Path(x).exists() else x
-                                                         for x in a.argv])
-    L = [f"Made by `{cmd}` on {date} (UTC). The figures of the model come from "
+    cmd = "python3 benches/model/records.py " + runref.shown_command(a.argv)
+    dirs = ([model_dirs[e] for e in END_NAMES] + [mm_dirs[e] for e in END_NAMES]
+            + [iip3_dir, bias_dir])
+    L = [f"Made by `{cmd}` on {date} (UTC) at {runref.commit(ROOT)}."
+         f"{other_checkouts(dirs)} The figures of the model come from "
          "model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench "
          "fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) "
          "at the same corner; the transistor figures come from the benches named beside "
@@ -854,7 +872,8 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
                          "used.")
     x = lin["tt"]
     parts = im3_parts(a.out / "tones_tt", runs["tt"])
-    made = (f"`signoff run signoff/nowla.toml`, run folder {rel(iip3_dir)}"
+    made = (f"`signoff run signoff/nowla.toml`, {runref.commit(iip3_dir)}, folder "
+            f"{rel(iip3_dir)}"
             if (Path(iip3_dir) / "report.json").is_file() else
             f"`signoff sim signoff/nowla.toml iip3 --corner tt --out {rel(iip3_dir)}`")
     L += ["", f"Against the transistors at tt, {PIN_CMP:.0f} dBm a tone: the iip3 bench "
@@ -927,7 +946,7 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
     need = np.array([b["code_need"] for b in bias_smp])
     iu = np.array([b["iu_ua"] for b in bias_smp])
     L += ["", "(mean ± sigma over the seeds.) The architecture's budget at ss_cold "
-          "(/work/shared/architecture.md, calibration error of the core gm): pair ΔVT e σ "
+          "(Nowla architecture, section Budgets: calibration error of the core gm): pair ΔVT e σ "
           "3.4 % (3.4 mV over 100 mV), comparator offset and RL mismatch o σ ≤ 1.5 %. Here "
           "the load mismatch falls into e: its offset in v(xa) − v(xb) moves the two passes' "
           "zero crossings apart as the pair's ΔVT does, and the bench's offset bisection "

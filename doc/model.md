@@ -113,7 +113,7 @@ S21 −5.40 dB transistors, −5.25 dB model at tt.
 ## Records
 
 <!-- records begin -->
-Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=/tmp/ci3/build/signoff/nowla/spec/model/tt --model ss_cold=/tmp/ci3/build/signoff/nowla/spec/model/ss_cold --model ff_hot=/tmp/ci3/build/signoff/nowla/spec/model/ff_hot --model ss_hot=build/dev/va/model_ss_hot --model ff_cold=build/dev/va/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 /tmp/ci3/build/signoff/nowla --bias build/dev/records/bias_ss_cold` on 2026-12-25 (UTC). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
+Made by `python3 benches/model/records.py --out build/dev/records/rec --model tt=CLONE/build/signoff/nowla/spec/model/tt --model ss_cold=CLONE/build/signoff/nowla/spec/model/ss_cold --model ff_hot=CLONE/build/signoff/nowla/spec/model/ff_hot --model ss_hot=build/dev/va/model_ss_hot --model ff_cold=build/dev/va/model_ff_cold --mismatch tt=build/dev/records/mismatch_tt --mismatch ff_hot=build/dev/records/mismatch_ff_hot --iip3 CLONE/build/signoff/nowla --bias build/dev/records/bias_ss_cold` on 2026-12-25 (UTC) at commit 5e14e3c ("Model: the follower's current takes M1's normalised gm curve, and bot..."), with uncommitted changes. Run folders of another checkout (CLONE: such as CI's clean clone) or of none (OUTSIDE): CLONE/build/signoff/nowla, CLONE/build/signoff/nowla/spec/model/ff_hot, CLONE/build/signoff/nowla/spec/model/ss_cold, CLONE/build/signoff/nowla/spec/model/tt (commit 5e14e3c ("Model: the follower's current takes M1's normalised gm curve, and bot...")). The figures of the model come from model/nowla_lna.va (OpenVAF, ngspice) with the parameters that the model bench fitted to the extracted core (build/gds/nowla_core.gds, capacitance extraction) at the same corner; the transistor figures come from the benches named beside them.
 
 ### Model parameters per corner
 
@@ -121,9 +121,9 @@ From the model bench's run folders (`signoff sim signoff/nowla.toml model --corn
 
 | corner | run folder | code | need (code) | S21 transistors / model (dB) | y_fit_err | gm RF / DC (mS) | a2 (1/V) | a3 (1/V²) | gm_cal model / transistors (mS) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt (1.2 V, 27 C) | /tmp/ci3/build/signoff/nowla/spec/model/tt | 26 | 25.99 | 15.99 / 16.21 | 0.009 | 48.2 / 40.3 | 5.14 | -0.76 | 40.13 / 40.33 |
-| ss_cold (1.08 V, -40 C) | /tmp/ci3/build/signoff/nowla/spec/model/ss_cold | 28 | 27.75 | 16.11 / 16.33 | 0.011 | 42.2 / 37.0 | 5.78 | -1.79 | 36.83 / 37.00 |
-| ff_hot (1.32 V, 85 C) | /tmp/ci3/build/signoff/nowla/spec/model/ff_hot | 36 | 36.54 | 16.24 / 16.46 | 0.007 | 59.1 / 45.2 | 3.26 | -10.01 | 44.87 / 45.18 |
+| tt (1.2 V, 27 C) | CLONE/build/signoff/nowla/spec/model/tt | 26 | 25.99 | 15.99 / 16.21 | 0.009 | 48.2 / 40.3 | 5.14 | -0.76 | 40.13 / 40.33 |
+| ss_cold (1.08 V, -40 C) | CLONE/build/signoff/nowla/spec/model/ss_cold | 28 | 27.75 | 16.11 / 16.33 | 0.011 | 42.2 / 37.0 | 5.78 | -1.79 | 36.83 / 37.00 |
+| ff_hot (1.32 V, 85 C) | CLONE/build/signoff/nowla/spec/model/ff_hot | 36 | 36.54 | 16.24 / 16.46 | 0.007 | 59.1 / 45.2 | 3.26 | -10.01 | 44.87 / 45.18 |
 | ss, 85 C, 1.08 V, wcs | build/dev/va/model_ss_hot/spec/model/ss_cold_temp_85.0 | 43 | 43.68 | 16.01 / 16.22 | 0.009 | 49.2 / 38.0 | 3.68 | -9.62 | 37.75 / 37.95 |
 | ff, -40 C, 1.32 V, bcs | build/dev/va/model_ff_cold/spec/model/ff_hot_temp_-40.0 | 22 | 21.90 | 16.05 / 16.30 | 0.009 | 49.3 / 43.3 | 5.68 | 1.91 | 43.14 / 43.28 |
 
@@ -175,7 +175,7 @@ The model in nowla_top's coil environment (run_model.model_deck and top_lines, t
 | ss, 85 C, 1.08 V, wcs | 16.21 | -9.9 | -9.0 | -47.5 to -32.5 | 3.07 | -9.2 |
 | ff, -40 C, 1.32 V, bcs | 16.29 | -8.3 | -8.5 | -50.0 to -32.5 | 3.07 | -8.7 |
 
-Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff run signoff/nowla.toml`, run folder /tmp/ci3/build/signoff/nowla, benches/nowla_bench.py iip3: the code by the DC trim search, then the same tones; the schematic core, as its row sets it):
+Against the transistors at tt, -35 dBm a tone: the iip3 bench (`signoff run signoff/nowla.toml`, commit 5e14e3c ("Model: the follower's current takes M1's normalised gm curve, and bot..."), folder CLONE/build/signoff/nowla, benches/nowla_bench.py iip3: the code by the DC trim search, then the same tones; the schematic core, as its row sets it):
 
 | | fundamental (dBm) | IM3 (dBm) | IIP3 (dBm) |
 |---|---|---|---|
@@ -201,7 +201,7 @@ The terms, all from the mismatch bench's runs at the same corner (benches/mismat
 
 The mismatch runs: tt (1.2 V, 27 C): `signoff sim signoff/nowla.toml mismatch --corner tt --samples 40 --out build/dev/records/mismatch_tt`; ss_cold (1.08 V, -40 C): `signoff sim signoff/nowla.toml mismatch --corner ss_cold --samples 200 --out build/mismatch_200`; ff_hot (1.32 V, 85 C): `signoff sim signoff/nowla.toml mismatch --corner ff_hot --samples 40 --out build/dev/records/mismatch_ff_hot`; ss, 85 C, 1.08 V, wcs: `signoff sim signoff/nowla.toml mismatch --corner ss_cold --at temp=85 --samples 40 --out build/range_ends/ss_cold`; ff, -40 C, 1.32 V, bcs: `signoff sim signoff/nowla.toml mismatch --corner ff_hot --at temp=-40 --samples 40 --out build/range_ends/ff_hot` (ss_cold's as `make mismatch-200` makes it, the range ends' as `make range-ends` does, when their folders are the defaults).
 
-(mean ± sigma over the seeds.) The architecture's budget at ss_cold (/work/shared/architecture.md, calibration error of the core gm): pair ΔVT e σ 3.4 % (3.4 mV over 100 mV), comparator offset and RL mismatch o σ ≤ 1.5 %. Here the load mismatch falls into e: its offset in v(xa) − v(xb) moves the two passes' zero crossings apart as the pair's ΔVT does, and the bench's offset bisection sees the comparator alone.
+(mean ± sigma over the seeds.) The architecture's budget at ss_cold (Nowla architecture, section Budgets: calibration error of the core gm): pair ΔVT e σ 3.4 % (3.4 mV over 100 mV), comparator offset and RL mismatch o σ ≤ 1.5 %. Here the load mismatch falls into e: its offset in v(xa) − v(xb) moves the two passes' zero crossings apart as the pair's ΔVT does, and the bench's offset bisection sees the comparator alone.
 
 Cross-check of the shared current's spread by a block bench: `signoff sim signoff/nowla.toml bias_dc --corner ss_cold --samples 40 -j 2 --out build/dev/records/bias_ss_cold` (benches/bias/dc.sp: the references, the DAC and a diode standing in for M3) gives code_need 29.3 without mismatch and 28.3 ± 6.6 codes over 40 samples, the DAC unit 0.786 µA ± 6.71 %; the mismatch bench's x_c at ss_cold spreads by 9.3 codes.
 
