@@ -53,7 +53,7 @@ they are drawn.) Worst of the three corners
 | largest S11, 5.3 to 5.7 GHz | <= -7 dB | -13.17 dB | extracted | ss_cold |
 | least Rollett K, 1 to 15 GHz | > 1 | 12.9 | extracted | tt |
 | clocks from reset release to the final code | <= 64 | 27 | extracted | ff_hot (26 .. 27) |
-| replica gm error, \|gm*R - 1\| | <= 5 % | 2.95 % | extracted | ss_cold |
+| replica gm error (row replica_gm: the core's \|gm*Rref/N - 1\|, code held) | <= 5 % | 2.95 % | extracted | ss_cold |
 | gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-0.81 +- 1.76 %, worst -4.97 %, doc/mismatch.md) |
 | supply power after calibration | <= 25 mW | 12.72 mW | extracted | tt |
 | whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 15.80 dB | extracted | tt |
@@ -151,7 +151,8 @@ Two commands do all the set-up on a fresh machine:
                     # (signoff/nowla.toml, then signoff/nowla_core.toml)
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
-HOME, `git clone . /tmp/ci3 && bash .ci/run`, 2026-12-25, commit "Model: the follower's current takes M1's normalised gm curve", with the core
+HOME, `git clone` of the repository into a new folder and `bash .ci/run` there, 2026-12-25,
+commit 5e14e3c "Model: the follower's current takes M1's normalised gm curve", with the core
 drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 of 25 in 1039 s,
 faults 3 of 3 in 408 s) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the
 layout fault), exit 0, in 1506 s on 8 cores (1525 s on the commit before, whose model had

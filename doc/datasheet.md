@@ -342,8 +342,9 @@ the same gate voltage, so the core ends at gm = N/Rref: about 36.7 mS at ss_cold
 runs read Rref at 271 to 275 ohm), 40.0 mS at tt (Rref 250.2 ohm in the cal bench), 44.4 mS at
 ss, 85 C with bcs resistors (held-code DC runs, doc/design_notes.md).
 
-dV comes from Iref of the constant-gm reference, whose current follows N/Rref: 108 mV at
-ss_cold, 126 mV at tt and 147 mV at ff_hot (schematic, doc/design_review.rst, R1), so the
+dV comes from Iref of the constant-gm reference, whose current follows N/Rref: 104.9 mV at
+ss_cold, 127.0 mV at tt and 148.1 mV at ff_hot (dv_mv of benches/bias/dc.sp, `signoff sim
+signoff/nowla.toml bias_dc --corner C`, schematic, 2026-12-25, commit 045a2d0), so the
 comparison signal does not fall with the supply.
 
 ### The search (rtl/nowla_cal.sv)
@@ -368,8 +369,9 @@ ss_cold), gm error -1.3 and -0.4 % (`make cal-offset`, schematic, doc/cal_offset
 ### Codes at the corners and at the crossings
 
 The DAC code that the search finds is the trim the process, supply and temperature need. In
-CI run 1 (extracted) the cal bench found code 25 at tt, and the replica's gm error was within
-2.95 % at all three corners (worst at ss_cold; limit 5 %). At the crossings of the ranges
+CI run 1 (extracted) the cal bench found code 25 at tt, and the core's gm ended within 2.95 %
+of N/Rref at all three corners (row replica_gm, worst at ss_cold; limit 5 %; what the row
+judges and the replica's own slope: the next section). At the crossings of the ranges
 (`make crossings`, the cal bench, schematic, 2026-12-24, doc/crossings.md), 16 points
 {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, each process with its own passives and against them:
 
@@ -399,10 +401,50 @@ ss, 85 C, 1.08 V with bcs passives both passes end at 63: the need lies past the
 Its cause, by held-code DC runs (schematic): with bcs resistors Rref is 10 % low, so the target
 N/Rref is 44.4 mS (36.3 mS with wcs); the DAC unit follows Rref's corner, but at 1.08 V vc is
 clamped near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS (0.36 to 0.30 V
-over the codes), and M1's gm saturates near 42 mS at code 56. This combination (slow, hot,
-low supply, low resistors) is not one of the locked corners; it is open (signoff/pending:
-crossings). At the same 16 points the rf bench met S21 (15.97 dB least), NF (2.23 dB most),
-S11 (-14.99 dB most) and K (11.49 least), schematic.
+over the codes), and M1's gm flattens (42.0 mS at code 56 in those runs); at code 63, the
+DAC's top, the calibration ends with the core's gm 2.30 % under the target (about 43.4 mS,
+doc/crossings.md). This combination (slow, hot, low supply, low resistors) is not one of the
+locked corners; it is open (signoff/pending: crossings). At the same 16 points the rf bench
+met S21 (15.97 dB least), NF (2.23 dB most), S11 (-14.99 dB most) and K (11.49 least),
+schematic.
+
+### What the replica_gm row judges, and the replica pair's own slope
+
+The row replica_gm (limit 5 %) reads cal.replica_gm_err_pct: the core's gm, measured in the
+held state after done (cal_en 0, chop 1; AC at 100 MHz from the input port), against its
+target N/Rref (Rref a copy of the rppd string at the corner): |gm_core\*Rref/N - 1|. It is
+the figure that the amplifier's gain follows, not the replica's own. Beside it the cal bench
+prints the replica pair's own slope at the calibrated code with cal_en 1 and strobe low, in
+both chop states (a: chop 0, pass A; b: chop 1, pass B), from two DC operating points of
+nowla_top, probed on the core's ports ga, gb, xa and xb only (the names hold in the
+extracted netlist): point 1 as the calibration has it (V(gb) - V(ga) = dV), point 2 with a
+current from gb into ga that brings V(gb) - V(ga) to about 0. The drains' voltages are turned
+into the pair's currents by the drains' own 2 x 2 impedance (AC at 1 kHz at each point).
+
+- gm_rep_a_ms, gm_rep_b_ms: the change of the difference of the two drain currents (the
+  device on gb minus the one on ga) over the change of V(gb) - V(ga) from point 2 to point 1:
+  the slope that the comparison weighs; replica_pair_err_a_pct and _b_pct =
+  100\*(gm_rep\*Rref - 1).
+- gm_rep_vb_a_ms, gm_rep_vb_b_ms: the pair's small-signal slope at point 2, both gates near
+  vb: the replica's own gm at the core's bias; replica_vb_err_a_pct and _b_pct against 1/Rref.
+
+`signoff sim signoff/nowla.toml cal --corner C` (extracted core, 2026-12-25, the bench of
+commit 4b29baf):
+
+| corner | code | Rref (ohm) | row replica_gm: gm_core\*Rref/N - 1 | pair slope, dV to 0 (a / b) | replica gm at vb (a / b) |
+|---|---|---|---|---|---|
+| tt | 25 | 250.16 | -1.44 % (39.40 mS) | -0.57 / -0.57 % (3.975 mS) | -0.36 / -0.36 % (3.983 mS) |
+| ss_cold | 25 | 271.63 | -2.95 % (35.73 mS) | -2.00 / -2.00 % (3.608 mS) | -1.39 / -1.39 % (3.630 mS) |
+| ff_hot | 36 | 228.88 | +1.15 % (44.19 mS) | +0.25 / +0.25 % (4.380 mS) | +2.04 / +2.04 % (4.458 mS) |
+
+Without mismatch the two chop states read the same. The three columns split the row's error
+into three parts: the comparison's own residue (the pair's slope against 1/Rref: the code
+step, about 0.8 % of gm, Iref' against Iref and the loads), -2.0 to +0.25 %; the bend of
+the pair's current difference over dV (the replica's gm at vb above its slope over dV: +0.2,
++0.6 and +1.8 % at tt, ss_cold and ff_hot, where dV is 127, 105 and 148 mV); and the core
+against N replicas at the same bias, -1.1, -1.6 and -0.9 %. A small-signal slope taken at
+dV itself is not what the comparison weighs: at ff_hot it read -4.2 % (a first version of
+the bench).
 
 ### Range ends under mismatch
 
