@@ -3,8 +3,10 @@ Design review of Nowla
 
 The plan (the architecture: blocks, ports, budgets) had two reviews before design work:
 one of nine findings (R1-R9) and a second of four cases (C1-C4); the first cut as landed,
-with the layout plan, had a third (L1-L7). Each row gives the failing
-case, its severity, the fix or the reason for none, and the test or run that covers it.
+with the layout plan, had a third (L1-L7); the drawn core as landed had the review titled
+"Third review" (E1-E9: the table of that name below holds E3-E6, E8 and E9; E1, E2 and E7
+are added with their fixes). Each row gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it.
 Figures are from schematic simulations unless a row says otherwise; the runs are named.
 
 .. list-table::
@@ -21,9 +23,11 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        offset; chopped passes clip and the averaged codes leave a one-sided residue
        (9-10 of 40 seeds outside +-8 %).
      - serious
-     - dV = Iref*Rref >= 100 mV at every corner from the constant-gm reference (108 mV at
-       ss_cold, 126 at tt, 147 at ff_hot); N = 10; RL*Iref' = 200 mV at tt; comparator
-       input pair sized for sigma(offset) <= 2 mV; the logic reports a clipped pass (clip).
+     - dV = Iref*Rref >= 100 mV at every corner from the constant-gm reference (104.9 mV at
+       ss_cold, 127.0 at tt, 148.1 at ff_hot: ``signoff sim signoff/nowla.toml bias_dc
+       --corner C``, schematic, 2026-12-25, commit 045a2d0); N = 10; RL*Iref' = 200 mV at
+       tt; comparator input pair sized for sigma(offset) <= 2 mV; the logic reports a
+       clipped pass (clip).
      - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed: 40 of 40
        within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
        shifted by +-5 mV, ss_cold and tt/1.08 V: the passes split by 12 and 9 codes, their
@@ -38,9 +42,12 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - serious
      - DAC units and Iref from the constant-gm reference (nowla_iref), whose current follows
        N/Rref; start-up branch and the startup row.
-     - the cal bench prints the code at every corner (24 at tt, 36 at ss_cold, 18 at
-       ff_hot); ``make crossings`` (written, not yet run: the corners are not closed); the
-       startup row.
+     - the cal bench prints the code at every corner (25 at tt and ss_cold, 36 at ff_hot,
+       extracted core: ``signoff sim signoff/nowla.toml cal --corner C``, 2026-12-25;
+       24, 36 and 18 when this row was first written); ``make crossings`` (cal bench,
+       schematic, 2026-12-24, doc/crossings.md): codes 20 to 47 at 15 of the 16 crossings,
+       and 63 with both passes clipped at ss, 85 C, 1.08 V with bcs passives (open:
+       signoff/pending, crossings); the startup row.
    * - R3
      - the replica figure measured a transistor that does not exist (gm at vb -/+ dV/2).
      - moderate
@@ -90,8 +97,12 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
    * - R9
      - a 12 x 12 DAC array cannot hold 127 units and a ring of dummies.
      - moderate
-     - 14 x 13 or larger with a full ring; the layout script counts used and dummy units.
-     - not built yet: the layout is on signoff/pending.
+     - with the DAC at 48 + 63 = 111 units, a 13 x 13 common-centroid array: 11 x 11 inner
+       sites (111 units and 10 dummies) inside a full ring of dummies, 58 dummies in all
+       (layout/nowla_dac.py, which counts used and dummy units as it draws them).
+     - built: ``signoff run signoff/nowla_core.toml`` (DRC clean in the kit's deck, LVS
+       match against cells/nowla_core.spice, 2026-12-24, and each clean-clone CI run since);
+       the layout fault (Cout drawn 4.5 um wide) is caught by LVS.
    * - C1
      - one source resistor per replica device degenerates the pair's difference current:
        the true gm ends about 5.5 % high while the slope reads right.
@@ -198,14 +209,117 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - tests/test_cosim_path.py (the logic loads and runs from a path with capitals; an
        image named by a capitalised absolute path fails with the d_cosim message; the
        decks' relative name reaches the image); ``signoff sim`` of whole, power and cal at
-       tt from a clone under /tmp/cap/Nowla_Cap (16.72 dB, 12.31 mW, 1.04 %), and the
-       clean-clone CI run from a folder named Nowla_clone.
+       tt from a clone in a folder named Nowla_Cap (2026-12-24: 16.72 dB, 12.31 mW,
+       1.04 %), and the clean-clone CI run from a folder named Nowla_clone.
    * - L7
      - outside make, ``signoff run`` used the system python3, which has no scikit-rf; the
        whole bench's vb_step_mv sampled V(vb) on the last code step.
      - minor
      - signoff/nowla.toml runs build/venv/bin/python; vb_step_mv samples 0.2 ns before done.
      - the clean-clone CI run (``make check``); ``signoff sim signoff/nowla.toml rf
-       --corner tt`` from a plain shell whose python3 has no scikit-rf, in a clone under
-       /tmp/cap/Nowla_Cap (schematic, 2026-12-24: S21 16.78 dB, NF 1.87 dB, S11 -16.25 dB,
-       K 18.98, as in CI).
+       --corner tt`` from a plain shell whose python3 has no scikit-rf, in a clone in a
+       folder named Nowla_Cap (schematic, 2026-12-24: S21 16.78 dB, NF 1.87 dB, S11
+       -16.25 dB, K 18.98, as in CI).
+
+Third review
+------------
+
+The drawn core as landed, read against the specification and signoff's own code, with runs
+at crossings and seeds that CI never uses. E1, E2 and E7 are added with their fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - signoff/pending's mim_area_recommended read the kit's MIM.gR (a chip's total MIM
+       area, recommended) as 1,748 um2, a factor of 100 low, and so held every release for
+       a rule that the core meets.
+     - moderate
+     - the row removed; the datasheet (section 7, the floorplan) gives MIM.gR as 174,800 um2
+       (Mim_gR in the kit's sg13g2_tech_default.json) and the core's cmim as 8,089 um2
+       (Cin, Cout, Cvb, Cvc, CLa, CLb, CPC), 4.6 % of it; the chip's own check adds the
+       user's MIM.
+     - the kit's rule file read (Mim_gR = 174800.00; Mim_g = 5625.0 for one device) and the
+       netlists' cmim sizes summed; signoff's DRC does not run MIM.gR.
+   * - E4
+     - the 'tool:' row values_source_label called it a fault of signoff that its tables
+       label the extracted-core rows "schematic"; signoff labels a row "schematic" while any
+       cell that its bench lists has no layout, and nowla_iref, nowla_gmref and
+       nowla_comparator have none.
+     - moderate
+     - the row removed; the README, the datasheet (section 5) and the results table's
+       footnote (tools/datasheet_plots.py) say so in one line; the table's Source column
+       keeps naming the core's netlist from each run folder's cells.spice.
+     - tests/test_datasheet_plots.py (each row's source); ``signoff sim signoff/nowla.toml
+       cal --corner tt`` (2026-12-25) ends "Schematic of nowla_iref, nowla_gmref,
+       nowla_comparator".
+   * - E5
+     - the replica_gm figure is not the replica's: the cal bench prints
+       abs(gm_core*Rref/N - 1) in the held state, with cal_en low.
+     - minor
+     - the row keeps its figure (the locked row names cal.replica_gm_err_pct), and the
+       bench's docstring and the datasheet (section 6, "What the replica_gm row judges")
+       say that it judges the core's gm against N/Rref in the held state. Beside it the cal
+       bench prints, at the calibrated code with cal_en high and in both chop states, the
+       pair's slope as the comparison weighs it (gm_rep_a_ms, gm_rep_b_ms: the change of
+       the two drain currents' difference from V(gb) - V(ga) = dV to about 0, by two DC
+       points on the core's ports) with replica_pair_err_a_pct and _b_pct =
+       100*(gm_rep*Rref - 1), and the pair's small-signal slope at vb (gm_rep_vb_a_ms,
+       gm_rep_vb_b_ms; replica_vb_err_a_pct, _b_pct). A small-signal slope at dV itself
+       read -4.2 % at ff_hot: not what the comparison weighs.
+     - tests/test_nowla_bench.py (known answers, both chop states, the drains' runs
+       swapped, missing and garbled files); ``signoff sim signoff/nowla.toml cal --corner
+       C`` (extracted, 2026-12-25, commit 4b29baf's bench): row figure -1.44, -2.95 and
+       +1.15 %, pair slope -0.57, -2.00 and +0.25 %, replica gm at vb -0.36, -1.39 and
+       +2.04 % at tt, ss_cold and ff_hot, the same in both chop states.
+   * - E6
+     - the held state is not the chip's state after done: held_levels() held chop 0 while
+       rtl/nowla_cal.sv leaves chop 1 (pass B's) until the next reset.
+     - minor
+     - chop 1 in held_levels() (so the rf, cal, code_sweep and model benches) and in
+       benches/bias/dc.sp's cal_en = 0 section; benches/mismatch/dc_trim.sp had it.
+     - tests/test_nowla_bench.py (held_levels); ``signoff sim signoff/nowla.toml cal
+       --corner tt`` and ``bias_dc --corner tt`` (2026-12-25): replica_gm 1.4413 %,
+       bias_mw 0.8464 mW and irefp_err_pct 0.0843 %, as in CI run 1 (with cal_en 0 the
+       replica and Iref' are off).
+   * - E8
+     - ``signoff sim signoff/nowla.toml whole --corner tt --out DIR`` loaded no logic when
+       DIR is not six levels below the root: benches/nowla_logic.inc named the image
+       relative to the default run folder ("Unable to open input file", 0 ports; the bench
+       failed with the d_cosim message).
+     - moderate
+     - the include names the image as $ROOT/build/rtl/nowla_cal_cosim.vvp: signoff links
+       it into each deck's run folder under a lowercase name and writes that in, so any run
+       folder and any letter case of the project's path hold; the command benches replace
+       the same name by their own copy.
+     - tests/test_cosim_path.py (the include's name; one ``signoff sim ... whole --corner
+       tt --out`` into a folder with capitals elsewhere, marked slow, run by ``make unit``
+       and CI); ``signoff sim signoff/nowla.toml whole --corner tt --out
+       build/dev/OutCase`` (2026-12-25: code 25, done, 15.80 dB) and ``signoff sim
+       signoff/nowla.toml power --corner tt`` (2026-12-25:
+       12.72 mW after done, as in CI run 1).
+   * - E9
+     - stale and doubled figures: R2 said the crossings were not run and R9 that the layout
+       was not built; dV at ss_cold was 104.9 mV in the pending list and 108 mV in the
+       datasheet; the clipped crossing was 42 mS at code 56 in the design notes and -2.30 %
+       at code 63 in doc/crossings.md; records and generated files named the machines'
+       temporary folders, and doc/model.md cited the plan by a path.
+     - minor
+     - R2 and R9 give what was run and built; dV from ``signoff sim signoff/nowla.toml
+       bias_dc --corner C`` (schematic, 2026-12-25): 104.9 mV at ss_cold, 127.0 at tt, 148.1
+       at ff_hot, in the datasheet and R1; the design note and the datasheet give the
+       crossing as recorded (code 63, both passes, -2.30 %) with the held-code series as its
+       cause; tools/runref.py names a run by its command, date and commit (folders of
+       another checkout as CLONE/...) in tools/datasheet_plots.py, tools/write_s2p.py and
+       benches/model/records.py, and the plan by its title and section. The generated files
+       were edited by hand as the generators now write them (a rerun needs a full sign-off
+       run).
+     - tests/test_runref.py, tests/test_datasheet_plots.py, tests/test_write_s2p.py and
+       tests/test_model_records.py (nothing written names a temporary folder); ``git grep``
+       for /tmp/, /work/ and /root/ finds none in tracked non-code files.

@@ -154,9 +154,10 @@ Each entry names the run that showed it (schematic simulations unless said other
   it (lowercase), reads ngspice's output as it comes and ends the run at once on that warning
   with a clear message, and gives ngspice no stdin; benches/post_tone.py fails the whole
   bench on the same warning; benches/nowla_logic.inc, which the plain decks include, names
-  the image relative to the run folder that signoff gives a deck. From a clone under
-  /tmp/cap/Nowla_Cap, `signoff sim` of whole, power and cal at tt gave 16.72 dB, 12.31 mW and
-  1.04 %, as from the lowercase path.
+  the image relative to the run folder that signoff gives a deck (later by $ROOT: see "The
+  whole bench loaded no logic when signoff sim wrote elsewhere"). From a clone in a folder
+  named Nowla_Cap (2026-12-24), `signoff sim signoff/nowla.toml BENCH --corner tt` of whole,
+  power and cal gave 16.72 dB, 12.31 mW and 1.04 %, as from the lowercase path.
 
 ## The trim need moves with the supply: the cause (design review L1; not fixed yet)
 - Seen: `make crossings` and the range-end mismatch runs: the needed code moves 17 to 24 codes
@@ -196,8 +197,9 @@ Each entry names the run that showed it (schematic simulations unless said other
 
 ## The supply term of the trim need removed at its cause (L1)
 - Seen: the cause above (M1 and the replica at VDS = vdd - VGS2, M3 at VDS = VGS).
-  Scratch held-code DC runs (build/dev/l1v, schematic, 2026-12-24; need = code where the
-  core's gm meets N/Rref with each corner's Rref) with M2's gate on a net vc:
+  Scratch held-code DC runs (the cal bench's held deck at fixed codes, a script not kept,
+  schematic, 2026-12-24; need = code where the core's gm meets N/Rref with each corner's
+  Rref) with M2's gate on a net vc:
 
   | vc | tt 1.08 / 1.32 V | ss, 85 C, 1.08 / 1.32 V | ff, -40 C, 1.32 V | VDS1 at 1.32 V (tt) |
   |---|---|---|---|---|
@@ -235,22 +237,26 @@ Each entry names the run that showed it (schematic simulations unless said other
 - M3's 0.92 um fingers (2.76 um, 3 fingers) left Metal1 0.15 um from the vb track (M1.b).
   Fix: M3 and M3c 0.07 um lower.
 - Kit loader race: two layout runs at once failed with FileNotFoundError on
-  /tmp/via_stack_code_pre.py (the kit's PCell loader writes its modules under fixed names in
-  the temporary folder). Fix: layout/core_kit.py gives each run its own temporary folder.
+  via_stack_code_pre.py in the temporary folder (the kit's PCell loader writes its modules
+  there under fixed names). Fix: layout/core_kit.py gives each run its own temporary folder.
 - A folded rppd (the DAC's RPC, 144 um): the PCell's l is per stripe; drawn as b = 3,
   l = 34.365 um, which LVS reads as 144 um. Its drawn value is 36.6 kOhm against 37.3 kOhm
   straight (the extracted core simulates the fold).
 
 ## The calibration clips at ss, 85 C, 1.08 V with bcs passives (make crossings)
-- Seen: `make crossings` (cal bench, schematic, 2026-12-24): code 63 in both passes, clip 1,
-  gm error -2.30 %, at ss, 85 C, 1.08 V with bcs resistors and capacitors; the same point with
-  wcs passives gives code 44, and the other 30 points 20 to 47.
-- Cause, by held-code DC runs (build/dev/l1v, schematic): with bcs passives Rref is 10 % low,
-  so the target N/Rref is 44.4 mS (36.3 mS with wcs). The DAC unit follows Rref's corner
-  (+30 % current at a code), but the core's gm rises only 8 to 10 % with it: 32.9 / 37.0 /
-  39.9 / 42.0 mS at codes 8 / 24 / 40 / 56 (wcs: 29.4 / 33.5 / 36.8 / 39.4). At 1.08 V vc is
-  held near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS (0.36 to 0.30 V
-  over the codes): M1 nears triode and its gm saturates. The need lies past code 63.
+- Seen: `make crossings` (cal bench, schematic, 2026-12-24, doc/crossings.md): the
+  calibration ends at code 63 in both passes, clip 1, with the core's gm 2.30 % under N/Rref
+  (about 43.4 mS against 44.4 mS), at ss, 85 C, 1.08 V with bcs resistors and capacitors;
+  the same point with wcs passives gives code 44, and the other 30 points 20 to 47.
+- Cause, by held-code DC runs (the cal bench's held deck at fixed codes, a script not kept,
+  schematic, 2026-12-24): with bcs passives Rref is 10 % low, so the target N/Rref is
+  44.4 mS (36.3 mS with wcs). The DAC unit follows Rref's corner (+30 % current at a code),
+  but the core's gm rises only 8 to 10 % with it: 32.9 / 37.0 / 39.9 / 42.0 mS at codes
+  8 / 24 / 40 / 56 (wcs: 29.4 / 33.5 / 36.8 / 39.4), about 0.13 mS a code near the top, so
+  code 63, the DAC's top, is still under the target, as the crossing's record shows. At
+  1.08 V vc is held near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS
+  (0.36 to 0.30 V over the codes): M1 nears triode and its gm flattens. The need lies past
+  code 63.
 - Fix: none yet. It is headroom at 1.08 V on the slow, hot corner with low resistors, which
   the locked corners do not combine; listed on signoff/pending (crossings).
 
@@ -365,7 +371,7 @@ Each entry names the run that showed it (schematic simulations unless said other
   pair or a larger dV) (signoff/pending: trim_range_ends).
 
 ## A plain `make` built only the logic
-- Seen: a clone under a path with capitals (/tmp/CapT2/Nowla_Cap, 2026-12-25): `make`, then
+- Seen: a clone in a folder named Nowla_Cap (2026-12-25, before commit 09e6bf3): `make`, then
   `signoff run signoff/nowla_core.toml` outside make: "there is no file
   build/gds/nowla_core.gds"; the Python env, the model and the GDS were missing too.
 - Cause: the Makefile includes Makefile.logic before its `all:` target, so make's default
@@ -383,9 +389,59 @@ Each entry names the run that showed it (schematic simulations unless said other
   sweep ran on the extracted core at the three corners (`make code-sweep`).
 
 ## One unit test failed once under load (cause not found)
-- Seen: `pytest tests` in /work/main while two model-bench simulations ran (2026-12-25): 1 of
-  285 failed and the suite took 130 s instead of about 10 s; the failing test's name was not
-  kept. Run again at once: 285 passed; every clean-clone CI run passed them (9.7 to 11.6 s).
+- Seen: `pytest tests` in the project's checkout while two model-bench simulations ran
+  (2026-12-25): 1 of 285 failed and the suite took 130 s instead of about 10 s; the failing
+  test's name was not kept. Run again at once: 285 passed; every clean-clone CI run passed
+  them (9.7 to 11.6 s).
 - Cause: not found. The likeliest is tests/test_cosim_path.py, whose co-simulation deck runs
   under a 2-minute guard (a guard against a hang, not a measure).
 - Fix: none; CI runs the tests with nothing else on the machine.
+
+## The whole bench loaded no logic when signoff sim wrote elsewhere (third review E8)
+- Seen: `signoff sim signoff/nowla.toml whole --corner tt --out DIR` with DIR at another
+  depth than the default run folder: "Unable to open input file", the co-simulator with
+  0 ports, and the bench failed with the d_cosim message (third review, E8). With
+  `--out build/dev/OutCase` it happened to run: that folder's spec/whole/tt is six levels
+  below the root too.
+- Cause: benches/nowla_logic.inc named the logic's image relative to the default run folder
+  (build/signoff/NAME/spec/BENCH/CORNER); `--out` moves the run folder. An absolute path
+  fails instead when the project's path holds a capital (ngspice lowercases sim_args).
+- Fix: the include names the image as $ROOT/build/rtl/nowla_cal_cosim.vvp. For a deck bench
+  signoff links the image into the run folder under a lowercase name (./cosimNNNN) and
+  writes that name in (`signoff help spec`: $ROOT for d_cosim), so any run folder and any
+  letter case of the project's path hold; benches/nowla_bench.py, whose own decks signoff does
+  not rewrite, replaces the same name by its copy in the run folder, as before.
+  tests/test_cosim_path.py runs the whole bench once into a folder with capitals elsewhere
+  (marked slow; `make unit` runs it). Runs (2026-12-25, extracted core, tt): `signoff sim
+  signoff/nowla.toml whole --corner tt --out build/dev/OutCase` code 25, 15.80 dB;
+  `signoff sim signoff/nowla.toml power --corner tt` 12.72 mW; the whole bench from a clone
+  in a folder named Nowla_Cap (commit 992208b) code 25, 15.80 dB, as in CI run 1.
+
+## The held state held chop 0 (third review E6)
+- Seen: held_levels() in benches/nowla_bench.py gave chop 0 after done, while
+  rtl/nowla_cal.sv leaves chop 1 (pass B's) until the next reset; benches/bias/dc.sp's
+  cal_en = 0 section held chop 0 as well.
+- Cause: every control but the code bits was written as 0.
+- Fix: chop 1 in both (benches/mismatch/dc_trim.sp already had it). With cal_en 0 the replica
+  and Iref' are off, and the figures did not move: cal at tt, extracted, replica_gm 1.4413 %
+  as in CI run 1; bias_dc at tt, bias_mw 0.8464 mW and irefp_err_pct 0.0843 % as in CI run 1
+  (`signoff sim signoff/nowla.toml cal|bias_dc --corner tt`, 2026-12-25).
+
+## The replica figure was the core's (third review E5)
+- Seen: the cal bench's replica_gm_err_pct is |gm_core\*Rref/N - 1| in the held state
+  (cal_en 0): the core's gm, not the replica's. A first version of the replica's own slope,
+  small-signal at the calibration's point (gates at vb -/+ dV/2), read -4.2 % at ff_hot where
+  the core read +1.15 %.
+- Cause: the row's figure is the one the gain follows (the locked row names it, so it stays);
+  the small-signal slope at dV is not what the comparison weighs, because the pair's current
+  difference bends over dV.
+- Fix: the cal bench prints beside it the pair's slope from two DC points (dV and about 0)
+  and its small-signal slope at vb, in both chop states (datasheet, section 6, "What the
+  replica_gm row judges"): at ff_hot +0.25 % and +2.04 % against the core's +1.15 %.
+
+## A pending row misread the kit's MIM area rule (third review E3)
+- Seen: signoff/pending held mim_area_recommended: MIM.gR read as 1,748 um2 a chip, exceeded
+  by the core's 8,089 um2 of cmim.
+- Cause: the kit's figure (Mim_gR in sg13g2_tech_default.json of its KLayout DRC decks) is
+  174,800 um2; it was read a factor of 100 low.
+- Fix: the row removed; the core's cmim is 4.6 % of the rule, which counts the whole chip.
