@@ -483,6 +483,33 @@ def replica_gm(run_dir, log):
     return out
 
 
+def slope_codes(code, half=2, mid=(30, 34)):
+    """(c1, c2, m1, m2): two codes around the final code (within 0..63, `half` each side where
+    there is room) and the two mid-range codes, for the gm slope per code."""
+    code = int(round(code))
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} out of 0..63")
+    c1, c2 = max(0, code - half), min(63, code + half)
+    return (c1, c2) + tuple(mid)
+
+
+def gm_slopes(codes, gm):
+    """The core's gm slope per code (mS a code) at the final code and at mid-range, and their
+    ratio: codes as slope_codes gives them, gm {code: S}. A slope that is not positive means
+    that gm no longer follows the code, and is printed as such (no error)."""
+    c1, c2, m1, m2 = codes
+    if c2 <= c1 or m2 <= m1:
+        raise BenchError(f"slope codes {codes} are not in order")
+    try:
+        fin = (gm[c2] - gm[c1]) / (c2 - c1) * 1e3
+        mid = (gm[m2] - gm[m1]) / (m2 - m1) * 1e3
+    except KeyError as e:
+        raise BenchError(f"no gm at code {e}") from e
+    if not (math.isfinite(fin) and math.isfinite(mid)) or mid <= 0:
+        raise BenchError(f"gm slopes {fin!r}, {mid!r} mS a code: no positive mid-range slope")
+    return {"gm_slope_final_ms": fin, "gm_slope_mid_ms": mid, "gm_slope_ratio": fin / mid}
+
+
 def bench_cal(run_dir, inc):
     """The calibration by the logic, then two held-code decks at the final code.
 
@@ -490,6 +517,10 @@ def bench_cal(run_dir, inc):
     against its target N/Rref in the held state (cal_en 0, chop 1): gm_err_pct =
     100*(gm_core*Rref/N - 1), gm_core by AC at 100 MHz from the input port, Rref a copy of
     nowla_gmref's rppd string at this corner (rref_ohm).
+
+    gm_slope_final_ms, gm_slope_mid_ms, gm_slope_ratio: the core's gm slope per code (mS a
+    code) at the final code (codes 2 below and above it) and at mid-range (30 to 34), and
+    their ratio: that gm still follows the code where the calibration ends (no row).
 
     Beside it, the replica pair's own slope (no row reads these), at the same code with
     cal_en 1 and strobe low, in both chop states (a: chop 0, pass A; b: chop 1, pass B),
@@ -518,8 +549,21 @@ let vgs = v(xtop.gi) - v(xtop.s)
 let gm_core = real((v(xtop.s)/zls)/vgs)
 echo "gm_core = $&gm_core"
 """
-    log = run_ngspice(run_dir, "cal", held_deck(inc, cal["code"], body))
-    held = figures(log, ["vb_op", "gm_core"])
+    # then the gm slope per code, the code held at a pair of codes around the final one and
+    # around mid-range (slope_codes), by the same AC measure (the state after done)
+    codes = slope_codes(cal["code"])
+    for c in sorted(set(codes)):
+        body += "".join(f"alter vh_{b} dc = {((c >> i) & 1) and '$hv' or '0'}\n"
+                        for i, b in enumerate(BITS))
+        body += (f"ac lin 1 {fm} {fm}\n"
+                 "let vgs = v(xtop.gi) - v(xtop.s)\n"
+                 f"let gmc = real((v(xtop.s)/({r_ls} + j({2 * math.pi * fm * ls})))/vgs)\n"
+                 f'echo "gm_at_{c} = $&gmc"\n')
+    deck = held_deck(inc, cal["code"], 'let hvv = c_vdd\nset hv = "$&hvv"\n' + body)
+    deck = deck.replace(".control\n", ".csparam c_vdd = {vdd}\n.control\n", 1)
+    log = run_ngspice(run_dir, "cal", deck)
+    held = figures(log, ["vb_op", "gm_core"] + [f"gm_at_{c}" for c in sorted(set(codes))])
+    slopes = gm_slopes(codes, {c: held[f"gm_at_{c}"] for c in codes})
     rref = rref_ohm(run_dir, inc)
     rep = replica_gm(run_dir, run_ngspice(run_dir, "replica", replica_deck(inc, cal["code"])))
     out = dict(cal)
@@ -528,6 +572,7 @@ echo "gm_core = $&gm_core"
     out["rref_ohm"] = rref
     out["gm_err_pct"] = 100.0 * (held["gm_core"] * rref / N_REPLICA - 1.0)
     out["replica_gm_err_pct"] = abs(out["gm_err_pct"])
+    out.update(slopes)
     for _, pas in REP_PASSES:
         out[f"gm_rep_{pas}_ms"] = rep[pas]["secant"] * 1e3
         out[f"replica_pair_err_{pas}_pct"] = 100.0 * (rep[pas]["secant"] * rref - 1.0)
@@ -536,6 +581,7 @@ echo "gm_core = $&gm_core"
     print_figs(out, ["code", "code_a", "code_b", "clip", "settle_clocks", "vb_settle_mv",
                      "gm_core_ms",
                      "rref_ohm", "gm_err_pct", "replica_gm_err_pct",
+                     "gm_slope_final_ms", "gm_slope_mid_ms", "gm_slope_ratio",
                      "gm_rep_a_ms", "gm_rep_b_ms",
                      "replica_pair_err_a_pct", "replica_pair_err_b_pct",
                      "gm_rep_vb_a_ms", "gm_rep_vb_b_ms",

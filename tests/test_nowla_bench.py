@@ -319,3 +319,31 @@ def test_replica_levels_and_deck():
             for n in nb.REP_NODES:
                 assert deck.count(f'echo "rep_{pas}{pt}_{n} = ') == 1
     assert "Vh_cal_en p_cal_en 0 {1*vdd}" in deck
+
+
+def test_slope_codes_around_the_final_code_and_mid_range():
+    assert nb.slope_codes(20) == (18, 22, 30, 34)
+    assert nb.slope_codes(0) == (0, 2, 30, 34)       # clamped at the range's ends
+    assert nb.slope_codes(63) == (61, 63, 30, 34)
+    with pytest.raises(nb.BenchError):
+        nb.slope_codes(64)
+
+
+def test_gm_slopes_known_answer_and_sign():
+    gm = {18: 0.0380, 22: 0.0392, 30: 0.0400, 34: 0.0416}     # S
+    s = nb.gm_slopes((18, 22, 30, 34), gm)
+    assert s["gm_slope_final_ms"] == pytest.approx(0.3)      # 1.2 mS over 4 codes
+    assert s["gm_slope_mid_ms"] == pytest.approx(0.4)
+    assert s["gm_slope_ratio"] == pytest.approx(0.75)
+    # gm falling with the code at the final code is printed, not hidden
+    s = nb.gm_slopes((18, 22, 30, 34), {**gm, 22: 0.0372})
+    assert s["gm_slope_final_ms"] == pytest.approx(-0.2)
+
+
+def test_gm_slopes_missing_or_garbled_fails():
+    with pytest.raises(nb.BenchError):
+        nb.gm_slopes((18, 22, 30, 34), {18: 0.038, 22: 0.039, 30: 0.04})
+    with pytest.raises(nb.BenchError):
+        nb.gm_slopes((18, 22, 30, 34), {18: 0.038, 22: 0.039, 30: 0.04, 34: 0.039})
+    with pytest.raises(nb.BenchError):
+        nb.gm_slopes((22, 18, 30, 34), {18: 0.038, 22: 0.039, 30: 0.04, 34: 0.041})
