@@ -35,14 +35,18 @@ TOP = (1 << BITS) - 1
 MAX_OFFSET_RES_V = 50e-6  # bisection resolution needed (an LSB is about 1 mV at the inputs)
 MAX_RREF_IMAG = 1e-3     # |Im/Re| of the Rref probe: no capacitance may shunt it
 # every trial's dV = V(gb) - V(ga) = Iref*Rref: the reference runs (the plan's 100 mV, half
-# of it at least) and does not move with the code or chop (each trial is a fresh operating
-# point, and one that lost the self-biased reference would judge nothing)
+# of it at least), does not move with chop (the two passes' trials at one code: 1 %), and
+# drifts with the code by no more than the reference's own headroom explains (3 %: at ss,
+# 85 C, 1.08 V with bcs passives Iref's PMOS source loses 1 to 2 % of its current as V(gb)
+# rises with the code, doc/design_notes.md); each trial is a fresh operating point, and one
+# that lost the self-biased reference would judge nothing. The drift is printed.
 MIN_DV_V = 0.05
-MAX_DV_SPREAD = 0.01
+MAX_DV_CHOP = 0.01
+MAX_DV_DRIFT = 0.03
 
 DECK_FIGS = ("cmp_cm_v", "offset_slope_ohm", "cmp_offset_v", "cmp_offset_res_v", "code_a",
              "code_b", "code", "clip", "gm_core_s", "rref_ohm", "rref_imag_ohm", "deck_bad")
-OUT_FIGS = ("code", "code_a", "code_b", "clip", "cmp_offset_mv", "gm_core_ms", "rref_ohm",
+OUT_FIGS = ("code", "code_a", "code_b", "clip", "dv_drift_pct", "cmp_offset_mv", "gm_core_ms", "rref_ohm",
             "gm_err_pct", "gm_within_8pct", "gm_within_4pct", "clip_passes", "code_at_end")
 
 FIG_LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
@@ -145,9 +149,15 @@ def replay(trials, vos):
     codes that the RTL tries after those decisions, and every trial's dV must show the
     reference running and unmoved. Returns (code_a, code_b)."""
     dvs = [t[4] for t in trials]
-    if dvs and (min(dvs) < MIN_DV_V or max(dvs) > (1 + MAX_DV_SPREAD) * min(dvs)):
+    if dvs and (min(dvs) < MIN_DV_V or max(dvs) > (1 + MAX_DV_DRIFT) * min(dvs)):
         raise MeasureError(f"dV = V(gb) - V(ga) over the trials {min(dvs):.4g} .. "
                            f"{max(dvs):.4g} V: the reference lost or moved in an operating point")
+    by_pass = [{c: dv for p, c, _, _, dv in trials if p == chop} for chop in (0, 1)]
+    for c in sorted(set(by_pass[0]) & set(by_pass[1])):
+        a, b = by_pass[0][c], by_pass[1][c]
+        if abs(b - a) > MAX_DV_CHOP * min(a, b):
+            raise MeasureError(f"dV = V(gb) - V(ga) at code {c}: {a:.4g} V with chop 0, "
+                               f"{b:.4g} V with chop 1: the reference moved with chop")
     result = []
     for chop in (0, 1):
         rec = [(c, vd, cmp) for p, c, vd, cmp, _ in trials if p == chop]
@@ -198,7 +208,9 @@ def figures(text):
         raise MeasureError(f"deck gave code_a, code_b, code, clip = {deck}, the replay "
                            f"{(code_a, code_b, code, clip)}")
     err = gm_error_pct(f["gm_core_s"], f["rref_ohm"])
+    dvs = [t[4] for t in trials]
     return {"code": code, "code_a": code_a, "code_b": code_b, "clip": clip,
+            "dv_drift_pct": 100.0 * (max(dvs) / min(dvs) - 1.0),
             "cmp_offset_mv": f["cmp_offset_v"] * 1e3, "gm_core_ms": f["gm_core_s"] * 1e3,
             "rref_ohm": f["rref_ohm"], "gm_err_pct": err,
             "gm_within_8pct": 1 if abs(err) <= LIMIT_PCT else 0,

@@ -314,3 +314,15 @@ def test_include_takes_one_core(tmp_path, monkeypatch, holds_core, schematic_cor
     inc = (tmp_path / "mismatch_inc.spice").read_text()
     assert ("cells/nowla_core.spice" in inc) == schematic_core
     assert inc.count(".include") == (4 if schematic_core else 3)
+
+
+def test_reference_drift_with_the_code():
+    # a smooth drift of 0.1 % a code (Iref's source headroom at the top codes) is printed,
+    # not refused: the search for a need of 40.3 tries codes 32 to 48, so max/min - 1 is
+    # 1/0.984 - 1; 0.25 % a code (4 % over the trials) is refused
+    out = md.figures(synthetic_log(dv_of=lambda chop, c: 0.105 * (1 - 0.001 * (c - 32))))
+    assert out["dv_drift_pct"] == pytest.approx(100 * (1 / 0.984 - 1), rel=1e-6)
+    with pytest.raises(md.MeasureError, match="reference"):
+        md.figures(synthetic_log(dv_of=lambda chop, c: 0.105 * (1 - 0.0025 * (c - 32))))
+    flat = md.figures(synthetic_log())
+    assert flat["dv_drift_pct"] == pytest.approx(0.0)

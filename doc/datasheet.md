@@ -77,11 +77,11 @@ which does not follow the supply above about 1.15 V (section 6, "Why vc").
 
 | block | file | drawn | contents |
 |---|---|---|---|
-| nowla_cascode | cells/nowla_cascode.spice | core | M1 (20 x 8 um), M2 (cascode at vc), Cin, Rbias, RD |
+| nowla_cascode | cells/nowla_cascode.spice | core | M1 (20 x 8 um), M2 (8 x 40 um, cascode at vc), Cin, Rbias, RD |
 | nowla_follower | cells/nowla_follower.spice | core | M4 (follower), M5 (sink at vb), Cout |
 | nowla_mirror | cells/nowla_mirror.spice | core | M3 + M3c (vb), Mik + Mka + Mkb (vc), Cvb, Cvc |
 | nowla_replica | cells/nowla_replica.spice | core | MA, MB and their cascodes, chop switches, cut driver, RL, CL, Rs |
-| nowla_dac | cells/nowla_dac.spice (typed out by tools/gen_dac.py) | core | 48 + 63 PMOS units, cascode switches, pcs stack |
+| nowla_dac | cells/nowla_dac.spice (typed out by tools/gen_dac.py) | core | 32 + 63 PMOS units, cascode switches, pcs stack |
 | nowla_core | cells/nowla_core.spice | core | the five above: the one drawn cell |
 | nowla_iref | cells/nowla_iref.spice | schematic | constant-gm reference with start-up; unit biases pb, nb |
 | nowla_gmref | cells/nowla_gmref.spice | schematic | Rref, Iref source and sink, Iref' and its switches |
@@ -519,7 +519,7 @@ Re(Zin) = gm\*Ls/Cgs = wT\*Ls = 50 ohm, and Lg + Ls resonate the gate's capacita
 | device | size | reason |
 |---|---|---|
 | M1 | 20 x (w 8 um, 4 fingers of 2 um), l 0.13 um: 160 um | the inversion-coefficient sizing below; 20 repeated instances of the replica's own 8 um device, so the 1/10 ratio is exact and the length mismatch averages over 20 draws (no m=) |
-| M2 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, gate at vc | the same width and length as M1, so VGS2 = VGS1; it isolates Cgd1 (Miller) for reverse isolation; matching does not matter here, the replica copies the density |
+| M2 | 8 x (w 40 um, 20 fingers), l 0.13 um: 320 um, gate at vc | twice M1's width: at 1.08 V vc sits near the supply, so M1's VDS is vc - VGS2, and the wider cascode's lower VGS2 keeps M1 out of triode at the trim's hardest legal point (135 mV above its saturation voltage at the need, against 43 mV at code 63 with M2 of M1's width: doc/sizing.md, "Headroom of M1"); it isolates Cgd1 (Miller) for reverse isolation; its drain capacitance lowers the drain resonance (S21 at tt 0.7 dB lower, schematic); matching does not matter here, the replica and M3c copy its density |
 | Cin | cmim 38 x 38 um, about 2.2 pF | DC block: ten times Cgs, so it moves the input resonance by under 5 % |
 | Rbias | rppd 0.5 x 19 um, about 10 kohm | gate bias from vb: 200 times the source resistance, so its noise adds under 0.05 dB of NF; with Cin its corner is far below 5.5 GHz |
 | RD | rppd 2 x 1.48 um, 210 ohm by design | in parallel with Ld's loss (Rp = Q\*w\*L, about 0.93 kohm for 2.7 nH) it sets the drain load, so S21 near 16 dB (15.92 to 16.24 dB, extracted, CI run 1), and damps the drain resonance for Rollett K |
@@ -548,7 +548,7 @@ The source follower M4 drives 50 ohm from the cascode's drain; M5 is its current
 | device | size | reason |
 |---|---|---|
 | M4 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, drain at vdd | M1's density and length, so gm4 is near 40 mS: an output resistance 1/(gm + gmb) near 20 ohm against the 50 ohm load; voltage gain into 50 ohm near 0.6 (the source is not tied to its bulk) |
-| M5 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, gate at vb | 58 times M3 (2.76 um) at its length, so the follower's current follows the calibration; its VDS is V(fs) = vdd - VGS4, at least 0.35 V at 1.08 V against a saturation voltage near 0.15 V |
+| M5 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, gate at vb | 76 times M3 (2.1 um) at its length, so the follower's current follows the calibration; its VDS is V(fs) = vdd - VGS4, at least 0.35 V at 1.08 V against a saturation voltage near 0.15 V |
 | Cout | cmim 45 x 45 um, about 3 pF | AC coupling: under 10 ohm at 5.5 GHz |
 
 The plan budgets the follower at about 4.6 mA (5.5 mW) at tt; the measured whole is 12.72 mW
@@ -561,14 +561,14 @@ and, through nowla_gmref's centre tap, of the replica. The same block makes vc.
 
 | device | size | reason |
 |---|---|---|
-| M3 | w 2.76 um, 3 fingers, l 0.13 um | 1/58 of M1 at its length; 2.76 um (widened from 2.55 um with vc) puts the need in the middle of the code range |
-| M3c | w 2.76 um, 3 fingers, l 0.13 um, gate at vc | M3's cascode at M2's density: VDS3 = VDS1, so M3 and M1 share one drain voltage |
+| M3 | w 2.1 um, 3 fingers, l 0.13 um | 1/76 of M1 at its length; with the DAC's 32-unit base it puts the needs of every crossing of the ranges inside codes 10 to 53 (doc/crossings.md); 2.76 um with a 48-unit base before M2 was doubled |
+| M3c | w 4.2 um, 6 fingers, l 0.13 um, gate at vc | M3's cascode at M2's density (twice M3): VDS3 = VDS1, so M3 and M1 share one drain voltage |
 | Cvb | cmim 36 x 36 um, about 2 pF | bypass: with M3's 1/gm (near 1 kohm) a 2 ns time constant, so a code step settles in a fraction of a 25 ns clock; M3's noise is filtered above 80 MHz |
 | Mik | pmos w 16 um (8 fingers), l 1 um, gate pb | 8 DAC units, about 8 uA into the vc stack |
 | Mka, Mkb | nmos w 1 um, l 0.13 um, diodes in series (Mkb's body at vss as M2's) | vc = two VGS at high density: VDS1 = vc - VGS2 near 0.41 V at 1.32 V, and it tracks VGS over process and temperature; below about 1.15 V Mik runs out of headroom and vc follows vdd |
 | Cvc | cmim 36 x 36 um, about 2 pF | the cascode gates' RF ground: near 15 ohm at 5.5 GHz |
 
-M3 carries about 75 uA at tt (DAC code near 27) and vb sits near 0.66 V. The vc stack was
+M3 carries about 50 uA at tt (DAC code near 20) and vb sits near 0.65 V. The vc stack was
 chosen from held-code DC runs (schematic, 2026-12-24, doc/design_notes.md; need = the code
 where the core's gm meets N/Rref):
 
@@ -579,6 +579,9 @@ where the core's gm meets N/Rref):
 | two stacked diodes, 1 um each | 38.5 / 28.8 | 47.9 / 31.0 | 30.1 | 0.43 V |
 | the same, 2 um each | 44.6 / 37.4 | 54.7 / 40.6 | 37.8 | 0.34 V |
 | 1 um stack and M3 cascoded at vc (built) | 24.1 / 19.0 | 30.7 / 20.4 | 21.0 | 0.41 V |
+
+That table's needs are for the core before M2 was doubled (M2 4 x 40 um, M3 2.76 um, the
+DAC's base 48 units); the built core's needs at every crossing are in doc/crossings.md.
 
 ### nowla_replica
 
@@ -594,7 +597,7 @@ and the replica draws nothing.
 | chop switches XSa\*, XSb\* | nmos 1 um, pmos 2 um, l 0.13 um, transmission gates | ga and gb sit at mid-rail (0.45 to 0.8 V); the switches carry no DC current, so their resistance leaves the gate voltages exact |
 | MA1, MA2, MB1, MB2 | w 8 um, 4 fingers of 2 um, l 0.13 um | M1's instance, two a side: 16 um is 1/10 of M1; W\*L = 2.1 um2 a device, pair sigma(dVT) near 2.7 mV, which the chop takes out |
 | Rs | rsil 10 x 8 um, 6.9 ohm | shared by both sides: N\*R(Ls)/2 gives the core's DC drop on Ls's loss (1.38 ohm at 4.3 mA), while the difference current, which carries gm, sees no degeneration (the pair's sum does not move with dV to first order); a 20 % error moves gm under 1 % |
-| MA2c, MB2c | w 16 um, 8 fingers, l 0.13 um | the cascodes at M2's density; their gates are the cut |
+| MA2c, MB2c | w 32 um, 16 fingers, l 0.13 um | the cascodes at M2's density (twice MA, MB); their gates are the cut |
 | XIg1, XIg2 (cut driver) | pmos 2 um from vc, nmos 1 um to vss | cal_en = 1: the cascode gates at vc exactly (the PMOS carries no DC current), as M2's; cal_en = 0: at vss, which stops both drains with no switch in series |
 | RLa, RLb | rppd 6 x 8.9 um, about 400 ohm | RL\*Iref = 200 mV at tt is the comparator's full scale, 100 times its 2 mV offset budget; their mismatch times the 0.4 V across them enters as comparator offset, so they are wide (a first cut of 2 um gave sigma near 6 mV) and lie side by side |
 | CLa, CLb | cmim 26 x 26 um, about 1 pF, to vdd | hold the comparator's kickback (up to 5 mV differential behind 400 ohm alone) under 0.3 mV; RL\*C = 0.4 ns still settles within a trial clock |
@@ -610,16 +613,16 @@ chop, gave an error that flips with the input and so survives the averaging.
 
 ### nowla_dac
 
-A 6-bit binary current DAC into vb: Idac = (48 + code)\*Iu, code = b5..b0, Iu about 1 uA at tt.
-111 PMOS units (the nowla_iref unit, w 2 um, l 1 um), each its own instance so that every unit
-draws its own mismatch: 48 always on, and groups of 1, 2, 4, 8, 16 and 32 switched by b0..b5.
+A 6-bit binary current DAC into vb: Idac = (32 + code)\*Iu, code = b5..b0, Iu about 1 uA at tt.
+95 PMOS units (the nowla_iref unit, w 2 um, l 1 um), each its own instance so that every unit
+draws its own mismatch: 32 always on, and groups of 1, 2, 4, 8, 16 and 32 switched by b0..b5.
 cells/nowla_dac.spice is typed out by tools/gen_dac.py (`python3 tools/gen_dac.py`); edit the
 script, never the netlist.
 
 | device | size | reason |
 |---|---|---|
 | units XU_\* | pmos w 2 um, l 1 um | the reference's pb unit, so the DAC's current follows the reference's, which follows N/Rref |
-| base (48 units) | | the needed code sits near 25 at tt: the base was lowered from 64 to 48 units when M3 was first resized (2.55 um), against the reference's mismatch |
+| base (32 units) | | with M3 at 2.1 um the needed code sits near 20 at tt and within 16 to 43 at every crossing of the ranges (doc/crossings.md): the smaller base widens the trim's span, (32 + 63)/32 = 3.0 in current against 2.3 with 48 units, for the larger span of needs that the doubled M2 leaves at 1.08 V; history: 64, then 48 units with M3 at 2.55 and 2.76 um |
 | cascodes XC_\* | pmos l 0.5 um, 0.5 um of width a unit (2 uA/um, as the bias diode) | each group drains into its own cascode, and the cascode is the switch: its gate goes to pcs (on) through a transmission gate or to vdd (off) through a PMOS pull-up, so nothing sits in series but the cascode; an off group draws nothing and its units sit at VSD = 0 until switched on |
 | XTN, XTP, XPU | 0.5 um, l 0.13 um | the transmission gate to pcs and the pull-up to vdd |
 | XI_\* | kit inverter sg13g2_inv_1 | the complement of each bit |
@@ -627,8 +630,8 @@ script, never the netlist.
 | XCPC | cmim 26 x 26 um, about 1 pF | holds pcs while gates switch |
 
 The units keep VSD near 0.15 V (as in nowla_iref) and the cascode 0.15 V or more at the worst
-case (ss, 1.08 V, -40 C, vb up to about 0.75 V). One LSB is 1/(48 + code) of the trimmed
-current: 1.4 % at code 25, 2.0 % at code 3, 0.9 % at code 63. The DAC draws (48 + code)\*Iu
+case (ss, 1.08 V, -40 C, vb up to about 0.75 V). One LSB is 1/(32 + code) of the trimmed
+current: 1.9 % at code 20, 2.9 % at code 3, 1.1 % at code 63. The DAC draws (32 + code)\*Iu
 into vb plus 9 uA for its bias stack.
 
 ### nowla_iref
