@@ -257,8 +257,17 @@ Each entry names the run that showed it (schematic simulations unless said other
   1.08 V vc is held near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS
   (0.36 to 0.30 V over the codes): M1 nears triode and its gm flattens. The need lies past
   code 63.
-- Fix: none yet. It is headroom at 1.08 V on the slow, hot corner with low resistors, which
-  the locked corners do not combine; listed on signoff/pending (crossings).
+- Fix (2026-12-25), at the cause: M2 doubled (eight devices of 40 um), and with it the
+  replica's cascodes (32 um) and M3c (4.2 um), which keep M2's density so that the replica,
+  M1 and M3 still share one VDS. `make sizing` (benches/sizing/headroom.py, held codes,
+  schematic; doc/sizing.md, "Headroom of M1"): at that point M1's VDS at the need is 0.378 V
+  against a saturation voltage of 0.242 V (135 mV of margin; 43 mV at code 63 before), and
+  the core's gm slope at the need is 0.220 mS a code against 0.266 at mid-range (0.090
+  against 0.186 before). The need there falls from past 63 to 43 with the range re-centred
+  (the DAC's base 48 to 32 units, M3 2.76 to 2.1 um), and every crossing's nominal code lies
+  within 16 to 43 (`make crossings`, cal bench, schematic, doc/crossings.md). The cost: M2's
+  drain capacitance lowers the drain resonance: S21 at tt after calibration 16.32 to
+  15.63 dB (rf bench, schematic).
 
 ## The DC mismatch bench: Rref read too fast, and vectors lost between analyses
 - Seen: a current step between ga and gb read 10 ns after it gave Rref = 268.4 ohm, while an
@@ -445,3 +454,22 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Cause: the kit's figure (Mim_gR in sg13g2_tech_default.json of its KLayout DRC decks) is
   174,800 um2; it was read a factor of 100 low.
 - Fix: the row removed; the core's cmim is 4.6 % of the rule, which counts the whole chip.
+
+## The DC mismatch bench refused two seeds at ss, 85 C, 1.08 V with bcs passives
+- Seen: `make range-ends` (schematic, 2026-12-25, after the headroom fix): seeds 7 and 10 at
+  ss, 85 C, 1.08 V with bcs passives ended with "dV = V(gb) - V(ga) over the trials 0.1387 ..
+  0.1404 V: the reference lost or moved in an operating point" (and 0.1512 .. 0.1528 V); the
+  same seeds' other figures were not printed, so `signoff run signoff/nowla_ends.toml` could
+  judge none of its rows there.
+- Cause: the bench's guard allowed dV 1 % over a search's trials. The reference was not
+  lost: with the need near code 43 at that point, the searches now visit codes up to 61,
+  where V(gb) = V(vb) + dV/2 reaches 0.83 V at 1.08 V, and Iref's PMOS source (unit at about
+  0.15 V VSD under its cascode) loses current as gb rises: without mismatch, dV falls from
+  138.5 to 137.3 mV from code 16 to 63 and the source's current by 2.3 % (held codes,
+  schematic). Iref' copies the sink, which does not drift, so the comparison moves by about
+  half the source's drift where the search ends. A wider source cascode (2 x) or no source
+  cascode left the drift within 0.1 % of where it was (held codes, schematic; not kept).
+- Fix: the guard says what it guards: dV above 50 mV, unmoved by chop at a code (1 %), and a
+  drift with the code of at most 3 %, printed as dv_drift_pct (tests/test_mismatch_dc.py).
+  The ten first seeds there now run (drift 0.29 to 1.20 %; `signoff sim
+  signoff/nowla_ends.toml mismatch --corner ss_hot_bcs --samples 10`).
