@@ -2,13 +2,15 @@
 
 Floorplan (um; origin at the first unit's active corner; cell -4.5..100.6 x -31.6..60):
 - unit array of 13 x 13 sites (x -0.3..55.2, y -0.3..56.3): 11 x 11 inner sites hold the
-  111 units (XU_*) and 10 dummies, with a full dummy ring; the binary groups are placed
-  common-centroid about the centre site (b0). Every row carries the same Metal2 tracks:
+  95 units (XU_*) and 26 dummies, with a full dummy ring; the binary groups are placed
+  common-centroid about the centre site (b0). The base group has 48 sites, of which it
+  uses 32: its 8 outermost point-symmetric pairs are dummies, so that every group keeps
+  the sites that balance it. Every row carries the same Metal2 tracks:
   the seven drain nets (d_base, d_b0..d_b5), vdd and pb. Dummies have gate, source and
   drain at vdd. An ntap ring and two inner ntap columns sit in the one n-well.
 - Metal3 buses beside the array collect the drain tracks (x 57.75..61.35) and pb (62.55);
   a Metal4 link takes each drain bus to its cascode's source strap.
-- cascode column (x 66..87.4): XC_base and XC_b0..XC_b5 (l=0.5u, exact netlist widths,
+- cascode column (x 66..80.4): XC_base and XC_b0..XC_b5 (l=0.5u, exact netlist widths,
   w=0.5u included), drains on the vb bus (x 88.3), gates level with their bit's slice.
 - switch slices (x 93..100.6, 8.5 um apart): kit inverter sg13g2_inv_1 (XI), XTN, and
   XTP with XPU as one two-gate diffusion (pcs | b_n | cg | b | vdd).
@@ -35,7 +37,9 @@ STDCELL_GDS = os.path.join(PDK, "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_s
 N = 13            # sites a side, ring included
 PITCH_X = 4.0     # um, unit site pitch
 PITCH_Y = 4.5
+# sites of each group (b0 takes the centre); the base uses BASE_UNITS of its sites
 GROUPS = [("b5", 32), ("base", 48), ("b4", 16), ("b3", 8), ("b2", 4), ("b1", 2)]
+BASE_UNITS = 32   # cells/nowla_dac.spice: Idac = (32 + code) * Iu
 N_DUMMY_INNER = 10
 TAP_GAP = 2.6     # um, extra room for an ntap strip between columns 3|4 and 8|9
 
@@ -50,7 +54,7 @@ VB_X = 88.3       # Metal3 vb bus
 X_SW = 93.0       # switch slices
 Y_SW = 6.6        # slice of b0; one a bit, 8.5 um apart
 SW_PITCH = 8.5
-CAS = [("base", 24, 24), ("b0", 0.5, 1), ("b1", 1, 1), ("b2", 2, 2), ("b3", 4, 4),
+CAS = [("base", 16, 16), ("b0", 0.5, 1), ("b1", 1, 1), ("b2", 2, 2), ("b3", 4, 4),
        ("b4", 8, 8), ("b5", 16, 16)]      # (group, w um, ng), l = 0.5 um
 TOP_Y = 60.0      # top edge (pb and vb pins)
 # pcs stack: Metal4 channel lines
@@ -94,11 +98,19 @@ def assign_sites():
     rest = pairs[:-want["dummy"]]
     names = [k for k in want if k != "dummy"]
     total = sum(want[k] for k in names)
+    base_pairs = []
     for n, (a, b) in enumerate(rest, 1):
         # largest deficit first: even spread of every group over radius
         k = max(names, key=lambda k: want[k] * n / total - done[k])
         done[k] += 1
         site[a] = site[b] = k
+        if k == "base":
+            base_pairs.append((a, b))
+    # the base's sites beyond its units: its outermost pairs (last in the radius order)
+    # become dummies, point-symmetric as every pair
+    n_free = (dict(GROUPS)["base"] - BASE_UNITS) // 2
+    for a, b in base_pairs[len(base_pairs) - n_free:]:
+        site[a] = site[b] = "dummy"
     return site
 
 
@@ -433,7 +445,7 @@ def draw_dac(layout):
     site = assign_sites()
     # group centroid check
     c = 5
-    for name, n in GROUPS + [("b0", 1)]:
+    for name, n in [(g, BASE_UNITS if g == "base" else n) for g, n in GROUPS] + [("b0", 1)]:
         pts = [k for k, v in site.items() if v == name]
         assert len(pts) == n, (name, len(pts))
         cx = sum(p[0] for p in pts) / n
