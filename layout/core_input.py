@@ -1,7 +1,8 @@
 """Input row: the 24 copies of the 8 um 4-finger sg13_lv_nmos (M1a..M1t and the
 replica's MA1, MA2, MB1, MB2) in one row, one orientation, two dummies at each end.
-The replica devices sit at positions 7, 10, 15, 18 of 24 (MA, MB alternating), so
-their centroid is the row's. Also the small drawing helpers that core_signal.py uses
+The replica devices sit at positions 7, 10, 15, 18 of 24 as A B B A (MA at 7 and 18,
+MB at 10 and 15), so that each half's centroid is the row's: a gradient along the row
+moves both halves alike. Also the small drawing helpers that core_signal.py uses
 (rectangles, via arrays, the strap bars over a multi-finger device).
 
 Each device has its sources (even Metal1 strips) on a Metal2 bar over the lower half of
@@ -12,7 +13,7 @@ coupling); MA and MB carry a poly stem down to their own tracks (qa, qb) further
 from core_kit import UM, pcell, pya
 
 PITCH = 4.0          # um between device origins (device is 2.34 um wide)
-REPLICA = {7: "MA1", 10: "MB1", 15: "MA2", 18: "MB2"}   # 1-based positions
+REPLICA = {7: "MA1", 10: "MB1", 15: "MB2", 18: "MA2"}   # 1-based positions: A B B A
 FP = 0.51            # finger pitch of the kit's nmos (0.13 um gate, 0.16 um contact strip)
 
 M1, M2, M3, M4, M5, TM1 = (8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0)

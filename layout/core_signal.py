@@ -4,20 +4,24 @@ nowla_mirror, and the replica's MA, MB and their cascodes).
 Floorplan (x east, y north; the replica cell sits east of the input and cascode rows):
   south edge (RF side): g (under Cin), d, gi, s (the source plate under the input row);
   west edge: rfout (at Cout); east edge: vb, pb, vc, qa, qb, cg, sr, xa, xb; north: vdd, vss.
-  rows, south to north: input row (M1 x20, MA, MB, dummies), cascode row (M2 x4, MA2c,
-  MB2c), follower M4 row, follower M5 row with M3 and M3c beside M5; east of the
-  follower, over the cascode row's east half: Mik (own n-well and ntap), Mkb and Mka.
+  rows, south to north: input row (M1 x20, the replica's MA and MB as A B B A, dummies),
+  cascode row (M2a..d, MA2c, MB2c, M2e..h, centred on the input row's centre), follower
+  M4 row, follower M5 row with M3 and M3c beside M5; east of the follower, over the
+  cascode row's east half: Mik (own n-well and ntap), Mkb and Mka.
   Cin and Cout in a column west of the rows, Cvc above the follower next to the vdd
   strap, Cvb east of it next to M3, Rbias east of the rows.
 Metal plan: Metal2 bars over each device (sources low, drains high); gi a Metal1 bus
 under the input row (two levels below the s plate over it); s a Metal3 plate to the
-south edge; m a Metal2 plate between the input and cascode rows, its pieces (cut by the
-ma, mb columns up to MA2c, MB2c) joined by a Metal3 bridge; d a Metal3 plate between
-the cascode row's west half (M2a..d sit there, under the follower) and the follower's
-gate track; fs a Metal2-Metal4 plate between the two follower rows, up to Cout's top
-plate on TopMetal1. M2's gates are on vc, the cascode gate bias, with its own pin: a
-Metal1 track under the cascode row, wide under M2a..d, fed by Cvc's top plate through a
-Metal5 column west of the row and by the mirror (M3c's gate, Mik, Mkb) east of M2d.
+south edge; m a Metal2 plate between the input and cascode rows, over the whole of both,
+with islands at the replica's drain bars and its cascodes' source bars; ma and mb two
+Metal3 lines over one span (MA1 to MA2), each joined to its two input devices and its
+cascode by Metal4 drops; d a Metal3 plate over all eight M2 drains, up to the follower's
+gate track (the follower sits over M2a..d), with islands for xa and xb over the replica's
+cascodes; fs a Metal2-Metal4 plate between the two follower rows, up to Cout's top plate
+on TopMetal1. M2's gates are on vc, the cascode gate bias, with its own pin: a Metal1
+track under the cascode row, wide under the M2s, fed by Cvc's top plate through a Metal5
+column beside the row's west end and by the mirror (M3c's gate, Mik, Mkb) through the gap
+between MA2c and MB2c.
 
 Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout $PYTHON_EXE layout/core_signal.py OUT.gds
 """
@@ -27,8 +31,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from core_kit import UM, pcell, pya  # noqa: E402
 from core_input import (M1, M2, M3, M4, M5, TM1, VIA, GI_BUS, QA_TRACK, QB_TRACK,  # noqa: E402
-                        POLY, CONT, TAP_LOW, TAP_MID, box, draw_input_row, fet_bars, gate_bar,
-                        gate_stem, rect, stack, strip_x, top_via, vias)
+                        POLY, CONT, TAP_LOW, TAP_MID, FP, PITCH, box, draw_input_row, fet_bars,
+                        gate_bar, gate_stem, rect, stack, strip_x, top_via, vias)
 
 X0 = 56.0            # input row's first device (west of it: Cin, Cout, the d and vdd straps)
 Y1 = 7.0             # input row (south of it: gate tracks, tap, s plate to the south edge)
@@ -41,9 +45,30 @@ VC_TRACK = (-0.6, -0.22)     # under the cascode row, Metal1
 CG_TRACK = (-1.95, -1.65)
 D_TRACK = (-0.6, -0.22)      # under the M4 row
 VB_TRACK = (2.22, 2.6)       # over the M5 row
-M2_X = (9.0, 20.3, 31.6, 42.9)   # cascode M2a..d: west half, under the follower (d short)
 F_PITCH = 11.3               # follower devices (10.5 um wide)
 NWELL = (31, 0)
+W_BIG = FP * 20 + 0.3        # 10.5 um: M2 and the follower's devices (20 fingers)
+W_REP = FP * 16 + 0.3        # 8.46 um: MA2c, MB2c (16 fingers)
+G_CAS = 0.8                  # space between the cascode row's devices
+ROW_MID = X0 + 2 * PITCH + (23 * PITCH + 2.34) / 2   # the input row's centre (24 devices)
+# cascode row, west to east: M2a..d, the replica's cascodes in the middle, M2e..h, so that
+# m (M1's drains to M2's sources) and d (M2's drains) are symmetric about the row's centre
+CAS_ROW = ["M2a", "M2b", "M2c", "M2d", "MA2c", "MB2c", "M2e", "M2f", "M2g", "M2h"]
+REP_NAMES = ("MA1", "MB1", "MB2", "MA2")
+MA_LINE = (2.6, 3.4)         # Metal3 above the input row (from Y1): ma, then mb
+MB_LINE = (3.8, 4.6)
+VC_COL = (X0 - 2.45, X0 + 0.15)  # Metal5 column from Cvc down to the vc track, west of the rows
+
+
+def cascode_row():
+    """[(name, x)] of the cascode row's devices, centred on the input row's centre."""
+    widths = [W_REP if n in ("MA2c", "MB2c") else W_BIG for n in CAS_ROW]
+    x = ROW_MID - (sum(widths) + G_CAS * (len(widths) - 1)) / 2
+    out = []
+    for n, w in zip(CAS_ROW, widths):
+        out.append((n, x))
+        x += w + G_CAS
+    return out
 
 
 def region_of(*boxes):
@@ -51,20 +76,6 @@ def region_of(*boxes):
     for b in boxes:
         reg.insert(box(*b))
     return reg
-
-
-def vias_clear(cell, layer, area, keep_out, size=0.19, space=0.30, margin=0.06):
-    """Vias on a grid over the area, leaving out those that touch keep_out (a Region)."""
-    pitch = size + space
-    x = area[0] + margin
-    while x + size + margin <= area[2]:
-        y = area[1] + margin
-        while y + size + margin <= area[3]:
-            b = pya.Region(box(x, y, x + size, y + size))
-            if (b & keep_out).is_empty():
-                rect(cell, layer, x, y, x + size, y + size)
-            y += pitch
-        x += pitch
 
 
 def put(cell, layer, reg):
@@ -126,82 +137,89 @@ def _draw(layout):
     rect(top, M1, X0 + 102.0, Y1 - 2.0, XR + 4.2, Y1 - 1.4)
     rect(top, M2, X0 + 1, 0.0, X0 + 3, Y1 + GI_BUS[0])
     pins.append(pin(top, M2, "gi", X0 + 1, 0.0, X0 + 3, 1.2))
-    # qa, qb: MA's and MB's gate tracks east to their pins
-    for name, first, track in (("qa", "MA1", QA_TRACK), ("qb", "MB1", QB_TRACK)):
+    # qa, qb: MA's and MB's gate tracks east to their pins, alike: both Metal1 from the
+    # replica's west device (MA1) to the edge
+    for name, track in (("qa", QA_TRACK), ("qb", QB_TRACK)):
         t = (Y1 + track[0], Y1 + track[1])
-        rect(top, M1, bars[first][0] + 0.5, t[0], XE - 1, t[1])
+        rect(top, M1, bars["MA1"][0] + 0.5, t[0], XE - 1, t[1])
         vias(top, VIA[M1], XE - 2, t[0], XE - 1, t[1])
         mid = (t[0] + t[1]) / 2
         pins.append(pin(top, M2, name, XE - 2, mid - 0.5, XE, mid + 0.5))
 
-    # --- cascode row: M2a..d over the M1 devices, MA2c over MA2, MB2c over MB2
+    # --- cascode row, west to east: M2a..d, MA2c, MB2c, M2e..h, centred on the input
+    # row's centre (and so on the replica pair's), the replica's cascodes in the middle
     big = pcell(layout, "nmos", w="40u", l="0.13u", ng="20")
-    rep = pcell(layout, "nmos", w="16u", l="0.13u", ng="8")
+    rep = pcell(layout, "nmos", w="32u", l="0.13u", ng="16")
     cas = []
-    for dx in M2_X:                     # M2: m below (even strips), d above
-        x = X0 + dx
-        place(top, big, x, YC)
-        low, high = fet_bars(top, x, YC, 20, 0)
-        gate_bar(top, x, YC, 20)
-        cas.append(high)
     xc = {}
-    for name, under in (("MA2c", "MA2"), ("MB2c", "MB2")):   # centred over its input device
-        x = bars[under][0] + 1.17 - (0.51 * 8 + 0.3) / 2
-        place(top, rep, x, YC)
-        xc[name] = (x, *fet_bars(top, x, YC, 8, 0))
-        gate_bar(top, x, YC, 8, contacts=False)
-        gate_stem(top, x, YC, 8, CG_TRACK)
-    rect(top, M1, X0 + M2_X[0] + 0.2, YC + VC_TRACK[0], XE - 1, YC + VC_TRACK[1])
-    rect(top, M1, xc["MA2c"][0] + 0.5, YC + CG_TRACK[0], XE - 1, YC + CG_TRACK[1])
+    for name, x in cascode_row():
+        if name.startswith("M2"):        # M2: m below (even strips), d above
+            place(top, big, x, YC)
+            low, high = fet_bars(top, x, YC, 20, 0)
+            gate_bar(top, x, YC, 20)
+            cas.append((x, low, high))
+        else:                            # MA2c, MB2c: gates (cg) on a stem to the cg track
+            place(top, rep, x, YC)
+            xc[name] = (x, *fet_bars(top, x, YC, 16, 0))
+            gate_bar(top, x, YC, 16, contacts=False)
+            gate_stem(top, x, YC, 16, CG_TRACK)
+    stem = {n: xc[n][0] + (FP * 16 + 0.3) / 2 for n in xc}       # the stems' x
+    # vc: a Metal1 track over M2's gate contacts from the Cvc column (west) to the pin,
+    # wide under M2a..d (down to YC - 1.7) and under MA2c..M2h (above the cg track)
+    x_last = cas[-1][0] + W_BIG
+    rect(top, M1, VC_COL[0], YC + VC_TRACK[0], XE - 1, YC + VC_TRACK[1])
+    rect(top, M1, VC_COL[0], YC - 1.7, stem["MA2c"] - 0.95, YC + VC_TRACK[1])
+    rect(top, M1, stem["MA2c"] - 1.2, YC - 1.35, x_last, YC + VC_TRACK[1])
+    rect(top, M1, stem["MA2c"] - 0.4, YC + CG_TRACK[0], XE - 1, YC + CG_TRACK[1])
     for name, track in (("vc", VC_TRACK), ("cg", CG_TRACK)):
         t = (YC + track[0], YC + track[1])
         vias(top, VIA[M1], XE - 2, t[0], XE - 1, t[1])
         mid = (t[0] + t[1]) / 2
         pins.append(pin(top, M2, name, XE - 2, mid - 0.5, XE, mid + 0.5))
 
-    # m plate (Metal2) between the rows, with islands for ma and mb
-    isl = {}
-    lines = {"ma": (Y1 + 2.3, Y1 + 2.9), "mb": (Y1 + 3.3, Y1 + 3.9)}
-    for name in ("MA1", "MB1"):
-        x, low, high = bars[name]
-        line = lines["ma" if name.startswith("MA") else "mb"]
-        isl[name] = region_of((high[0], high[1], high[2], line[1]))
-    for name, cname in (("MA2", "MA2c"), ("MB2", "MB2c")):
-        x, low, high = bars[name]
-        cx, clow, chigh = xc[cname]
-        isl[name] = region_of((high[0], high[1], high[2], YC + 0.05), clow)
+    # m plate (Metal2) between the rows: every M1 drain bar and M2 source bar, with
+    # islands at the replica's drain bars and at its cascodes' source bars
     islands = pya.Region()
-    for reg in isl.values():
-        islands += reg
-    m_plate = region_of((X0 + 7.9, Y1 + 1.15, X0 + 102.44, YC + 0.85))
+    for name in REP_NAMES:
+        islands.insert(box(*bars[name][2]))
+    for name in ("MA2c", "MB2c"):
+        islands.insert(box(*xc[name][1]))
+    m_plate = region_of((cas[0][1][0], Y1 + 1.15, cas[-1][1][2], YC + 0.85))
     put(top, M2, m_plate - islands.sized(600) + islands)
-    # the columns from MA2 and MB2 up to their cascodes cut the m plate: a Metal3 bridge
-    # above the ma, mb lines joins its pieces again
-    bridge = (X0 + 7.9, Y1 + 4.3, X0 + 102.44, Y1 + 5.6)
-    rect(top, M3, *bridge)
-    vias_clear(top, VIA[M2], bridge, islands.sized(1000))
-    # ma, mb lines (Metal3) joining the two input devices to the cascode above one of them
-    for net, a, b in (("ma", "MA1", "MA2"), ("mb", "MB1", "MB2")):
-        line = lines[net]
-        xa, xb = bars[a][2][0], bars[b][2][2]
-        rect(top, M3, xa, line[0], xb, line[1])
-        for name in (a, b):
-            hb = bars[name][2]
-            vias(top, VIA[M2], hb[0], line[0], hb[2], line[1])
+    # ma, mb: the two halves alike: a Metal3 line each over the same span (MA1's west edge
+    # to MA2's east edge), joined to each of its three bars by a Metal4 drop
+    span = (bars["MA1"][2][0], bars["MA2"][2][2])
+    for net, line, ends in (("ma", MA_LINE, ("MA1", "MA2")), ("mb", MB_LINE, ("MB1", "MB2"))):
+        ln = (Y1 + line[0], Y1 + line[1])
+        rect(top, M3, span[0], ln[0], span[1], ln[1])
+        drops = [bars[n][2] for n in ends]
+        b = xc[("MA2c" if net == "ma" else "MB2c")][1]
+        cxm = (b[0] + b[2]) / 2
+        drops.append((cxm - 1.27, b[1], cxm + 1.27, b[3]))        # the cascode's source bar
+        for k, (x1, y1, x2, y2) in enumerate(drops):
+            vias(top, VIA[M2], x1, y1, x2, y2)
+            rect(top, M3, x1, y1, x2, y2)
+            vias(top, VIA[M3], x1, y1, x2, y2)
+            lo, hi = (y1, ln[1]) if k < 2 else (ln[0], y2)
+            rect(top, M4, x1, lo, x2, hi)
+            vias(top, VIA[M3], x1, ln[0], x2, ln[1])
 
-    # d plate (Metal3) over the cascode drains up to the follower's gate track (both in
-    # the west half); the west arm reaches RD and the d strap. xa, xb: Metal3 islands
+    # d plate (Metal3) over the cascode drains, up to the follower's gate track; the west
+    # arm reaches RD and the d strap. xa, xb: Metal3 islands in it over MA2c's and MB2c's
+    # drains, each up to its Metal4 line east (both lines start over MA2c)
     xa_isl = (xc["MA2c"][2][0], YC + 1.15, xc["MA2c"][2][2], YC + 3.4)
     xb_isl = (xc["MB2c"][2][0], YC + 1.15, xc["MB2c"][2][2], YC + 2.05)
-    put(top, M3, region_of((X0 + 7.9, YC + 1.15, X0 + 54.0, YF - 0.25),
-                           (X0 - 6, YC + 1.15, X0 + 7.9, YC + 2.4), xa_isl, xb_isl))
-    for high in cas:
+    isl = region_of(xa_isl, xb_isl)
+    d_plate = region_of((cas[0][2][0], YC + 1.15, cas[-1][2][2], YF - 0.25),
+                        (X0 - 6, YC + 1.15, cas[0][2][0], YC + 2.4))
+    put(top, M3, d_plate - isl.sized(600) + isl)
+    for x, low, high in cas:
         vias(top, VIA[M2], *high)
     for name in ("MA2c", "MB2c"):
         vias(top, VIA[M2], *xc[name][2])
     rect(top, M4, xa_isl[0], YC + 2.5, XE, YC + 3.4)
     vias(top, VIA[M3], xa_isl[0], YC + 2.5, xa_isl[2], YC + 3.4)
-    rect(top, M4, xb_isl[0], YC + 1.15, XE, YC + 2.05)
+    rect(top, M4, xa_isl[0], YC + 1.15, XE, YC + 2.05)
     vias(top, VIA[M3], *xb_isl)
     vias(top, VIA[M3], XE - 2, YC + 2.5, XE, YC + 3.4)
     vias(top, VIA[M3], XE - 2, YC + 1.15, XE, YC + 2.05)
@@ -257,10 +275,10 @@ def _draw(layout):
     vias(top, VIA[M4], X0 + 8, YF + 1.25, X0 + 22, Y5 + 0.45)
     # M3 (nowla_mirror): beside M5, same orientation (gate on top, on the vb track);
     # sources to the vss bar, drains down to the m3 line
-    m3 = pcell(layout, "nmos", w="2.76u", l="0.13u", ng="3")
-    x3, y3 = fend + 0.7, Y5 + 1.08     # 0.92 um fingers: gate contacts inside the vb track
+    m3 = pcell(layout, "nmos", w="2.1u", l="0.13u", ng="3")
+    x3, y3 = fend + 0.7, Y5 + 1.3      # 0.7 um fingers: gate contacts inside the vb track
     place(top, m3, x3, y3)
-    gate_bar(top, x3, y3, 3, top=True, fh=0.92)
+    gate_bar(top, x3, y3, 3, top=True, fh=0.7)
     for k in (0, 2):                     # sources to the vss bar
         sx = strip_x(x3, k) + 0.08
         rect(top, M1, sx - 0.145, Y5 + 1.405, sx + 0.145, Y5 + 1.695)
@@ -326,27 +344,30 @@ def _draw(layout):
 
 def _mirror(layout, top, pins, x3, y3, fend):
     """nowla_mirror beside M3 (placed by the caller): M3c, Mik (n-well, ntap), Mka, Mkb."""
-    # M3c: beside M3, same fingers; gate (vc) below on a poly stem, drains up to the vb
-    # track, sources (m3) and M3's drains on a short Metal1 line under both
-    m3c = pcell(layout, "nmos", w="2.76u", l="0.13u", ng="3")
+    # M3c: beside M3, M3's finger, twice its width; gate (vc) below on a poly stem, drains
+    # up to the vb track, sources (m3) and M3's drains on a short Metal1 line under both
+    m3c = pcell(layout, "nmos", w="4.2u", l="0.13u", ng="6")
     x3c = x3 + 2.6
     place(top, m3c, x3c, y3)
     ml = (y3 - 0.7, y3 - 0.4)
     for k in (1, 3):                     # M3's drains: m3
         rect(top, M1, strip_x(x3, k), ml[0], strip_x(x3, k) + 0.16, y3)
-    for k in (0, 2):                     # M3c's sources: m3
+    for k in (0, 2, 4, 6):               # M3c's sources: m3
         rect(top, M1, strip_x(x3c, k), ml[0], strip_x(x3c, k) + 0.16, y3)
-    rect(top, M1, strip_x(x3, 1), ml[0], strip_x(x3c, 2) + 0.16, ml[1])
-    for k in (1, 3):                     # M3c's drains up to the vb track
+    rect(top, M1, strip_x(x3, 1), ml[0], strip_x(x3c, 6) + 0.16, ml[1])
+    for k in (1, 3, 5):                  # M3c's drains up to the vb track
         rect(top, M1, strip_x(x3c, k), y3 + 0.7, strip_x(x3c, k) + 0.16, Y5 + VB_TRACK[0] + 0.1)
-    gate_bar(top, x3c, y3, 3, contacts=False)
-    gate_stem(top, x3c, y3, 3, (-1.35, -1.05))
-    cx = x3c + (0.51 * 3 + 0.3) / 2
+    gate_bar(top, x3c, y3, 6, contacts=False)
+    gate_stem(top, x3c, y3, 6, (-1.35, -1.05))
+    cx = x3c + (FP * 6 + 0.3) / 2
     mid = y3 - 1.2
     rect(top, M1, cx - 0.3, mid - 0.15, cx + 0.3, mid + 0.15)
-    # vc: Metal1 from M3c's gate straight down to the vc track (between M2d and MA2c)
-    vx = (cx - 0.25, cx + 0.25)
-    rect(top, M1, vx[0], YC + VC_TRACK[0], vx[1], mid + 0.15)
+    # vc: M3c's gate down to the vc line (Metal2, below); the vc line down to the vc track
+    # on Metal1 through the gap between MA2c and MB2c, at the row's centre
+    rect(top, M1, cx - 0.25, YF + 1.15, cx + 0.25, mid + 0.15)
+    vias(top, VIA[M1], cx - 0.25, YF + 1.15, cx + 0.25, YF + 1.95)
+    vx = (ROW_MID - 0.15, ROW_MID + 0.15)
+    rect(top, M1, vx[0], YC + VC_TRACK[0], vx[1], YF + 1.95)
 
     # Mik: pmos in its own n-well, sources (vdd) on the vdd bar's line, drains (vc) above,
     # gates (pb) on a poly bar below, contacted under the pb track to the east edge
@@ -394,23 +415,23 @@ def _mirror(layout, top, pins, x3, y3, fend):
     rect(top, VIA[M1], xb - 0.15, yb + 1.495, xb + 0.04, yb + 1.685)
     rect(top, M2, xb - 0.25, YF + 1.15, xb + 0.09, yb + 1.75)
     # vc line (Metal2): M3c's gate wire, Mik's drains, Mkb
-    rect(top, M2, vx[0], YF + 1.15, xb + 0.09, YF + 1.95)
-    vias(top, VIA[M1], vx[0], YF + 1.15, vx[1], YF + 1.95)
+    rect(top, M2, vx[0] - 0.1, YF + 1.15, xb + 0.09, YF + 1.95)
+    vias(top, VIA[M1], vx[0] - 0.1, YF + 1.15, vx[1] + 0.1, YF + 1.95)
     # Mka's strip 1 (vss) east to the vss strap
     rect(top, M1, xb + 1.5 + 0.58, yb + 0.3, XR + 2.5, yb + 0.7)
     stack(top, M1, M5, XR + 0.5, yb + 0.0, XR + 2.5, yb + 1.0)
 
     # Cvc: in the free space over the follower, next to the vdd strap; top plate (vc) on
-    # TopMetal1 down to a Metal5 column west of the cascode row, onto the vc track, which is
-    # wide under M2a..d; bottom plate (vss) on the vss plate under it
+    # TopMetal1 down to Metal5, west to a column beside the cascode row's west end, onto the
+    # vc track (drawn with the row); bottom plate (vss) on the vss plate under it
     cvc = pcell(layout, "cmim", w="36u", l="36u")
     place(top, cvc, X0 + 2.0, Y5 + 8.1)  # Cvc: shortest drop to the west end of the vc track
-    col = (X0 + 2.5, X0 + 6.0)
-    rect(top, M1, col[0], YC - 1.7, X0 + M2_X[3] + 10.6, YC + VC_TRACK[1])
+    col = VC_COL
     stack(top, M1, M5, col[0], YC - 1.7, col[1], YC + 0.3)
     rect(top, M5, col[0], YC - 1.7, col[1], Y5 + 5.5)
-    rect(top, TM1, col[0], Y5 + 2.5, col[1], Y5 + 9.0)
-    top_via(top, col[0], Y5 + 2.5, col[1], Y5 + 5.5)
+    rect(top, M5, col[0], Y5 + 2.5, X0 + 6.0, Y5 + 5.5)
+    rect(top, TM1, X0 + 2.5, Y5 + 2.5, X0 + 6.0, Y5 + 9.0)
+    top_via(top, X0 + 2.5, Y5 + 2.5, X0 + 6.0, Y5 + 5.5)
     stack(top, M3, M5, X0 + 10, Y5 + 4.5, X0 + 36, Y5 + 7.4)
     rect(top, M5, X0 + 10, Y5 + 4.5, X0 + 36, Y5 + 8.1)
 
