@@ -114,6 +114,26 @@ def assign_sites():
     return site
 
 
+def check_sites(site):
+    """Raises ValueError unless the 11 x 11 inner sites hold each group's units (the base
+    BASE_UNITS of them, b0 the centre) and the rest dummies, every group point-symmetric
+    about the centre (so each group's centroid is the array's centre)."""
+    c = 5
+    want = {g: (BASE_UNITS if g == "base" else n) for g, n in GROUPS}
+    want["b0"] = 1
+    want["dummy"] = 121 - sum(want.values())
+    if set(site) != {(i, j) for i in range(11) for j in range(11)}:
+        raise ValueError("the sites are not the 11 x 11 inner array")
+    count = {}
+    for g in site.values():
+        count[g] = count.get(g, 0) + 1
+    if count != want or site[(c, c)] != "b0":
+        raise ValueError(f"site counts {count}, want {want} with b0 at the centre")
+    for (i, j), g in site.items():
+        if site[(2 * c - i, 2 * c - j)] != g:
+            raise ValueError(f"site {(i, j)} ({g}) has no point-symmetric partner")
+
+
 class Pen:
     """Plain rectangles, vias and stacks on the kit's layers, in um."""
 
@@ -443,14 +463,7 @@ def draw_dac(layout):
     top = layout.create_cell("nowla_dac")
     pen = Pen(layout, top)
     site = assign_sites()
-    # group centroid check
-    c = 5
-    for name, n in [(g, BASE_UNITS if g == "base" else n) for g, n in GROUPS] + [("b0", 1)]:
-        pts = [k for k, v in site.items() if v == name]
-        assert len(pts) == n, (name, len(pts))
-        cx = sum(p[0] for p in pts) / n
-        cy = sum(p[1] for p in pts) / n
-        assert abs(cx - c) < 1e-9 and abs(cy - c) < 1e-9, name
+    check_sites(site)
     used, dummy = draw_array(pen, site)
     gates = draw_cascodes(pen)
     # kit inverter, read from the kit's standard cells
