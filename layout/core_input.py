@@ -25,8 +25,8 @@ TV1 = (125, 0)
 # rows below and above the input row, relative to its origin y (um)
 GI_TRACK = (-0.48, -0.22)      # Metal1 over the gate contacts
 GI_BUS = (-2.4, -0.22)         # Metal1 gate bus (low resistance along the row)
-QA_TRACK = (-3.7, -3.3)        # Metal1, MA's gates (0.9 um from the gi bus)
-QB_TRACK = (-5.1, -4.7)        # Metal1, MB's gates
+QA_TRACK = (-3.45, -3.05)      # Metal1, MA's gates (0.65 um from the gi bus)
+QB_TRACK = (-4.69, -4.29)      # Metal1, MB's gates (0.84 um from the ptap's metal)
 TAP_LOW = -6.5                 # ptap strip below the row (1 um)
 TAP_MID = 2.6                  # ptap strip between the input and cascode rows (1 um)
 LOW_BAR = (0.05, 0.85)         # Metal2 over the lower half of 2 um fingers

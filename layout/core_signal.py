@@ -58,6 +58,9 @@ REP_NAMES = ("MA1", "MB1", "MB2", "MA2")
 MA_LINE = (2.6, 3.4)         # Metal3 above the input row (from Y1): ma, then mb
 MB_LINE = (3.8, 4.6)
 VC_COL = (X0 - 2.45, X0 + 0.15)  # Metal5 column from Cvc down to the vc track, west of the rows
+F_END = X0 + 8.0 + 3 * F_PITCH + W_BIG + 0.1     # east end of the follower's rows
+XB_LINE = (YF + 0.7, YF + 1.5)   # Metal4, xb and xa east to their pins, north of the d plate
+XA_LINE = (YF + 2.0, YF + 2.8)
 
 
 def cascode_row():
@@ -205,10 +208,10 @@ def _draw(layout):
             vias(top, VIA[M3], x1, ln[0], x2, ln[1])
 
     # d plate (Metal3) over the cascode drains, up to the follower's gate track; the west
-    # arm reaches RD and the d strap. xa, xb: Metal3 islands in it over MA2c's and MB2c's
-    # drains, each up to its Metal4 line east (both lines start over MA2c)
-    xa_isl = (xc["MA2c"][2][0], YC + 1.15, xc["MA2c"][2][2], YC + 3.4)
-    xb_isl = (xc["MB2c"][2][0], YC + 1.15, xc["MB2c"][2][2], YC + 2.05)
+    # arm reaches RD and the d strap. xa, xb: Metal3 islands in it at MA2c's and MB2c's
+    # drain bars; from each a Metal4 riser beside the row's centre (mirror images) up past
+    # the d plate, then a Metal4 line east north of it: xa and xb cross d only on the risers
+    xa_isl, xb_isl = xc["MA2c"][2], xc["MB2c"][2]
     isl = region_of(xa_isl, xb_isl)
     d_plate = region_of((cas[0][2][0], YC + 1.15, cas[-1][2][2], YF - 0.25),
                         (X0 - 6, YC + 1.15, cas[0][2][0], YC + 2.4))
@@ -217,14 +220,13 @@ def _draw(layout):
         vias(top, VIA[M2], *high)
     for name in ("MA2c", "MB2c"):
         vias(top, VIA[M2], *xc[name][2])
-    rect(top, M4, xa_isl[0], YC + 2.5, XE, YC + 3.4)
-    vias(top, VIA[M3], xa_isl[0], YC + 2.5, xa_isl[2], YC + 3.4)
-    rect(top, M4, xa_isl[0], YC + 1.15, XE, YC + 2.05)
-    vias(top, VIA[M3], *xb_isl)
-    vias(top, VIA[M3], XE - 2, YC + 2.5, XE, YC + 3.4)
-    vias(top, VIA[M3], XE - 2, YC + 1.15, XE, YC + 2.05)
-    pins.append(pin(top, M3, "xa", XE - 2, YC + 2.45, XE, YC + 3.45))
-    pins.append(pin(top, M3, "xb", XE - 2, YC + 1.1, XE, YC + 2.1))
+    ra = (F_END + 0.5, xa_isl[2])                     # east of the follower's fs plate
+    rb = (2 * ROW_MID - ra[1], 2 * ROW_MID - ra[0])   # its mirror image about the centre
+    for name, r, isl_b, line in (("xa", ra, xa_isl, XA_LINE), ("xb", rb, xb_isl, XB_LINE)):
+        vias(top, VIA[M3], r[0], isl_b[1], r[1], isl_b[3])
+        rect(top, M4, r[0], isl_b[1], r[1], line[1])
+        rect(top, M4, r[0], line[0], XE, line[1])
+        pins.append(pin(top, M4, name, XE - 2, line[0], XE, line[1]))
     # d strap (Metal4) west of the rows down to the d pin
     rect(top, M4, X0 - 6, 0.0, X0 - 3, YC + 2.5)
     vias(top, VIA[M3], X0 - 6, YC + 1.15, X0 - 3, YC + 2.4)
@@ -244,7 +246,7 @@ def _draw(layout):
 
     # --- follower: M4 row (gates on d), M5 row above (gates on vb, on top), fs between
     fx = [X0 + 8 + i * F_PITCH for i in range(4)]
-    fend = fx[-1] + 10.5 + 0.1
+    fend = F_END
     for x in fx:                         # M4: vdd below (even strips), fs above
         place(top, big, x, YF)
         fet_bars(top, x, YF, 20, 0)
@@ -419,7 +421,7 @@ def _mirror(layout, top, pins, x3, y3, fend):
     vias(top, VIA[M1], vx[0] - 0.1, YF + 1.15, vx[1] + 0.1, YF + 1.95)
     # Mka's strip 1 (vss) east to the vss strap
     rect(top, M1, xb + 1.5 + 0.58, yb + 0.3, XR + 2.5, yb + 0.7)
-    stack(top, M1, M5, XR + 0.5, yb + 0.0, XR + 2.5, yb + 1.0)
+    stack(top, M1, M5, XR + 0.5, yb + 0.3, XR + 2.5, yb + 1.3)   # clear of the xa line
 
     # Cvc: in the free space over the follower, next to the vdd strap; top plate (vc) on
     # TopMetal1 down to Metal5, west to a column beside the cascode row's west end, onto the
@@ -446,7 +448,7 @@ def main(out):
     b = top.dbbox()
     print(f"core_signal: {b.width():.2f} x {b.height():.2f} um = {b.width() * b.height():.0f} um2")
     for name, layer, (x1, y1, x2, y2) in pins:
-        print(f"  pin {name:6s} Metal{ {10: 2, 30: 3}[layer[0]] } ({x1:.2f},{y1:.2f};{x2:.2f},{y2:.2f})")
+        print(f"  pin {name:6s} Metal{ {10: 2, 30: 3, 50: 4}[layer[0]] } ({x1:.2f},{y1:.2f};{x2:.2f},{y2:.2f})")
 
 
 if __name__ == "__main__":
