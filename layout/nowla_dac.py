@@ -6,7 +6,9 @@ Floorplan (um; origin at the first unit's active corner; cell -4.5..100.6 x -31.
   common-centroid about the centre site (b0). The base group has 48 sites, of which it
   uses 32: its 8 outermost point-symmetric pairs are dummies, so that every group keeps
   the sites that balance it. Every row carries the same Metal2 tracks:
-  the seven drain nets (d_base, d_b0..d_b5), vdd and pb. Dummies have gate, source and
+  the seven drain nets (d_base, d_b0..d_b5, in TRACK_ORDER: two bits side by side always
+  include one of 8 units or more, which recovers fast from the kick of the other switching
+  on), vdd and pb. Dummies have gate, source and
   drain at vdd. An ntap ring and two inner ntap columns sit in the one n-well.
 - Metal3 buses beside the array collect the drain tracks (x 57.75..61.35) and pb (62.55);
   a Metal4 link takes each drain bus to its cascode's source strap.
@@ -45,7 +47,13 @@ TAP_GAP = 2.6     # um, extra room for an ntap strip between columns 3|4 and 8|9
 
 # row tracks (Metal2, y above the row's origin): drains on 0..6, vdd, pb
 D_NETS = ["base", "b0", "b1", "b2", "b3", "b4", "b5"]
-TRACK_Y = {name: -0.95 + 0.45 * k for k, name in enumerate(D_NETS)}
+# drain tracks from the bottom (the base, static, next to the free slot under the row and
+# then the row below's pb) up to vdd: each track couples ~165 fF to its neighbours over the
+# 13 rows. When the search tries a bit, its node falls and kicks its neighbours; of those,
+# only larger bits can be on then, so two bits side by side always include one of 8 units
+# or more (b3..b5), whose current restores its node within a few ns
+TRACK_ORDER = ["base", "b0", "b5", "b1", "b4", "b2", "b3"]
+TRACK_Y = {name: -0.95 + 0.45 * k for k, name in enumerate(TRACK_ORDER)}
 VDD_Y, PB_Y = 2.2, 2.65
 BUS_X = {name: 57.75 + 0.6 * k for k, name in enumerate(D_NETS)}   # Metal3 drain buses
 PB_X = 62.55                                                         # Metal3 pb bus

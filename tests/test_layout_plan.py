@@ -71,6 +71,27 @@ def test_dac_check_refuses_a_garbled_plan(monkeypatch):
         nowla_dac.check_sites(nowla_dac.assign_sites())
 
 
+def test_dac_tracks_pair_each_bit_with_a_fast_one():
+    """Row tracks bottom to top: the base lowest, then the bits at one pitch up to vdd; two
+    bits side by side always include one of 8 units or more (the order base, b0, b1, ...
+    would put b1, 2 units, beside b0)."""
+    y = nowla_dac.TRACK_Y
+    order = sorted(y, key=y.get)
+    assert sorted(order) == sorted(nowla_dac.D_NETS) and order[0] == "base"
+    ys = [y[n] for n in order] + [nowla_dac.VDD_Y]
+    assert all(b - a == pytest.approx(0.45) for a, b in zip(ys, ys[1:]))
+    bits = order[1:]
+    for a, b in zip(bits, bits[1:]):
+        assert max(int(a[1]), int(b[1])) >= 3, (a, b)
+
+
+def test_dac_track_rule_refuses_the_plain_order(monkeypatch):
+    plain = ["base", "b0", "b1", "b2", "b3", "b4", "b5"]
+    monkeypatch.setattr(nowla_dac, "TRACK_Y", {n: -0.95 + 0.45 * k for k, n in enumerate(plain)})
+    with pytest.raises(AssertionError):
+        test_dac_tracks_pair_each_bit_with_a_fast_one()
+
+
 def test_replica_pair_is_abba_on_the_rows_centre():
     names = core_input.row_names()[2:-2]       # the 24 positions, dummies off
     assert len(names) == 24
