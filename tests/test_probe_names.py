@@ -37,8 +37,10 @@ def probes(paths):
 
 def bench_files():
     files = [p for p in (ROOT / "benches").rglob("*") if p.suffix in (".py", ".sp", ".inc")]
-    # the DC mismatch deck includes the schematic core itself (its row stays on the schematic)
-    return [p for p in files if p.parent.name != "mismatch"]
+    # the DC mismatch deck includes the schematic core itself (its row stays on the schematic),
+    # and the sizing record's held-code deck runs on the schematic alone (its own configuration
+    # lists no layout: benches/sizing/headroom.py), so both may probe inside the core
+    return [p for p in files if p.parent.name not in ("mismatch", "sizing")]
 
 
 def test_probes_name_nets_of_the_top():
