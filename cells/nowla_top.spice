@@ -7,10 +7,11 @@
 .subckt nowla_top rfin rfout clk_cmp b0 b1 b2 b3 b4 b5 cal_en chop cmp vdd vss
 * off-core coils, Q = 10: Lg and Ls set the match, Ld resonates the drain. The plan's 3.3 nH
 * put both resonances near 5.0 GHz (Cin, Cgd's Miller term and the wire loads add to them);
-* 2.7 nH centres them (S11 -16 dB at worst over 5.3-5.7 GHz, schematic, every corner).
+* lg 2.7 nH centres the input (S11 -16 dB at worst over 5.3-5.7 GHz, schematic, every corner)
 XLg rfin g nowla_coil l=2.7n q=10
 XLs s vss nowla_coil l=0.4n q=10
-XLd d vdd nowla_coil l=2.7n q=10
+* ld 2.1 nH: the doubled m2's drain capacitance tuned 2.7 nH to 4.5 ghz (extracted, tt)
+XLd d vdd nowla_coil l=2.1n q=10
 * estimated wire loads of the routes from the core's pads to the coils and to the ports
 * (plain capacitors standing for wires, not design parts)
 Cw_g g vss 30f

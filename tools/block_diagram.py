@@ -67,7 +67,7 @@ def draw(out):
     # coils (outside the drawn core)
     box(ax, 1.6, 10.05, 1.45, 0.6, "Lg", "2.7 nH, Q 10", COIL)
     box(ax, 4.9, 10.05, 1.45, 0.6, "Ls", "0.4 nH, Q 10", COIL)
-    box(ax, 6.9, 10.05, 1.45, 0.6, "Ld", "2.7 nH, Q 10", COIL)
+    box(ax, 6.9, 10.05, 1.45, 0.6, "Ld", "2.1 nH, Q 10", COIL)
     ax.text(6.4, 10.35, "vss", fontsize=7, va="center")
     ax.text(8.4, 10.35, "vdd", fontsize=7, va="center")
 
