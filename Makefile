@@ -48,11 +48,27 @@ whole: all
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/; those that simulate no drawn cell (BESIDE) run beside the
+# others, whose tails leave cores idle; their logs follow once all have ended
+BESIDE := signoff/nowla_ends.toml
 signoff: all
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@mkdir -p build/logs; rm -f build/logs/*.rc; \
+	for c in $(BESIDE); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; \
+	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
+	  case " $(BESIDE) " in *" $$c "*) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	wait; for c in $(BESIDE); do n=$$(basename $$c .toml); \
+	  echo "== signoff run $$c (ran beside the others)"; cat build/logs/$$n.log; \
+	  [ "$$(cat build/logs/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; exit $$rc
 
-check: unit signoff
+# the tests: the unit tests run beside the sign-off (they take one core), their log last
+check: all
+	@mkdir -p build/logs; rm -f build/logs/unit.rc; \
+	( $(PYTHON) -m pytest -q tests > build/logs/unit.log 2>&1; echo $$? > build/logs/unit.rc ) & \
+	$(MAKE) --no-print-directory signoff; rc=$$?; wait; \
+	echo "== unit tests (pytest, ran beside the sign-off)"; cat build/logs/unit.log; \
+	[ "$$(cat build/logs/unit.rc 2>/dev/null)" = 0 ] || rc=1; exit $$rc
 
 sizing: all
 	$(PYTHON) benches/sizing/ic_sizing.py

@@ -4,8 +4,7 @@ Design review of Nowla
 The plan (the architecture: blocks, ports, budgets) had two reviews before design work:
 one of nine findings (R1-R9) and a second of four cases (C1-C4); the first cut as landed,
 with the layout plan, had a third (L1-L7); the drawn core as landed had the review titled
-"Third review" (E1-E9: the table of that name below holds E3-E6, E8 and E9; E1, E2 and E7
-are added with their fixes). Each row gives the failing case, its severity, the fix or the
+"Third review" (E1-E9: the table of that name below). Each row gives the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it.
 Figures are from schematic simulations unless a row says otherwise; the runs are named.
 
@@ -225,7 +224,7 @@ Third review
 ------------
 
 The drawn core as landed, read against the specification and signoff's own code, with runs
-at crossings and seeds that CI never uses. E1, E2 and E7 are added with their fixes.
+at crossings and seeds that CI never uses.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +235,45 @@ at crossings and seeds that CI never uses. E1, E2 and E7 are added with their fi
      - Severity
      - Fix
      - Covered by
+   * - E1
+     - ss, 85 C, 1.08 V with bcs passives: the cal bench ends at code 63 with both passes
+       clipped; under mismatch 39 of 40 seeds do. At 1.08 V vc sits near the supply, so
+       M1's VDS is vc - VGS2: 0.295 V against a saturation voltage of 0.252 V at code 63,
+       and the core's gm rose 0.090 mS a code there against 0.186 at mid-range.
+     - serious
+     - M2 doubled (eight 40 um devices) with the replica's cascodes (32 um) and M3c (4.2 um)
+       at its density: at that point M1's VDS at the need is 0.378 V against 0.242 V
+       (135 mV of margin), gm slope 0.220 mS a code against 0.266 at mid-range; the range
+       re-centred by the DAC's base (48 to 32 units) and M3 (2.76 to 2.1 um); Ld 2.1 nH
+       re-tunes the drain, whose capacitance M2 raised.
+     - ``make sizing`` (doc/sizing.md, "Headroom of M1"); the cal bench prints the gm slope
+       at the final code and at mid-range (gm_slope_final_ms, gm_slope_mid_ms);
+       ``make crossings`` (doc/crossings.md: nominal codes 16 to 43 at every crossing and
+       at tt, sf, fs, none clipped); ``make range-ends`` and signoff/nowla_ends.toml (no
+       final code at 0 or 63; clipped passes 0, 0, 1 and 1 of 80 at the four ends).
+   * - E2
+     - without mismatch the systematic gm error moves with the corner (-4.02 % at ff,
+       -40 C, 1.32 V; +2.51 % at ff, 85 C, 1.08 V, extracted) and extraction adds -1 to
+       -1.5 %.
+     - moderate
+     - not removed: the corner term is found and measured, its fix is open (signoff/pending,
+       systematic_gm). The cal bench now splits the row's error into the replica pair's
+       secant over dV against its slope at vb (the bend of ID(VGS) over +-dV/2: convex in
+       moderate inversion at cold, concave at high current and heat) and the core against
+       ten replicas at one bias (held codes, doc/design_notes.md). The sense and force
+       lines at the RL heads are not built (a second port a side on nowla_core).
+     - the cal bench at every crossing (doc/crossings.md: -3.96 to +0.37 %, schematic); the
+       cal bench's gm_rep and gm_rep_vb figures at the three corners.
+   * - E7
+     - the replica pair's halves had centroids 12 um apart (MA at 7 and 15, MB at 10 and
+       18 of the input row), so a gradient along the row entered the pair's offset.
+     - minor
+     - ABBA: MA at 7 and 18, MB at 10 and 15, with ma/mb, qa/qb and xa/xb lines alike in
+       length and layer (extracted: ma 26.4 / mb 26.6 fF, qa 34.5 / qb 35.7 fF, xa 42.1 /
+       xb 43.2 fF).
+     - tests/test_layout_plan.py (the row's order, and a wrong order fails); LVS in
+       ``signoff run signoff/nowla_core.toml``. The mismatch rows run on the schematic,
+       which has no gradient, so no run shows the gain.
    * - E3
      - signoff/pending's mim_area_recommended read the kit's MIM.gR (a chip's total MIM
        area, recommended) as 1,748 um2, a factor of 100 low, and so held every release for

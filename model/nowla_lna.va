@@ -15,7 +15,7 @@
 //   M2:  I(d -> m) = id0 + gm2*(V(vdd,m) - (vdd0 - vm0)) + gds2*(V(d,m) - (vd0 - vm0))
 //   gate: Cin from g to gx, Rbias from gx to the bias voltage vg0, cg from gx to vss,
 //         rg from gx to gi, Cgs from gi to s, Cgd from gi to m
-//   s: cs to vss;  m: cm to vss;  d: rd and cd to vdd (rd holds RD and Ld's absence)
+//   s: cs to vss;  m: cm to vss;  d: rd and cd to vdd (rd holds RD and Ld's absence), cdm to m
 //   follower: I(vdd -> fs) = gm4*c(V(d,fs) - vgs40), I(fs -> vss) = gfs*(V(fs,vss) - vfs0)
 //             (M4 is M1's width at M1's current, so its normalised gm(u) is taken as M1's)
 //             (gfs: M4's gmb and gds with M5's gds), Cgs4 from d to fs, cfs to vss,
@@ -57,6 +57,7 @@ module nowla_lna(g, s, d, rfout, vdd, vss);
     parameter real cm    = 300e-15 from [0:inf);   // m to vss (F)
     parameter real rd    = 200.0   from (0:inf);   // drain load to vdd (ohm)
     parameter real cd    = 200e-15 from [0:inf);   // drain to vdd (F)
+    parameter real cdm   = 0.0     from [0:inf);   // d to m: M2's drain-source coupling (its fingers) (F)
     // follower M4/M5 with Cout
     parameter real gm4   = 40e-3   from [0:inf);   // M4 gm (S)
     parameter real vgs40 = 0.6;                    // DC V(d,fs) (V)
@@ -95,6 +96,7 @@ module nowla_lna(g, s, d, rfout, vdd, vss);
         I(m, vss)  <+ cm * ddt(V(m, vss));
         I(d, vdd)  <+ V(d, vdd) / rd;
         I(d, vdd)  <+ cd * ddt(V(d, vdd));
+        I(d, m)    <+ cdm * ddt(V(d, m));
         u = V(d, fs) - vgs40;
         I(vdd, fs) <+ gm4 * cubic(u, a2, a3, vlin);
         I(fs, vss) <+ gfs * (V(fs, vss) - vfs0);

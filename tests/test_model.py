@@ -13,7 +13,7 @@ import run_model as rm  # noqa: E402
 
 P = dict(gm=42e-3, gmb=9e-3, cgs=180e-15, cgd=45e-15, cin=2.0e-12, rbias=9e3, cg=40e-15,
          rg=4.0, cs=120e-15, gds1=0.5e-3, cm=320e-15, gm2=60e-3, gds2=4e-3, rd=180.0,
-         cd=250e-15, gm4=35e-3, gfs=12e-3, cgs4=90e-15, cfs=350e-15, cout=3.2e-12)
+         cd=250e-15, cdm=40e-15, gm4=35e-3, gfs=12e-3, cgs4=90e-15, cfs=350e-15, cout=3.2e-12)
 
 
 def test_y_model_hand_values():

@@ -59,10 +59,10 @@ CAL_CODES = (0, 16, 32, 48, 63)      # codes for the calibration part
 
 # the model's small-signal parameters fitted to Y, with their starting values (tt-like)
 Y_PARAMS = ("gm", "gmb", "cgs", "cgd", "cin", "rbias", "cg", "rg", "cs", "gds1", "cm", "gm2",
-            "gds2", "rd", "cd", "gm4", "gfs", "cgs4", "cfs", "cout")
+            "gds2", "rd", "cd", "cdm", "gm4", "gfs", "cgs4", "cfs", "cout")
 Y_START = dict(gm=40e-3, gmb=10e-3, cgs=200e-15, cgd=50e-15, cin=2.2e-12, rbias=10e3,
                cg=30e-15, rg=5.0, cs=100e-15, gds1=3e-3, cm=300e-15, gm2=50e-3, gds2=3e-3,
-               rd=200.0, cd=200e-15, gm4=40e-3, gfs=10e-3, cgs4=100e-15, cfs=300e-15,
+               rd=200.0, cd=200e-15, cdm=30e-15, gm4=40e-3, gfs=10e-3, cgs4=100e-15, cfs=300e-15,
                cout=3e-12)
 PRIOR = 1e-3      # weak pull of each log-parameter towards its start (keeps unseen ones put)
 
@@ -109,6 +109,7 @@ def y_model(p, f):
     vccs(D, M, None, M, p["gm2"])               # M2: gm2*V(vdd,m) from d to m
     adm(D, M, p["gds2"])
     adm(D, None, 1 / p["rd"] + jw * p["cd"])
+    adm(D, M, jw * p["cdm"])                    # M2's drain-source coupling
     vccs(None, FS, D, FS, p["gm4"])             # M4: gm4*V(d,fs) from vdd (ground) into fs
     adm(FS, None, p["gfs"] + jw * p["cfs"])
     adm(D, FS, jw * p["cgs4"])
@@ -431,7 +432,7 @@ def bench(run_dir, inc):
                gm2_ms=p["gm2"] * 1e3, gds1_ms=p["gds1"] * 1e3, gds2_ms=p["gds2"] * 1e3,
                a2=poly["a2"], a3=poly["a3"], cgs_ff=p["cgs"] * 1e15, cgd_ff=p["cgd"] * 1e15,
                cin_pf=p["cin"] * 1e12, rbias_kohm=p["rbias"] * 1e-3, cg_ff=p["cg"] * 1e15,
-               cs_ff=p["cs"] * 1e15, rd_ohm=p["rd"], cd_ff=p["cd"] * 1e15,
+               cs_ff=p["cs"] * 1e15, rd_ohm=p["rd"], cd_ff=p["cd"] * 1e15, cdm_ff=p["cdm"] * 1e15,
                gm4_ms=p["gm4"] * 1e3, gfs_ms=p["gfs"] * 1e3, cgs4_ff=p["cgs4"] * 1e15,
                cfs_ff=p["cfs"] * 1e15, cout_pf=p["cout"] * 1e12, y_fit_err=y_err,
                cal_k_i_ua=calp["k_i"] * 1e6, cal_i_off_ua=calp["i_off"] * 1e6,

@@ -158,7 +158,7 @@ Port order of each subcircuit is that of its .subckt line in cells/.
 | process | tt, ss, ff (kit MOS corners) | the corners; crossings add ss with bcs passives and ff with wcs |
 | resistors, capacitors | typical, wcs, bcs | with the corners as above |
 | RF source and load | 50 ohm | every RF bench |
-| coils | Lg 2.7 nH, Ls 0.4 nH, Ld 2.7 nH, Q = 10 at 5.5 GHz | every bench (cells/nowla_top.spice) |
+| coils | Lg 2.7 nH, Ls 0.4 nH, Ld 2.1 nH, Q = 10 at 5.5 GHz | every bench (cells/nowla_top.spice) |
 | calibration clock | 40 MHz | every calibrating bench; the flow's constraint (flow/nowla_cal.sdc) |
 | supply power | 12.72 mW at tt after calibration (limit 25 mW) | CI run 1, extracted |
 
@@ -218,7 +218,7 @@ the crossing ss, 85 C, 1.08 V with bcs passives (both passes at 63, gm -2.30 %, 
 (bcs) with mismatch (`make range-ends`), 2 of 200 seeds at ss_cold (`make mismatch-200`).
 
 **RF ports.** rfin and rfout are 50 ohm and AC coupled inside (Cin, Cout). Lg, Ls and Ld are
-the user's coils; every figure here was simulated with 2.7, 0.4 and 2.7 nH, Q = 10 at
+the user's coils; every figure here was simulated with 2.7, 0.4 and 2.1 nH, Q = 10 at
 5.5 GHz, and with route loads of 30 fF (g), 20 fF (s), 20 fF (d) and 30 fF (rfout) to vss.
 
 ## 5. Results
@@ -522,7 +522,7 @@ Re(Zin) = gm\*Ls/Cgs = wT\*Ls = 50 ohm, and Lg + Ls resonate the gate's capacita
 | M2 | 8 x (w 40 um, 20 fingers), l 0.13 um: 320 um, gate at vc | twice M1's width: at 1.08 V vc sits near the supply, so M1's VDS is vc - VGS2, and the wider cascode's lower VGS2 keeps M1 out of triode at the trim's hardest legal point (135 mV above its saturation voltage at the need, against 43 mV at code 63 with M2 of M1's width: doc/sizing.md, "Headroom of M1"); it isolates Cgd1 (Miller) for reverse isolation; its drain capacitance lowers the drain resonance (S21 at tt 0.7 dB lower, schematic); matching does not matter here, the replica and M3c copy its density |
 | Cin | cmim 38 x 38 um, about 2.2 pF | DC block: ten times Cgs, so it moves the input resonance by under 5 % |
 | Rbias | rppd 0.5 x 19 um, about 10 kohm | gate bias from vb: 200 times the source resistance, so its noise adds under 0.05 dB of NF; with Cin its corner is far below 5.5 GHz |
-| RD | rppd 2 x 1.48 um, 210 ohm by design | in parallel with Ld's loss (Rp = Q\*w\*L, about 0.93 kohm for 2.7 nH) it sets the drain load, so S21 near 16 dB (15.92 to 16.24 dB, extracted, CI run 1), and damps the drain resonance for Rollett K |
+| RD | rppd 2 x 1.48 um, 210 ohm by design | in parallel with Ld's loss (Rp = Q\*w\*L, about 0.73 kohm for 2.1 nH) it sets the drain load, so S21 near 16 dB (15.92 to 16.24 dB, extracted, CI run 1), and damps the drain resonance for Rollett K |
 
 **Sizing by the inversion coefficient** (doc/sizing.md, `make sizing`: schematic, tt, 27 C,
 VDS = 0.5 V). The kit's sg13_lv_nmos gives n = 1.349 and Ispec = 0.549 uA a square (from
@@ -778,8 +778,12 @@ has no inductor model, and the coils stay outside the drawn core. Lg and Ls set 
 (Re(Zin) = wT\*Ls = 50 ohm; Lg + Ls resonate the gate's capacitance), Ld resonates the drain.
 The plan's 3.3 nH for Lg and Ld put the peak of S21 and the dip of S11 near 5.0 GHz, because
 Cin's plates, Cgd's Miller term and the wire loads add to Cgs and to the drain node; 2.7 nH
-centres them (rf bench, schematic: S11 -16.2 dB at worst over 5.3 to 5.7 GHz, NF 1.55 to
-2.10 dB, S21 16.8 dB). Ls is 0.4 nH.
+centred them (rf bench, schematic: S11 -16.2 dB at worst over 5.3 to 5.7 GHz, NF 1.55 to
+2.10 dB, S21 16.8 dB) with M2 of M1's width. With M2 doubled (headroom at 1.08 V) the drain
+holds more capacitance, and 2.7 nH tuned it to about 4.5 GHz on the extracted core (S21
+13.49 dB at tt); Ld is 2.1 nH (rf bench, extracted core, tt, 2026-12-25, Ld swept: S21 14.39,
+14.74, 14.86, 14.49 dB and S11 -17.1, -15.6, -14.1, -12.9 dB at 2.3, 2.1, 1.9 and 1.7 nH;
+2.1 nH keeps S11 under -15 dB). Lg stays 2.7 nH and Ls 0.4 nH.
 
 nowla_top holds the IP for the benches: the coils, estimated route loads (30 fF on g, 20 fF
 on s, 20 fF on d, 30 fF on rfout: plain capacitors standing for the wires from the core's pads
@@ -813,9 +817,9 @@ assembled in layout/nowla_core.py from three sub-cells, with the RF side to the 
 
 | sub-cell | file | contents | matching and rules |
 |---|---|---|---|
-| core_signal | layout/core_signal.py, layout/core_input.py | the input row (the 24 copies of the 8 um 4-finger device: M1a..M1t and MA1, MA2, MB1, MB2, two dummies at each end), the cascode row (M2, MA2c, MB2c), the follower's M4 and M5 rows with M3 and M3c beside M5, the vc stack (Mik in its own n-well, Mkb, Mka), Cin, Cout, Cvb, Cvc, RD, Rbias | one row, one orientation; the replica devices at positions 7, 10, 15 and 18 of 24, MA and MB alternating, so their centroid is the row's; M1's gate bus on Metal1 under the row (gi to s coupling 11.9 fF against 32.5 fF on Metal2); a ptap strip 3 um below and one 4.5 um above the row for LU.b |
+| core_signal | layout/core_signal.py, layout/core_input.py | the input row (the 24 copies of the 8 um 4-finger device: M1a..M1t and MA1, MA2, MB1, MB2, two dummies at each end), the cascode row (M2a..M2d, MA2c, MB2c, M2e..M2h), the follower's M4 and M5 rows with M3 and M3c beside M5, the vc stack (Mik in its own n-well, Mkb, Mka), Cin, Cout, Cvb, Cvc, RD, Rbias | one row, one orientation; the replica as A B B A at positions 7, 10, 15 and 18 of 24 (MA at 7 and 18, MB at 10 and 15), so that each half's centroid is the row's; the cascode row centred on the input row, with the replica's cascodes in its middle and four M2 on each side, so that m and d are symmetric about the centre; ma and mb Metal3 lines over one span, qa and qb Metal1 tracks of one length, xa and xb leaving on Metal4 risers that are mirror images about the centre (extracted wiring: ma 26.4 / mb 26.6 fF, qa 34.5 / qb 35.7 fF, xa 42.1 / xb 43.2 fF); M1's gate bus on Metal1 under the row (gi to s coupling 11.8 fF); a ptap strip 3 um below and one 4.5 um above the row for LU.b |
 | core_replica | layout/core_replica.py | chop switches, inverters, the cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb side by side, Rs under the replica's sources | RL mismatch enters as comparator offset |
-| nowla_dac | layout/nowla_dac.py | 111 units and 58 dummies in a 13 x 13 common-centroid array with a full dummy ring (11 x 11 inner sites: 111 units and 10 dummies), the cascode and switch column, the pcs stack | each binary group's centroid at the array's centre; one n-well with an ntap ring and two inner ntap columns |
+| nowla_dac | layout/nowla_dac.py | 95 units and 74 dummies in a 13 x 13 common-centroid array with a full dummy ring (11 x 11 inner sites: 95 units and 26 dummies), the cascode and switch column, the pcs stack | each binary group's centroid at the array's centre; the base's 48 sites hold its 32 units, its 8 outermost point-symmetric pairs are dummies; the row's drain tracks ordered base, b0, b5, b1, b4, b2, b3; one n-well with an ntap ring and two inner ntap columns |
 
 The sub-cells meet across one routing channel (Metal4 up and down, Metal5 across) that
 carries the replica's nets, vb, vc and pb. vdd and vss are Metal5 rings, open on the RF side.
@@ -823,8 +827,28 @@ Every port is labelled on metal at the edge: g, d, gi, s and (under the replica)
 south edge, the RF side; rfout on the west; b0..b5, chop, cal_en, ga, gb on the east; pb and
 vb on the north. Size 322 x 181 um, 58,282 um2 (goal 250,000 um2).
 
+The cascode row holds eight M2 (M2a..d west, M2e..h east) with the replica's cascodes MA2c and
+MB2c (32 um each) between them, all centred on the input row's centre. Node m (M1's drains to
+M2's sources) is one Metal2 plate over both rows, and node d one Metal3 plate over the eight
+M2 drains up to the follower's gate track, so both are symmetric about the centre; the
+follower stays over M2a..d. Cvc's column stands just west of the row, and the mirror's vc
+reaches the cascode gate track through the gap between MA2c and MB2c. The replica pair in the
+input row is A B B A (MA at 7 and 18, MB at 10 and 15): ma and mb are two Metal3 lines over
+the same span, each joined by Metal4 drops to its two devices and its cascode; qa and qb are
+Metal1 tracks of one length; xa and xb leave the cascodes on Metal4 risers that are mirror
+images about the centre and run east north of the d plate, so that d couples to them by
+4.3 fF. M3 (2.1 um) and M3c (4.2 um, 6 fingers) sit beside M5. In the DAC the base group
+keeps its 48 sites and its 32 units use the inner ones; its 8 outermost point-symmetric pairs
+are dummies (gate, source and drain at vdd), so that no binary group moved; XC_base is 16 um.
+Each row's drain tracks run base, b0, b5, b1, b4, b2, b3, so that two bits side by side
+always include one of 8 units or more: with the tracks in the order base, b0, b1, ..., the
+165 fF between b0 and b1 let b0's switching kick b1, which at 2 uA recovers too slowly, and
+split the extracted calibration's chopped passes 17/19 at tt (18/19 in the new order;
+doc/design_notes.md). The wider M2 adds capacitance on d (108 fF of wiring there, 57 fF of it
+M2's finger coupling to m): Ld is 2.1 nH, so that the drain resonates near 5.5 GHz again.
+
 `signoff run signoff/nowla_core.toml` (from this repository, 2026-12-24, SIGNOFF PASS): DRC in
-the kit's deck with no violation, LVS 222 devices and 21 ports matched against
+the kit's deck with no violation, LVS 210 devices and 21 ports matched against
 cells/nowla_core.spice, extraction (Magic, capacitance: 2624 fF of wiring), area 58,282 um2,
 and the project's own measure of two kit rules (benches/layout_rules.py): the largest distance
 from N+ outside a well to a substrate tie 13.9 um (LU.b, limit 20 um) and 0 wide-line space

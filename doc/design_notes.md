@@ -473,3 +473,57 @@ Each entry names the run that showed it (schematic simulations unless said other
   drift with the code of at most 3 %, printed as dv_drift_pct (tests/test_mismatch_dc.py).
   The ten first seeds there now run (drift 0.29 to 1.20 %; `signoff sim
   signoff/nowla_ends.toml mismatch --corner ss_hot_bcs --samples 10`).
+
+## The extracted calibration's passes split after the DAC's base was cut to 32 units
+- Seen: the cal bench on the extracted core at tt after the redraw (`signoff sim
+  signoff/nowla.toml cal --corner tt`, 2026-12-25): passes 17 and 19, code 18, gm error
+  -3.2 %, against 19 and 19 on the schematic (-2.04 %).
+- Cause: the DAC's drain tracks run side by side with about 165 fF between neighbours; in
+  the order base, b0, b1, ... b0's switching on kicked b1's drain, which at 2 uA recovers
+  too slowly within a trial. Removing only the DAC drain nets' capacitors from the extracted
+  netlist brought the passes back to 19 and 19.
+- Fix: the tracks run base, b0, b5, b1, b4, b2, b3, so that two bits side by side always
+  include one of 8 units or more (layout/nowla_dac.py, tests/test_layout_plan.py): passes 18
+  and 19, code 19, gm error -2.11 % (extracted, tt).
+
+## S21 fell 2.1 dB on the extracted core with M2 doubled
+- Seen: `signoff sim signoff/nowla.toml rf --corner tt` after the redraw (2026-12-25): S21
+  13.49 dB on the extracted core against 15.63 dB on the schematic (16.3 dB on the schematic
+  before the change).
+- Cause: the drain tank tuned low: the schematic's S21 peaks near 5.0 GHz and the extracted
+  core's near 4.5 GHz. d carries 108 fF of wiring, 57 fF of it the coupling of M2's fingers
+  to m, about 7 fF a device as before, now on eight devices; at 5.5 GHz S21 falls by about
+  0.02 dB for each fF on d (copies of the extracted rf deck with wiring capacitors removed).
+- Fix: Ld 2.1 nH (from 2.7 nH), by a sweep on the extracted core at tt: S21 14.39, 14.74,
+  14.86 and 14.49 dB at 2.3, 2.1, 1.9 and 1.7 nH, with S11 -17.1, -15.6, -14.1 and -12.9 dB;
+  2.1 nH keeps S11 under -15 dB. The drain coil fault follows the new value.
+
+## The systematic gm error over the corners (third review E2): measured, not removed
+- Seen: the cal bench at every crossing on the schematic (`make crossings`, 2026-12-25,
+  doc/crossings.md) gives gm errors from -3.96 % (ff, -40 C, 1.32 V) to +0.37 % (ss, 85 C,
+  1.08 V, bcs passives), -2.04 % at tt; the review's runs on the extracted core added -1 to
+  -1.5 %.
+- Cause, in two parts. (1) The replica pair compares a secant, the change of its current
+  difference over dV = 105 to 150 mV, while the core's gm is a tangent at vb. At held codes
+  (scratch deck, schematic, not kept) the replica's two devices' gm at vb -/+ dV/2 average
+  2.3 % above the gm at vb at ff, -40 C, 1.32 V (ID(VGS) convex: moderate inversion) and
+  3.6 % below it at ss, 85 C, 1.08 V with bcs passives at code 40 (concave: mobility and
+  high current); the cal bench's own split (gm_rep against gm_rep_vb, extracted, old core)
+  put this bend at +0.2, +0.6 and +1.8 % at tt, ss_cold and ff_hot. (2) The core against ten
+  replicas at one bias: -1.1, -1.6 and -0.9 % there (the cascode's and the degeneration's
+  share of each). Both move with the corner.
+- Fix: none yet (signoff/pending, systematic_gm). The bend scales with dV squared, so a
+  smaller dV shrinks it, but the passes' split in codes grows as 1/dV unless the pair grows
+  with it (bias power and the drawn input row): not tried.
+
+## The model's S21 drifted to 0.50 dB from the extracted core with M2 doubled
+- Seen: `signoff run signoff/nowla.toml` (2026-12-25, the core redrawn with eight M2 and
+  Ld 2.1 nH): row model_s21 missed at ss_cold, 0.502 dB against at most 0.5 (0.41 at tt, 0.36
+  at ff_hot); the model read 0.35 to 0.54 dB high at 5.0, 5.5 and 6.0 GHz alike.
+- Cause: the model had no capacitance between d and m, and the extracted core now has about
+  110 fF there (M2's fingers couple d to m, about 7 fF a device over eight devices); the Y fit
+  spread it over cd and cm, which to ground do not feed d back to m.
+- Fix: the model's cdm (d to m), fitted with the others (model/nowla_lna.va,
+  benches/model/run_model.py): 108 to 117 fF; model S21 against the extracted core 0.13,
+  0.06 and 0.18 dB at tt, ss_cold and ff_hot, the Y fit's worst misfit 0.8 to 1.1 % (was
+  1.3 to 1.6 %) (`signoff sim signoff/nowla.toml model --corner tt,ss_cold,ff_hot`).
