@@ -13,7 +13,10 @@ current DAC that sets the bias shared by the replica and the core. The coils (Lg
 are lumped models with Q = 10, outside the drawn core. The cascode gates (M2's, the
 replica's and the mirror's M3c) sit at vc, two stacked VGS from a small branch of the bias
 mirror, so that M1, the replica and M3 share one drain voltage at any supply above about
-1.15 V, and the trim need no longer moves with the supply (doc/design_notes.md).
+1.15 V, and the trim need no longer moves with the supply (doc/design_notes.md). M2 is twice
+M1's width, so that at 1.08 V, where vc meets the supply, M1 keeps 135 mV above its
+saturation voltage at the trim's hardest legal point (ss, 85 C, bcs passives) and its gm still
+follows the code there (doc/sizing.md, "Headroom of M1").
 
 ```
                        coils: lumped L + series R, Q = 10 at 5.5 GHz, outside the core
@@ -86,14 +89,16 @@ the RF path; doc/model.md: its equations, fit and records).
 
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
 bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against
-them, schematic: codes 20 to 47 except one clipped point at ss, 85 C, 1.08 V with bcs
-passives; doc/crossings.md); `make range-ends` (40 seeds at each end of the ranges, DC
-mismatch bench, schematic: 40 of 40 within 8 % at both ends, 5 clipped passes at ss, 85 C,
-1.08 V; doc/range_ends.md); `make mismatch-200` (DC mismatch bench, schematic,
-2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md); `make model-records` (the model
+them, and the cal bench at tt, sf and fs, schematic, 2026-12-25: nominal codes 16 to 43
+everywhere, none clipped; gm error -3.96 to +0.37 %; doc/crossings.md); `make range-ends`
+(the DC mismatch bench, schematic, 40 seeds at each of the four range ends of
+signoff/nowla_ends.toml, 2026-12-25: 40 of 40 within 8 % at each, 0, 0, 1 and 1 clipped
+passes of 80, no final code at 0 or 63; within 4 %: 40, 38 (two seeds refused by the bench's
+old dV guard), 27 and 36 of 40; doc/range_ends.md); `make mismatch-200` (DC mismatch bench, schematic,
+2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md), `make model-records` (the model
 with parameters fitted to the extracted core, against the transistor runs it names;
-doc/model.md); `make cal-offset`
-(doc/cal_offset.md); doc/sizing.md (`make sizing`). The open items, with their best
+doc/model.md) and `make cal-offset` (doc/cal_offset.md), the three run before M2 was doubled
+and the range re-centred, not rerun since; doc/sizing.md (`make sizing`). The open items, with their best
 figures, are on signoff/pending.
 
 ## Layout
@@ -103,10 +108,11 @@ Python with the kit's PCells and the kit's inverter (`make layout` writes
 build/gds/nowla_core.gds, never committed; `make layout-png` draws doc/layout.png with
 tools/layout_png.py). It is assembled in layout/nowla_core.py from three sub-cells:
 layout/core_signal.py (the input row with the replica's four devices at positions 7, 10, 15
-and 18 of 24 between dummies, the cascode row, the follower, the bias mirror with its vc
+and 18 of 24 as A B B A between dummies, the cascode row (eight M2 with MA2c and MB2c in the
+middle), the follower, the bias mirror with its vc
 branch, Cin, Cout, Cvb, Cvc, RD, Rbias), layout/core_replica.py (chop switches, inverters,
 cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb, Rs) and layout/nowla_dac.py
-(111 units and 58 dummies in a 13 x 13 common-centroid array with its dummy ring, the
+(95 units and 74 dummies in a 13 x 13 common-centroid array with its dummy ring, the
 cascode/switch column, the pcs stack). The sub-cells meet across one routing channel (Metal4
 up, Metal5 across); vdd and vss are Metal5 rings, open on the RF side; every port is
 labelled on metal at the edge. 322 x 181 um, 58,282 um2 (area goal 250,000 um2).
@@ -147,25 +153,12 @@ Two commands do all the set-up on a fresh machine:
     make whole      # the main job: builds the logic and the Python env, then the whole circuit
                     # at typical (power-up, calibration by the logic, a 5.5 GHz tone): prints
                     # the code and the gain
-    make check      # the tests: unit tests (pytest), then `signoff run` on each configuration
-                    # (signoff/nowla.toml, signoff/nowla_core.toml, then signoff/nowla_ends.toml)
+    make check      # the tests: `signoff run` on each configuration (signoff/nowla.toml, then
+                    # signoff/nowla_core.toml; signoff/nowla_ends.toml, which simulates no drawn
+                    # cell, beside them), with the unit tests (pytest) beside them too; the logs
+                    # of those that ran beside follow, the unit tests' last
 
-`.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run (empty
-HOME, `git clone` of the repository into a new folder and `bash .ci/run` there, 2026-12-25,
-commit 5e14e3c "Model: the follower's current takes M1's normalised gm curve", with the core
-drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 of 25 in 1039 s,
-faults 3 of 3 in 408 s) and on signoff/nowla_core.toml (DRC, LVS, extraction, 4 rows, the
-layout fault), exit 0, in 1506 s on 8 cores (1525 s on the commit before, whose model had
-M1 alone nonlinear; with the same figures, 1466 s on the commit "Trim range ends: a uniform
-shift of the need cannot meet both ends" and 1361 s on the commit "Docs: sources and runs
-named for the new figures", which changed only documents, a record script and make's default
-goal), within the 30 minutes aimed at (2349 s before the iip3 row moved to the
-schematic, as the specification sets it, and the model and iip3 benches took their code
-from the DC trim search: doc/design_notes.md). On a 2-core machine this would take about an
-hour (an estimate from the CPU time, not run).
-signoff/nowla_ends.toml (the DC mismatch bench, 20 seeds at each of the four range ends: ss,
-85 C, 1.08 V and ff, -40 C, 1.32 V, each with wcs and bcs passives) came after that run and
-adds about 9 minutes on 8 cores (an estimate from 43 to 61 CPU-s a sample, not yet run whole).
+`.ci/run` installs what these use and runs `make check`. CI_RUN_PLACEHOLDER
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`

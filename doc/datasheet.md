@@ -863,11 +863,18 @@ counts the whole chip: the chip's own check adds the user's MIM.
 
 From signoff/pending (each row there carries its figures and attempts):
 
-- crossings: at ss, 85 C, 1.08 V with bcs passives the calibration clips at code 63 (gm error
-  -2.30 %); bias_power, a row set at tt only, reaches 1.19 mW at ff, 85 C, 1.32 V (bcs) and
-  1.13 mW at ss, 85 C, 1.32 V (bcs) against 1 mW (schematic, `make crossings`).
-- trim_range_ends: 5 of 40 seeds clip a pass at ss, 85 C, 1.08 V (wcs) against at most 2;
-  every seed within 8 %.
+- crossings: every nominal code within 10 to 53 (16 to 43) and every row of the five benches
+  met at every crossing, except the gm error (outside +-2 % at 8 of 19 points, systematic_gm)
+  and bias_power, a row set at tt only, which reaches 1.16 mW at ff, 85 C, 1.32 V (bcs) and
+  1.11 mW at ss, 85 C, 1.32 V (bcs) against 1 mW (schematic, `make crossings`).
+- nowla_ends:spec:gm_within_4pct: 27 and 36 of 40 seeds within 4 % at ff, -40 C, 1.32 V with
+  bcs and wcs passives against at least 39 (the cold end's systematic error); 40 of 40 at
+  ss, 85 C, 1.08 V with wcs passives (schematic, `make range-ends`).
+- systematic_gm: without mismatch the calibrated gm error spans -3.96 to +0.37 % over the
+  crossings (schematic) against +-2 %; its two terms are measured (the replica's secant over
+  dV against its tangent, and the core against ten replicas), not removed.
+- sense_force_lines: the comparator senses xa and xb on the lines that carry Iref'; the
+  Kelvin split at the RL heads is not built.
 - cmp_offset_ff_hot: comparator sigma(offset) 2.1 mV at ff_hot against the plan's 2 mV (a
   design target, not a row).
 - dv_mismatch_ss_cold: dV below the plan's 100 mV in 7 of 20 seeds at ss_cold (least 93 mV; a
