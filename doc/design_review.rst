@@ -250,7 +250,8 @@ at crossings and seeds that CI never uses.
        at the final code and at mid-range (gm_slope_final_ms, gm_slope_mid_ms);
        ``make crossings`` (doc/crossings.md: nominal codes 16 to 43 at every crossing and
        at tt, sf, fs, none clipped); ``make range-ends`` and signoff/nowla_ends.toml (no
-       final code at 0 or 63; clipped passes 0, 0, 1 and 1 of 80 at the four ends).
+       final code at 0 or 63; clipped passes 0, 0, 1 and 1 of 80 at the four ends; both
+       hot ends 40 of 40 within 4 %).
    * - E2
      - without mismatch the systematic gm error moves with the corner (-4.02 % at ff,
        -40 C, 1.32 V; +2.51 % at ff, 85 C, 1.08 V, extracted) and extraction adds -1 to

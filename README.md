@@ -93,8 +93,8 @@ them, and the cal bench at tt, sf and fs, schematic, 2026-12-25: nominal codes 1
 everywhere, none clipped; gm error -3.96 to +0.37 %; doc/crossings.md); `make range-ends`
 (the DC mismatch bench, schematic, 40 seeds at each of the four range ends of
 signoff/nowla_ends.toml, 2026-12-25: 40 of 40 within 8 % at each, 0, 0, 1 and 1 clipped
-passes of 80, no final code at 0 or 63; within 4 %: 40, 38 (two seeds refused by the bench's
-old dV guard), 27 and 36 of 40; doc/range_ends.md); `make mismatch-200` (DC mismatch bench, schematic,
+passes of 80, no final code at 0 or 63; within 4 %: 40, 40, 27 and 36 of 40 (ss, 85 C, 1.08 V
+with wcs and bcs passives; ff, -40 C, 1.32 V with bcs and wcs); doc/range_ends.md); `make mismatch-200` (DC mismatch bench, schematic,
 2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md), `make model-records` (the model
 with parameters fitted to the extracted core, against the transistor runs it names;
 doc/model.md) and `make cal-offset` (doc/cal_offset.md), the three run before M2 was doubled
