@@ -361,4 +361,4 @@ at crossings and seeds that CI never uses.
        run).
      - tests/test_runref.py, tests/test_datasheet_plots.py, tests/test_write_s2p.py and
        tests/test_model_records.py (nothing written names a temporary folder); ``git grep``
-       for /tmp/, /work/ and /root/ finds none in tracked non-code files.
+       for the machine folders (tmp, work, root under the file system's root) finds none in tracked non-code files.
