@@ -34,12 +34,14 @@ follows the code there (doc/sizing.md, "Headroom of M1").
 
 ## Results
 
-Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone with
-an empty HOME, 2026-12-25, commit "Model: the follower's current takes M1's normalised gm curve"): its
-`signoff run signoff/nowla.toml` ended SIGNOFF PASS (spec 25 of 25 rows, faults 3 of 3),
-and so did `signoff run signoff/nowla_core.toml`, in 1506 s. The datasheet
-(doc/datasheet.md, section 5) lists every row at each corner with its limit, value, margin
-and source, written by tools/datasheet_plots.py from that run's folder. Source:
+Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone in a
+folder with capitals, with an empty HOME, 2026-12-25, commit f1f329c "Design review: the E9
+row names no machine folder"): its `signoff run signoff/nowla.toml` ended SIGNOFF PASS (spec
+25 of 25 rows, faults 3 of 3), and so did `signoff run signoff/nowla_core.toml`;
+`signoff run signoff/nowla_ends.toml` ended SIGNOFF OPEN, its one failure on the pending
+list (the cold range ends within 4 %). The datasheet (doc/datasheet.md, section 5) lists
+every row at each corner with its limit, value, margin and source, written by
+tools/datasheet_plots.py from that run's folder. Source:
 **extracted** is the drawn core (nowla_core: layout/, Magic extraction, capacitance only)
 with nowla_iref, nowla_gmref, nowla_comparator and nowla_top (coils, kit buffers, route
 loads) as schematics; **schematic** is every cell from cells/; **model** is the Verilog-A
@@ -51,34 +53,40 @@ they are drawn.) Worst of the three corners
 
 | row | limit | result | source | where / range |
 |---|---|---|---|---|
-| S21 at 5.5 GHz, after calibration | >= 10 dB | 15.92 dB | extracted | ss_cold (15.92 .. 16.24) |
-| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.23 dB | extracted | ff_hot (1.70 .. 2.23) |
-| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -13.17 dB | extracted | ss_cold |
-| least Rollett K, 1 to 15 GHz | > 1 | 12.9 | extracted | tt |
+| S21 at 5.5 GHz, after calibration | >= 10 dB | 14.74 dB | extracted | tt (14.74 .. 15.03) |
+| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.34 dB | extracted | ff_hot (1.79 .. 2.34) |
+| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -15.19 dB | extracted | ss_cold |
+| least Rollett K, 1 to 15 GHz | > 1 | 11.45 | extracted | ss_cold |
 | clocks from reset release to the final code | <= 64 | 27 | extracted | ff_hot (26 .. 27) |
-| replica gm error (row replica_gm: the core's \|gm*Rref/N - 1\|, code held) | <= 5 % | 2.95 % | extracted | ss_cold |
-| gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-0.81 +- 1.76 %, worst -4.97 %, doc/mismatch.md) |
-| supply power after calibration | <= 25 mW | 12.72 mW | extracted | tt |
-| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 15.80 dB | extracted | tt |
-| the same at every corner (function) | >= 10 dB | 15.79 dB | extracted | ss_cold (15.79 .. 16.13) |
+| replica gm error (row replica_gm: the core's \|gm*Rref/N - 1\|, code held) | <= 5 % | 3.02 % | extracted | ss_cold (0.84 .. 3.02) |
+| gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-1.63 +- 1.75 %, worst -5.17 %) |
+| supply power after calibration | <= 25 mW | 12.12 mW | extracted | tt |
+| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 14.57 dB | extracted | tt |
+| the same at every corner (function) | >= 10 dB | 14.57 dB | extracted | tt (14.57 .. 14.88) |
 | reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | schematic | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.22 dB | model vs extracted | tt (0.22 .. 0.22) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 15.88 dB | model | tt (15.88 .. 16.15) |
+| model S21 against the transistors | <= 0.5 dB | 0.18 dB | model vs extracted | ff_hot (0.06 .. 0.18) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 14.62 dB | model | ss_cold (14.62 .. 14.89) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | Icarus |
 | flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.327 ns / 0.080 ns | RTL | OpenROAD, ihp-sg13g2 |
-| stretch: two-tone IIP3 | >= -12 dBm | -7.29 dBm | schematic | tt |
+| stretch: two-tone IIP3 | >= -12 dBm | -6.76 dBm | schematic | tt |
 
-The project's own rows (the same run): the comparator decides +-1 mV correctly at every
-corner; its input noise is 328 uV at most (ss_cold; limit 500 uV, an estimate from .noise);
-V(vb) moves by at most 87 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bias and
-calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the held code's static
-state equals the end of the calibration run within 3 uV; Iref' copies Iref within 0.58 %
-(ff_hot; limit 1 %). The drawn core alone (signoff/nowla_core.toml, same run): 0 DRC errors,
-LVS match, extraction, 58,282 um2 (goal 250,000), LU.b distance 13.9 um (limit 20), 0
-wide-line space violations. The faults (tests/faults/: one of Iref''s mirror devices left
-out, caught by irefp_copy; the drain coil mistyped, caught by the model's row
-model_gm_error; the logic's chop polarity, caught by the logic bench; a layout slip, caught
-by LVS) were all caught in that run.
+S21 is about 1 dB under the previous release's (15.92 dB at worst): M2 is now twice M1's
+width for headroom at 1.08 V, and its drain capacitance costs that much with Ld re-tuned to
+2.1 nH (doc/design_notes.md). The project's own rows (the same run): the comparator decides
++-1 mV correctly at every corner; its input noise is 328 uV at most (ss_cold; limit 500 uV,
+an estimate from .noise); V(vb) moves by at most 82 uV when cal_en falls (ff_hot; limit
+110 uV, 0.1 LSB); the bias and calibration blocks draw 0.827 mW after calibration at tt
+(limit 1 mW); the held code's static state equals the end of the calibration run within
+9 uV; Iref' copies Iref within 0.49 % (ff_hot; limit 1 %). The range ends
+(signoff/nowla_ends.toml, 20 seeds at each of four corners, DC trim search, schematic, the
+same CI run): every seed within 8 %, no final code at 0 or 63, clipped passes within their
+row; within 4 %: 13 and 17 of 20 at ff, -40 C, 1.32 V with bcs and wcs passives against
+at least 39 of 40 (signoff/pending). The drawn core alone (signoff/nowla_core.toml, same
+run): 0 DRC errors, LVS match, extraction (2690 fF of wiring), 58,282 um2 (goal 250,000),
+LU.b distance 13.9 um (limit 20), 0 wide-line space violations. The faults (tests/faults/:
+one of Iref''s mirror devices left out, caught by irefp_copy; the drain coil mistyped,
+caught by the model's row model_gm_error; the logic's chop polarity, caught by the logic
+bench; a layout slip, caught by LVS) were all caught in that run.
 
 ![S-parameters after calibration, extracted core (doc/datasheet/plots.md names the run)](doc/datasheet/sparams.png)
 
@@ -158,7 +166,17 @@ Two commands do all the set-up on a fresh machine:
                     # cell, beside them), with the unit tests (pytest) beside them too; the logs
                     # of those that ran beside follow, the unit tests' last
 
-`.ci/run` installs what these use and runs `make check`. CI_RUN_PLACEHOLDER
+`.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run
+(empty HOME, `git clone` of the repository into a new folder with capitals and `bash .ci/run`
+there, 2026-12-25, commit f1f329c "Design review: the E9 row names no machine folder", with
+the core drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 of 25 in
+1498 s, faults 3 of 3 in 363 s) and signoff/nowla_core.toml, SIGNOFF OPEN on
+signoff/nowla_ends.toml (spec 3 of 4 in 1099 s, the fourth on the pending list) and 357 unit
+tests passed, exit 0, in 1898 s on 8 cores: 98 s over the 30 minutes aimed at (signoff/pending:
+ci_time). The range-end configuration and the unit tests run beside nowla.toml, whose spec
+took 872 s alone (`signoff run signoff/nowla.toml`, 2026-12-25, commit 53f32eb, before the
+model's cdm). On a 2-core machine this would take about 95 minutes (an estimate from
+the CPU time, not run).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`
