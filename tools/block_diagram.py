@@ -73,7 +73,7 @@ def draw(out):
 
     # inside the core
     box(ax, 3.6, 7.7, 3.6, 1.35, "nowla_cascode",
-        "M1 (CS, 20 x 8 um, L 0.13 um)\nM2 (cascode, gate vc)\nCin, Rbias, RD 210 ohm")
+        "M1 (CS, 20 x 8 um, L 0.13 um)\nM2 (cascode, 2 x M1, gate vc)\nCin, Rbias, RD 210 ohm")
     box(ax, 8.0, 7.7, 3.3, 1.35, "nowla_follower",
         "M4 (source follower, 160 um)\nM5 (sink, gate vb)\nCout 3 pF")
     box(ax, 3.6, 5.85, 2.7, 1.3, "nowla_mirror",
