@@ -569,7 +569,8 @@ and, through nowla_gmref's centre tap, of the replica. The same block makes vc.
 | Mka, Mkb | nmos w 1 um, l 0.13 um, diodes in series (Mkb's body at vss as M2's) | vc = two VGS at high density: VDS1 = vc - VGS2 near 0.41 V at 1.32 V, and it tracks VGS over process and temperature; below about 1.15 V Mik runs out of headroom and vc follows vdd |
 | Cvc | cmim 36 x 36 um, about 2 pF | the cascode gates' RF ground: near 15 ohm at 5.5 GHz |
 
-M3 carries about 50 uA at tt (DAC code near 20) and vb sits near 0.65 V. The vc stack was
+M3 carries about 50 uA at tt (an estimate: 32 + 19 units of about 1 uA at code 19, the cal
+bench's code in CI run 1) and vb sits near 0.65 V (held code 20, schematic, benches/sizing/held_code.sp). The vc stack was
 chosen from held-code DC runs (schematic, 2026-12-24, doc/design_notes.md; need = the code
 where the core's gm meets N/Rref):
 

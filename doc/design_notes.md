@@ -527,3 +527,13 @@ Each entry names the run that showed it (schematic simulations unless said other
   benches/model/run_model.py): 108 to 117 fF; model S21 against the extracted core 0.13,
   0.06 and 0.18 dB at tt, ss_cold and ff_hot, the Y fit's worst misfit 0.8 to 1.1 % (was
   1.3 to 1.6 %) (`signoff sim signoff/nowla.toml model --corner tt,ss_cold,ff_hot`).
+
+## The cal bench's slope deck lost its supply level between analyses
+- Seen: the first run of the cal bench with the gm slope per code (`signoff sim
+  signoff/nowla.toml cal --corner tt --schematic`, 2026-12-25) stopped with "&hv: no such
+  variable" and measured nothing.
+- Cause: the held levels were altered from a vector made by `let` before the first `ac`; the
+  analysis makes a new plot, and the vector stayed behind in the old one (as in "The DC
+  mismatch bench: Rref read too fast, and vectors lost between analyses").
+- Fix: the level lives in a `set` variable (benches/nowla_bench.py, bench_cal); the same run
+  then printed the slopes (0.431 mS a code at code 19 against 0.374 at mid-range).
