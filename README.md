@@ -173,7 +173,9 @@ the core drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25 
 1498 s, faults 3 of 3 in 363 s) and signoff/nowla_core.toml, SIGNOFF OPEN on
 signoff/nowla_ends.toml (spec 3 of 4 in 1099 s, the fourth on the pending list) and 357 unit
 tests passed, exit 0, in 1898 s on 8 cores: 98 s over the 30 minutes aimed at (signoff/pending:
-ci_time). The range-end configuration and the unit tests run beside nowla.toml, whose spec
+ci_time). A second clean-clone run on commit 2ff5ac5 (the same but for documents and the
+pending list) gave the same verdicts in 2000 s (spec 25 of 25 in 1542 s, faults 3 of 3 in
+419 s, nowla_ends.toml spec in 1128 s, 357 unit tests). The range-end configuration and the unit tests run beside nowla.toml, whose spec
 took 872 s alone (`signoff run signoff/nowla.toml`, 2026-12-25, commit 53f32eb, before the
 model's cdm). On a 2-core machine this would take about 95 minutes (an estimate from
 the CPU time, not run).
