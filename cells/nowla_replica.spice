@@ -1,8 +1,9 @@
 * nowla_replica: the gm replica, MA and MB = the core's M1+M2 scaled 1/10, with chop switches,
 * the cascode-gate cut, loads and a shared source resistor. Reasons: doc/datasheet.md.
-* Ports: ga, gb (vb -/+ dV/2), xa, xb (drains, to the comparator and Iref'), cal_en (1: on),
-* chop (1: MA at gb, MB at ga), vc (cascode gate bias), vdd, vss.
-.subckt nowla_replica ga gb xa xb cal_en chop vc vdd vss
+* Ports: ga, gb (vb -/+ dV/2), xa, xb (the load heads' force pins: drains, Iref' in), xas, xbs
+* (the load heads' sense pins, to the comparator: no dc), cal_en (1: on), chop (1: MA at gb,
+* MB at ga), vc (cascode gate bias), vdd, vss.
+.subckt nowla_replica ga gb xa xb xas xbs cal_en chop vc vdd vss
 * complements of the logic inputs: minimum inverters
 XIc1 chopb chop vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 XIc2 chopb chop vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -36,4 +37,11 @@ XRLb xb vdd vss rppd w=6u l=8.9u
 * load caps: 1 pf holds the comparator's kickback under 0.3 mv; rl*c = 0.4 ns
 XCLa xa vdd cap_cmim w=26u l=26u
 XCLb xb vdd cap_cmim w=26u l=26u
+* sense taps: the comparator reads each load head on a line of its own that carries no dc, so
+* no iref' drop on the force line (0.25 % of gm an ohm) reaches it. each leaves the head through
+* 22.9 ohm of rsil (w 1 um, l 2 um: a kit device, as lvs takes no ideal element, small and of
+* low sheet resistance; no dc, so its value and mismatch make no error); with the
+* comparator's input it is the kickback filter (a few ps). both sides the same
+XRSa xa xas vss rsil w=1u l=2u
+XRSb xb xbs vss rsil w=1u l=2u
 .ends nowla_replica

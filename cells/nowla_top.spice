@@ -18,10 +18,12 @@ Cw_g g vss 30f
 Cw_s s vss 20f
 Cw_d d vss 20f
 Cw_out rfout vss 30f
-Xcore g gi s d rfout vb ga gb xa xb kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd vss nowla_core
+Xcore g gi s d rfout vb ga gb xa xb xas xbs kb0 kb1 kb2 kb3 kb4 kb5 kcal_en kchop pb vdd vss nowla_core
 Xiref pb nb vdd vss nowla_iref
 Xgmref vb ga gb xa xb kchop kcal_en pb nb vdd vss nowla_gmref
-Xcmp xa xb kclk q vdd vss nowla_comparator
+* the comparator reads the load heads on the sense lines (xas, xbs), which carry no dc;
+* Iref' (nowla_gmref) has the force lines (xa, xb) to itself
+Xcmp xas xbs kclk q vdd vss nowla_comparator
 * kit buffers on every logic input (the blocks see the kit's edges), one after the comparator
 Xbuf0 kb0 b0 vdd vss sg13g2_buf_1
 Xbuf1 kb1 b1 vdd vss sg13g2_buf_1

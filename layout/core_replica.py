@@ -4,9 +4,13 @@
 Floorplan (north edge faces the input and cascode rows):
   north band, west to east: Rs (rsil, under the replica's sources), RLa/RLb
   interdigitated (rppd), the logic (inverters, chop transmission gates, cg driver);
+  north of the load heads, between the xa and xb lines: the sense resistors RSa and RSb
+  (rsil, one orientation, symmetric about the middle of the two pins);
   south: CLa and CLb (cmim) side by side on one vdd bottom plate (Metal5).
-Pins: sr, xa, xb, qa, qb, cg on the north edge; ga, gb, chop, cal_en, vc and the
-vss bar (Metal3) on the south edge; vdd on the west edge.
+Pins: sr, xa, xas, xbs, xb, qa, qb, cg on the north edge; ga, gb, chop, cal_en, vc and
+the vss bar (Metal3) on the south edge; vdd on the west edge. xa and xb are the force
+pins (the drains and Iref'); xas and xbs, the sense pins, leave the load heads through
+RSa and RSb on lines of their own, which carry no DC.
 The cg driver's PMOS (XIg1) has its source on vc, the cascode gate bias, and its
 n-well at vdd.
 
@@ -64,6 +68,13 @@ RL_X, RL_Y, RL_PITCH = 13.0, 30.2, 4.0
 RL_ORDER = ["dummy", "a", "b", "b", "a", "dummy"]   # two w=3u segments per load
 NORTH = 46.9     # north edge (pins clear of the gate stubs below)
 ISLAND_Y = (41.6, 43.2)   # the caps' TopMetal1 comes down here, north of the load heads
+# sense resistors RSa, RSb (rsil w=1u l=2u): lower left corners of their bodies, between
+# the xa line (x 18..19) and the xb line (x 26..27), symmetric about x = 22.5; their south
+# heads tap the load heads (RLa's segment 1, RLb's bar), their north heads lead to the
+# sense pins xas, xbs (Metal2) straight north
+SENSE_W, SENSE_L = 1.0, 2.0
+SENSE_X = {"a": 20.0, "b": 24.0}
+SENSE_Y = 40.9
 
 
 class Drawer:
@@ -332,6 +343,33 @@ def draw_loads(d, ly):
     d.cuts(TV1, isl - 0.7, ya + 0.1, isl + 0.7, yb - 0.1)
 
 
+def draw_sense(d, ly):
+    """RSa, RSb: the sense taps at the load heads. The south head of each joins its load's
+    head metal at once (RSa: RLa's segment 1 on Metal2, where the xa line comes down; RSb:
+    RLb's Metal2 bar), so that the force line's metal lies outside the sense path; the north
+    head goes up on Metal2 to the sense pin. Both are drawn alike, one orientation."""
+    res = pcell(ly, "rsil", w=f"{SENSE_W}u", l=f"{SENSE_L}u")
+    y0 = SENSE_Y
+    head_s = (y0 - 0.33, y0 - 0.07)                     # the PCell's Metal1 heads
+    head_n = (y0 + SENSE_L + 0.07, y0 + SENSE_L + 0.33)
+    y_load = RL_Y + 9.03                                # the load heads' Metal1/Metal2 bottom
+    for side, net in (("a", "xas"), ("b", "xbs")):
+        x0 = SENSE_X[side]
+        d.inst(res, x0, y0)   # XRSa / XRSb: at the load heads, the same cell and orientation
+        x1, x2 = x0 + 0.02, x0 + SENSE_W - 0.02
+        # south head: Via1 and Metal2 down onto the load head's Metal2 (RSa's strap reaches
+        # west over segment 1, clear of RLb's bar, which starts at x 21.02)
+        d.cuts(V1, x1 + 0.05, head_s[0] + 0.02, x2 - 0.05, head_s[1] - 0.02)
+        sx1 = x1 - 0.62 if side == "a" else x1
+        sx2 = x2 - 0.38 if side == "a" else x2
+        d.rect(M2, sx1, y_load, sx2, head_s[1] + 0.05)
+        d.rect(M2, x1, head_s[0] - 0.05, x2, head_s[1] + 0.05)
+        # north head: Via1, Metal2 north to the pin
+        d.cuts(V1, x1 + 0.05, head_n[0] + 0.02, x2 - 0.05, head_n[1] - 0.02)
+        d.rect(M2, x0, head_n[0] - 0.05, x0 + SENSE_W, NORTH)
+        d.pin(M2, net, x0, NORTH - 1.0, x0 + SENSE_W, NORTH)
+
+
 def draw_rs(d, ly):
     """Rs: rsil w=10u l=8u at the north edge, under the replica's sources; sr at its
     north head, vss at its south head with a ptap strip beside it"""
@@ -358,6 +396,7 @@ def draw_replica(layout):
     d = Drawer(layout, cell)
     draw_caps(d, layout)
     draw_loads(d, layout)
+    draw_sense(d, layout)
     x_vss_w = draw_rs(d, layout)
     x_vss_e = draw_logic(d, layout)
     # vss bar along the south edge (Metal3), the vss pin

@@ -14,10 +14,13 @@ Floorplan (um, origin at core_signal's lower left):
       |    core_signal    | ne +---------------+
       |                   | l  | core_replica  |  chop cal_en ga gb east
       +-------------------+    +---------------+
-        g  d gi    s          xa xb (south)            pb vb (north)
+        g  d gi    s   xbs xb xa xas (south)           pb vb (north)
 
 The channel between core_signal and the other two carries the replica's nets, vb, vc and
-pb: Metal4 up and down, Metal5 across, a via pad at each corner. Each sub-cell's pins are
+pb: Metal4 up and down, Metal5 across, a via pad at each corner. The sense lines xas and
+xbs (from the replica's load heads, no DC) have tracks of their own beside xa and xb,
+mirrored about them (xbs xb | xa xas), and leave south beside them as ports; they do not
+meet core_signal. Each sub-cell's pins are
 read from its labels, which are then taken out, so that the only labels are the core's
 ports, on metal at its edges.
 
@@ -38,15 +41,16 @@ ORDER = [M2, M3, M4, M5]
 VIA = {M2: (29, 0), M3: (49, 0), M4: (66, 0)}
 W = 1.0                      # signal wires in the channel
 CH_X0 = 176.0                # first channel track (centre), 1.5 um pitch
-CHANNEL = ["vb", "pb", "vc", "qb", "qa", "cg", "sr", "xb", "xa"]
-REP_X = 191.5                # core_replica's west edge (after its quarter turn)
+CHANNEL = ["vb", "pb", "vc", "qb", "qa", "cg", "sr", "xbs", "xb", "xa", "xas"]
+SENSE = ("xas", "xbs")       # the sense lines: core_replica to the south edge only
+REP_X = 194.5                # core_replica's west edge (after its quarter turn)
 DAC_Y = 64.0                 # nowla_dac's south edge (mirrored)
 BAND = {"vc": 57.0, "vb": 59.0, "pb": 61.0}   # Metal5 across, above core_replica
 # supply rings: (x1, y1, x2, y2) of the inner (vdd) and outer (vss) loop, 3 um wide
-RING = {"vdd": (-7.0, -7.0, 303.0, 162.0), "vss": (-11.0, -11.0, 307.0, 166.0)}
+RING = {"vdd": (-7.0, -7.0, 306.0, 162.0), "vss": (-11.0, -11.0, 310.0, 166.0)}
 RING_W = 3.0
 RING_OPEN = 140.0            # the bottom side runs only east of this x (RF ports west of it)
-EDGE = {"s": -13.0, "w": -13.0, "n": 168.0, "e": 309.0}   # port ends, outside the rings
+EDGE = {"s": -13.0, "w": -13.0, "n": 168.0, "e": 312.0}   # port ends, outside the rings
 
 
 def read_pins(cell, trans):
@@ -197,10 +201,16 @@ def draw_core(layout):
         a = c.stub(ps["pb"], "e")
         c.path([a, (track["pb"], a[1]), (track["pb"], BAND["pb"])])
     c.port("pb", M4, track["pb"] - W / 2, EDGE["n"] - 1.0, track["pb"] + W / 2, EDGE["n"])
-    # xa, xb also leave south, to the comparator and nowla_gmref
+    # xa, xb (force: the drains and Iref') also leave south, to nowla_gmref
     for n in ("xa", "xb"):
         y = ps[n][1].center().y
         c.path([(track[n], y), (track[n], EDGE["s"] + 1.0)])
+        c.port(n, M4, track[n] - W / 2, EDGE["s"], track[n] + W / 2, EDGE["s"] + 1.0)
+    # xas, xbs (sense: the load heads, no DC) from core_replica's pins south on their own
+    # tracks, to the comparator
+    for n in SENSE:
+        b = c.stub(pr[n], "w", at=pr[n][1].center().y)
+        c.path([b, (track[n], b[1]), (track[n], EDGE["s"] + 1.0)])
         c.port(n, M4, track[n] - W / 2, EDGE["s"], track[n] + W / 2, EDGE["s"] + 1.0)
 
     # ports straight out of the sub-cells' edges

@@ -117,3 +117,28 @@ def test_cascode_row_is_symmetric_about_the_input_row():
     x0, x1 = row[0][1], row[-1][1] + width[row[-1][0]]
     assert core_signal.X0 < x0 and x1 < core_signal.X0 + 27 * 4.0 + 2.34
     assert sum(1 for n in names if n.startswith("M2")) == 8
+
+
+def test_sense_taps_match_the_schematic_and_are_symmetric():
+    """The sense resistors (layout/core_replica.py) have the schematic's size on both sides,
+    sit between the xa and xb pins, mirrored about their middle, and the core's channel
+    carries the sense lines beside the force lines, mirrored about them (xbs xb | xa xas)."""
+    import core_replica
+    import nowla_core
+    net = (ROOT / "cells" / "nowla_replica.spice").read_text()
+    sizes = {}
+    for side in ("a", "b"):
+        m = re.search(rf"^XRS{side}\s+x{side}\s+x{side}s\s+vss\s+rsil\s+w=(\S+)u\s+l=(\S+)u\s*$",
+                      net, re.M)
+        assert m, f"XRS{side} (x{side} to x{side}s, rsil) not in cells/nowla_replica.spice"
+        sizes[side] = (float(m.group(1)), float(m.group(2)))
+    assert sizes["a"] == sizes["b"] == (core_replica.SENSE_W, core_replica.SENSE_L)
+    x_pin = {k: core_replica.RL_X + n * core_replica.RL_PITCH + 1.5 for k, n in (("a", 1), ("b", 3))}
+    mid = (x_pin["a"] + x_pin["b"]) / 2
+    c = {k: core_replica.SENSE_X[k] + core_replica.SENSE_W / 2 for k in ("a", "b")}
+    assert x_pin["a"] + 1.0 < c["a"] < mid < c["b"] < x_pin["b"] - 1.0
+    assert c["a"] - mid == pytest.approx(mid - c["b"])
+    ch = nowla_core.CHANNEL
+    k = ch.index("xa")
+    assert ch[k - 2:k + 2] == ["xbs", "xb", "xa", "xas"]
+    assert set(nowla_core.SENSE) == {"xas", "xbs"}

@@ -61,7 +61,7 @@ def draw(out):
             "kit buffers on every logic input", fontsize=7.5, va="top", color="dimgray")
     # the drawn core
     ax.add_patch(Rectangle((3.3, 5.6), 8.3, 3.95, fc="none", ec="#1a3d7c", lw=1.6))
-    ax.text(11.5, 9.48, "nowla_core: drawn, 322 x 181 um", fontsize=7.5, ha="right",
+    ax.text(11.5, 9.48, "nowla_core: drawn, 325 x 181 um", fontsize=7.5, ha="right",
             va="top", color="#1a3d7c", fontweight="bold")
 
     # coils (outside the drawn core)
@@ -81,7 +81,7 @@ def draw(out):
     box(ax, 6.75, 5.85, 2.15, 1.3, "nowla_dac",
         "32 + code units\n6 bits, b5 MSB\ncascode switches")
     box(ax, 9.15, 5.85, 2.25, 1.3, "nowla_replica",
-        "MA, MB: M1 / 10\nchop switches\nRL 400 ohm, CL 1 pF")
+        "MA, MB: M1 / 10, chop\nRL 400 ohm, CL 1 pF\nsense taps RS 23 ohm")
 
     # schematic blocks
     box(ax, 3.6, 3.4, 2.4, 1.3, "nowla_iref",
@@ -116,9 +116,11 @@ def draw(out):
     wire(ax, [(8.5, 4.7), (8.5, 5.85)], "vb (centre tap)", at=0, dx=-1.45, dy=0.35,
          both=True)
     wire(ax, [(9.3, 4.7), (9.3, 5.85)], "ga, gb", at=0, dx=0.06, dy=0.75)
-    wire(ax, [(10.8, 5.85), (10.8, 4.7)], "xa, xb", at=1, dx=0.08, dy=0.45)
-    wire(ax, [(10.8, 5.2), (9.55, 5.2), (9.55, 4.35), (9.35, 4.35)], "Iref'", at=0,
-         dx=-0.75, dy=-0.3)
+    # the comparator reads the load heads on the sense lines; Iref' has the force lines
+    wire(ax, [(11.0, 5.85), (11.0, 4.7)], "xas, xbs\n(sense)", at=1, dx=0.08, dy=0.3)
+    wire(ax, [(10.0, 5.85), (10.0, 5.2), (9.55, 5.2), (9.55, 4.35), (9.35, 4.35)],
+         "xa, xb\n(force)", at=1, dx=0.08, dy=-0.05)
+    ax.text(9.62, 4.78, "Iref'", fontsize=7, color="#1a3d7c", va="bottom")
 
     # logic
     port(ax, 2.6, 2.0, "clk 40 MHz")

@@ -6,14 +6,14 @@
 * The whole IP (nowla_top: core, references, comparator, coils, kit buffers) with the
 * logic's outputs held by DC sources at nowla_top's logic ports (its kit buffers in between):
 * 1. comparator offset: code 32, chop 0, cal_en 1 (the search's first trial). A differential
-*    current Ioff from xb into xa moves v(xa) - v(xb) at the comparator's inputs, behind the
-*    replica's own loads; each step is a short transient from that operating point with one
-*    strobe from a kit buffer, as the logic gives it, and 8 ns to decide. Bisection over
-*    -vrange..+vrange in 11 steps (25 uV): the offset is the DC v(xa) - v(xb) at which q
-*    flips (q = 1 above it).
+*    current Ioff from xb into xa (the force pins) moves v(xas) - v(xbs) at the comparator's
+*    inputs (the sense lines from the load heads), behind the replica's own loads; each step
+*    is a short transient from that operating point with one strobe from a kit buffer, as the
+*    logic gives it, and 8 ns to decide. Bisection over -vrange..+vrange in 11 steps (25 uV):
+*    the offset is the DC v(xas) - v(xbs) at which q flips (q = 1 above it).
 * 2. trim search as rtl/nowla_cal.sv does it: 6-bit successive approximation from the MSB,
 *    pass A (chop 0) keeps a trial bit when cmp = 0, pass B (chop 1) when cmp = 1; each
-*    trial is an operating point, and cmp = 1 when its v(xa) - v(xb) lies above the offset.
+*    trial is an operating point, and cmp = 1 when its v(xas) - v(xbs) lies above the offset.
 *    code = (code_a + code_b + 1) >> 1; clip when a pass ends at 0 or 63.
 * 3. the state after done (final code, cal_en 0, chop 1, strobe low): the core's gm by a
 *    100 MHz AC probe from the 50 ohm input, i_s = the current in Ls (v(s)/Z(Ls)) against
@@ -25,7 +25,7 @@
 .include mismatch_inc.spice
 
 .param vrange = 25m       $ bisection range of the offset (12 sigma of the 2 mV budget)
-.param i_slope = 10u      $ differential current for the slope of v(xa) - v(xb)
+.param i_slope = 10u      $ differential current for the slope of v(xas) - v(xbs)
 .param f_gm = 100meg      $ gm probe: Cgs draws 0.1 % of the drain current at 100 MHz
 .param f_rref = 1k        $ Rref probe
 .csparam c_vdd = {vdd}
@@ -57,8 +57,8 @@ Vrf rf_s 0 dc 0 ac 0
 Rsrc rf_s rfin 50
 Rload rfout 0 50
 Xtop rfin rfout p_strobe p_b0 p_b1 p_b2 p_b3 p_b4 p_b5 p_cal_en p_chop cmp vdd vss nowla_top
-* probes on nowla_top's nets (by their expanded names): offset injection (xb -> xa) and
-* the Rref probe (ga -> gb)
+* probes on nowla_top's nets (by their expanded names): offset injection (xb -> xa, the
+* force pins; the comparator's inputs are the sense lines xas, xbs) and the Rref probe (ga -> gb)
 * the SR latch holds either state with the strobe low: a guess for its output lets each
 * operating point settle (one seed of 200 found none without it: doc/design_notes.md)
 .nodeset v(cmp)=0
@@ -76,17 +76,17 @@ set bad = 0
 
 * ---- 1. comparator offset at code 32, chop 0, cal_en 1 ----
 op
-let vd = v(xtop.xa) - v(xtop.xb)
-let cm = (v(xtop.xa) + v(xtop.xb))/2
+let vd = v(xtop.xas) - v(xtop.xbs)
+let cm = (v(xtop.xas) + v(xtop.xbs))/2
 set vd0 = "$&vd"
 echo "cmp_cm_v = $&cm"
 alter ioff dc = $&c_islope
 op
-let k = (v(xtop.xa) - v(xtop.xb) - $vd0)/c_islope
+let k = (v(xtop.xas) - v(xtop.xbs) - $vd0)/c_islope
 set k = "$&k"
 echo "offset_slope_ohm = $k"
 if $k lt 100
-  echo "offset_error: slope of v(xa) - v(xb) against the injected current is $k ohm"
+  echo "offset_error: slope of v(xas) - v(xbs) against the injected current is $k ohm"
   set bad = 1
 end
 * the ends of the range must decide 0 (low end) and 1 (high end)
@@ -116,7 +116,7 @@ repeat 11
   let i = (($lo + $hi)/2 - $vd0)/$k
   alter ioff dc = $&i
   tran 10p 10n 0 100p
-  let vdm = v(xtop.xa)[0] - v(xtop.xb)[0]
+  let vdm = v(xtop.xas)[0] - v(xtop.xbs)[0]
   let q = v(cmp)[length(v(cmp))-1] gt $vh
   echo "bisect vd=$&vdm q=$&q"
   if q eq 1
@@ -145,7 +145,7 @@ foreach pass 0 1
       alter vh_b$bit dc = $&hb
     end
     op
-    let vd = v(xtop.xa) - v(xtop.xb)
+    let vd = v(xtop.xas) - v(xtop.xbs)
     let dv = v(xtop.gb) - v(xtop.ga)
     let cmp = vd gt $vos
     echo "trial pass=$pass code=$tc vd=$&vd cmp=$&cmp dv=$&dv"
