@@ -15,6 +15,8 @@
 #   make datasheet-plots  the datasheet's plots and results table (doc/datasheet/, doc/datasheet.md)
 #                   from the last `signoff run signoff/nowla.toml` (build/signoff/nowla) and code-sweep
 #   make s2p        Touchstone views (views/nowla_CORNER.s2p) from the same run's rf bench
+#   make force-line the cal bench with 5 ohm in each force line, with the comparator on the sense
+#                   lines and (for reference) on the force lines (doc/force_line.md), not a CI row
 #   make model-records the model's records (linearity over input power, calibration over 1000
 #                   seeds a corner and range end; doc/model.md), not a CI row
 # The sign-off tool `signoff` must be on PATH; only its last line SIGNOFF PASS is a sign-off.
@@ -102,6 +104,10 @@ s2p: venv
 
 model-records: all
 	$(PYTHON) benches/model/records.py --sim -j 2
+
+.PHONY: force-line
+force-line: all
+	$(PYTHON) benches/force_line.py
 
 clean:
 	rm -rf build
