@@ -337,7 +337,7 @@ def record(res, when, failed):
             continue
         ch = {"as_built": ("", ""), "sensed_5ohm": ("d_s", "p_s"),
               "force_5ohm": ("d_f", "p_f")}[case]
-        ch = [f"{v[k]:+.2f}" if v and k else "" for k in ch]
+        ch = [f"{v[k]:+.{d}f}" if v and k else "" for k, d in zip(ch, (2, 3))]
         lines.append(f"| {case} | {cmp_in} | {r} | {f['code_a']:.0f} | {f['code_b']:.0f} "
                      f"| {f['code']:.0f} | {f['gm_core_ms']:.3f} | {f['gm_err_pct']:+.2f} "
                      f"| {ch[0]} | {f['cross_a']:.3f} | {f['cross_b']:.3f} | {ch[1]} |")

@@ -181,5 +181,5 @@ def test_record_of_three_cases_gives_the_verdict():
     text, miss = fl.record(res, when, {})
     assert miss == []
     assert "| force_5ohm | nowla_gmref's xa, xb (force, old connection) | 5 ohm each | 31 | 31 " \
-        "| 31 | 40.000 | -0.84 | +1.20 | 31.700 | 31.700 | +1.20 |" in text
+        "| 31 | 40.000 | -0.84 | +1.20 | 31.700 | 31.700 | +1.200 |" in text
     assert "+0.010 % by the crossings (met)" in text

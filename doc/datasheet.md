@@ -139,7 +139,8 @@ drives nowla_cal's cmp.
 | vb | core, mirror, cascode, follower, dac; gmref | node | about 0.66 V at tt | the core's bias: M3's gate and M3c's drain, the DAC's output, Rref's centre tap |
 | vc | cascode, mirror, replica (inside the core) | node | two VGS, near 1.05 V at 1.08 V | the cascode gates' bias (not a core port) |
 | ga, gb | core, replica; gmref | in | vb -/+ dV/2 | the replica's gate voltages, the ends of Rref |
-| xa, xb | core, replica; gmref; comparator | out | near vdd - 0.3 V calibrating, vdd after | the replica's drains: the comparator's inputs and Iref''s side |
+| xa, xb | core, replica; gmref | in/out | near vdd - 0.3 V calibrating, vdd after | force pins: the replica's load heads (RL's bottom ends) with its drains, and Iref''s side; nowla_gmref sinks Iref' here |
+| xas, xbs | core, replica; comparator | out | as xa, xb; no DC | sense pins: the same load heads, each through a 22.9 ohm rsil at the head (RSa, RSb) on a line of its own; the comparator's inputs, so that no Iref' drop on the force lines reaches them |
 | b0..b5 | core, dac | in | logic | the DAC code (complements made inside) |
 | cal_en, chop | core, replica; gmref | in | logic | as at nowla_top |
 | pb | core, dac, mirror; iref; gmref | in | PMOS gate (analog) | gate of the PMOS unit (w = 2 um, l = 1 um, about 1 uA at tt) |
@@ -603,13 +604,19 @@ and the replica draws nothing.
 | XIg1, XIg2 (cut driver) | pmos 2 um from vc, nmos 1 um to vss | cal_en = 1: the cascode gates at vc exactly (the PMOS carries no DC current), as M2's; cal_en = 0: at vss, which stops both drains with no switch in series |
 | RLa, RLb | rppd 6 x 8.9 um, about 400 ohm | RL\*Iref = 200 mV at tt is the comparator's full scale, 100 times its 2 mV offset budget; their mismatch times the 0.4 V across them enters as comparator offset, so they are wide (a first cut of 2 um gave sigma near 6 mV) and lie side by side |
 | CLa, CLb | cmim 26 x 26 um, about 1 pF, to vdd | hold the comparator's kickback (up to 5 mV differential behind 400 ohm alone) under 0.3 mV; RL\*C = 0.4 ns still settles within a trial clock |
+| RSa, RSb (sense taps) | rsil 1 x 2 um, 22.9 ohm, drawn at the load heads | the comparator reads each head on a line that carries no DC (xas, xbs), while Iref' comes in on the force pins xa, xb: every ohm on the Iref' side between RL's head and the comparator's tap would move the calibrated gm by about +0.25 % (the Iref' drop over RL\*Iref'), and the drawn core's force lines hold a few ohms of Metal4 that a capacitance-only extraction does not show. A kit device because LVS takes no ideal element and a port cannot share a net with another; rsil for a small value in a small area; no DC flows, so its value and mismatch make no error; with the comparator's input it filters the kickback (a few ps). Both sides alike |
 
 Two design points came from failures (doc/design_notes.md). A first cut cut the drains with
 transmission gates in series; they dropped 0.46 V at the high-current side's 0.7 mA, that side's
 cascode entered triode and the pair's slope read 8 % low (35.7 against 38.9 mS at tt). With
 the cascode gates as the cut it reads 38.6 against 38.9 mS. And one source resistor per device
 would degenerate the difference current by 1/(1 + gm\*Rs), 5.5 % for 11 ohm at 5 mS; the shared
-resistor copies the DC drop without it. The load capacitors came from a calibration that ended
+resistor copies the DC drop without it. The sense taps were added for the review's finding that
+DC flows in the comparator's lines (design review of the plan, P3): with 5 ohm added in each
+force line the calibrated gm moves by +0.00 % (the code stays at 19; -0.003 % by the zero
+crossings of the comparator's input over the codes), against +1.07 % (one code; +1.31 % by the
+crossings) with the comparator on the force lines as before (`make force-line`, cal bench,
+schematic, tt, 2026-12-25, doc/force_line.md). The load capacitors came from a calibration that ended
 one code low at tt: the comparator's kickback, with unequal loads on xa and xb that swap with
 chop, gave an error that flips with the input and so survives the averaging.
 
@@ -825,9 +832,11 @@ assembled in layout/nowla_core.py from three sub-cells, with the RF side to the 
 
 The sub-cells meet across one routing channel (Metal4 up and down, Metal5 across) that
 carries the replica's nets, vb, vc and pb. vdd and vss are Metal5 rings, open on the RF side.
-Every port is labelled on metal at the edge: g, d, gi, s and (under the replica) xa, xb on the
-south edge, the RF side; rfout on the west; b0..b5, chop, cal_en, ga, gb on the east; pb and
-vb on the north. Size 322 x 181 um, 58,282 um2 (goal 250,000 um2).
+Every port is labelled on metal at the edge: g, d, gi, s and (under the replica) xbs, xb, xa,
+xas on the south edge, the RF side (the sense lines xas, xbs on tracks of their own beside the
+force lines, mirrored about them, from the sense taps at the load heads); rfout on the west;
+b0..b5, chop, cal_en, ga, gb on the east; pb and vb on the north. Size 325 x 181 um,
+58,825 um2 (goal 250,000 um2; the channel is 3 um wider for the two sense tracks).
 
 The cascode row holds eight M2 (M2a..d west, M2e..h east) with the replica's cascodes MA2c and
 MB2c (32 um each) between them, all centred on the input row's centre. Node m (M1's drains to

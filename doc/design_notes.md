@@ -537,3 +537,32 @@ Each entry names the run that showed it (schematic simulations unless said other
   mismatch bench: Rref read too fast, and vectors lost between analyses").
 - Fix: the level lives in a `set` variable (benches/nowla_bench.py, bench_cal); the same run
   then printed the slopes (0.431 mS a code at code 19 against 0.374 at mid-range).
+
+## DC in the comparator's lines: sense and force lines at the load heads
+- Seen: the design review of the plan (P3) and the third review (E2): the comparator read xa
+  and xb at the core's pins, on the lines that carry Iref' (about 0.5 mA) from the replica's
+  load heads to nowla_gmref; every ohm of such a line between RL's head and the comparator's
+  tap on the Iref' side moves the calibrated gm by about +0.25 %, and the drawn core held about
+  3 ohm of Metal4 there by estimate (the 1 um channel track from where the replica's drain
+  joins it down to the south pins, 34 um at 0.088 ohm a square: about +0.7 %), which no
+  capacitance-only extraction shows. With the comparator on the force lines again and 5 ohm in
+  each (`make force-line`, cal bench, schematic, tt, 2026-12-25, doc/force_line.md) gm moved by
+  +1.07 % (code 19 to 20; +1.31 % by the zero crossings of the comparator's input over the
+  codes).
+- Cause: the Iref' drop on the shared line adds to the comparator's input on the Iref' side in
+  both chop states; the chop takes out what differs between the two sides and swaps with
+  them (the loads' mismatch, which carries each side's whole current), not a drop that follows
+  Iref' from side to side.
+- Fix: four-wire sensing. xas and xbs leave RL's heads through RSa and RSb (rsil 1 x 2 um,
+  22.9 ohm, no DC: a kit device, since signoff's LVS takes no ideal element and a port cannot
+  share a net with another) on tracks of their own to ports beside xa and xb; the comparator
+  reads them (nowla_top), nowla_gmref keeps xa and xb. Drawn at the heads (layout/core_replica.py,
+  layout/nowla_core.py): the channel is 3 um wider for the two sense tracks (325 x 181 um).
+  With 5 ohm in each force line gm now moves by +0.00 % (code 19 kept; -0.003 % by the
+  crossings). `signoff run signoff/nowla_core.toml`: SIGNOFF PASS (DRC 0, LVS match with 23
+  ports, 2708 fF of wiring, LU.b 13.9 um). On the extracted core at tt (`signoff sim
+  signoff/nowla.toml cal|rf --corner tt`) the code (18, 19; 19), gm error (-2.04 %), S21
+  (14.74 dB), NF (2.11 dB) and S11 (-15.58 dB) are those before the change. The two rsil draw
+  mismatch too, so every device after them in the netlist draws anew for a given seed: the
+  mismatch bench's samples are new ones (ss_cold, seeds 1 to 24: gm error -1.76 +- 1.83 %
+  against -1.75 +- 1.97 % before, all within 8 %).
