@@ -225,7 +225,7 @@ echo "settle_clocks = $&settle_clocks"
 def calibrate(run_dir, inc):
     deck = ("* Nowla: calibration by the logic on transistors\n" + inc +
             ".param t_rel = {1u*1.08/vdd + 2u}\n"
-            ".param t_stop = {t_rel + 40*25n}\n"
+            ".param t_stop = {t_rel + 52*25n}\n"
             ".csparam c_rel = {t_rel}\n.csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n"
             "Vp1 rfin 0 dc 0 portnum 1 z0 50\nVp2 rfout 0 dc 0 portnum 2 z0 50\n"
             + sources(None) + CAL_CONTROL)
@@ -690,7 +690,7 @@ def bench_mismatch(run_dir, inc):
     rr_settle = 500e-9
     deck = ("* Nowla: one mismatch sample of the calibration\n" + inc +
             ".param t_rel = {1u*1.08/vdd + 2u}\n"
-            f".param t_probe = {{t_rel + 28*25n + {settle:g}}}\n"
+            f".param t_probe = {{t_rel + 40*25n + {settle:g}}}\n"
             ".param t_rr = {t_probe + 60n}\n"
             f".param t_stop = {{t_rr + {rr_settle:g} + 20n}}\n"
             ".csparam c_stop = {t_stop}\n.csparam c_vdd = {vdd}\n.csparam c_probe = {t_probe}\n"

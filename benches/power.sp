@@ -9,7 +9,7 @@ Nowla power: supply power after calibration, from a transient
 .include cells/nowla_top.spice
 .include benches/nowla_logic.inc
 .param t_rel = {1u*1.08/vdd + 2u}
-.param t_stop = {t_rel + 28*25n + 700n}
+.param t_stop = {t_rel + 40*25n + 700n}
 .csparam c_rel = {t_rel}
 .csparam c_stop = {t_stop}
 .csparam c_vdd = {vdd}

@@ -2,7 +2,7 @@ Nowla whole: power-up, calibration by the logic, then a 5.5 GHz tone (main funct
 * The whole IP (nowla_top: every analog block as transistors, kit buffers on the logic inputs,
 * the coils) with the calibration logic (rtl/nowla_cal.sv) running in Icarus through d_cosim.
 * vdd ramps from 0 over 1 us; rst_n is released at the port contract's minimum, 2 us after vdd
-* reaches 1.08 V; the search runs from the bench's 40 MHz clock; 200 ns after done is due (28
+* reaches 1.08 V; the search runs from the bench's 40 MHz clock; 200 ns after done is due (40
 * clocks after the release; the gate's bias network settles with a 24 ns time constant) a -40 dBm tone at 5.5 GHz is applied through 50 ohm, and the transducer
 * gain into 50 ohm is taken by a single-bin DFT over 55 periods (benches/post_tone.py).
 * Prints: gain_db, code, code_a, code_b, clip, done, settle_clocks (reset release to done),
@@ -11,7 +11,7 @@ Nowla whole: power-up, calibration by the logic, then a 5.5 GHz tone (main funct
 .include cells/nowla_top.spice
 .include benches/nowla_logic.inc
 .param t_rel = {1u*1.08/vdd + 2u}
-.param t_tone = {t_rel + 28*25n + 200n}
+.param t_tone = {t_rel + 40*25n + 200n}
 .param t_stop = {t_tone + 15n}
 * available power -40 dBm from 50 ohm: EMF amplitude sqrt(8*50*1e-7) = 6.325 mV
 .param vemf = 6.3246e-3

@@ -10,7 +10,7 @@
 //          code (rounded mean of the two passes) once done
 //   chop   0 in pass A, 1 in pass B (swaps the replica gates and the side of Iref')
 //   cal_en 1 from reset through both passes (replica and Iref' on), 0 once done
-//   strobe comparator clock: high for the second clock of every bit, low otherwise
+//   strobe comparator clock: high for the third clock of every bit, low otherwise
 //   done   1 once the final code is applied; everything then holds until the next reset
 //   clip   1 (with done) if either pass ended at code 0 or 63
 //   code_a, code_b  the result of each pass (0 until that pass ends), for benches
@@ -18,15 +18,17 @@
 // Sequence, counted in rising edges of clk after rst_n is released (40 MHz: 25 ns each):
 //   edges 1, 2     wait (code 32, cal_en 1: replica and bias settle); edge 2 applies the
 //                  first trial code of pass A (32), chop 0, strobe low
-//   2 clocks a bit, MSB first: the edge that applies a trial code (bit under test = 1)
-//                  leaves strobe low; the next edge raises strobe and the comparator
-//                  decides; the edge after that reads cmp, decides the bit, lowers strobe
-//                  and applies the next trial code. Strobe is high after edges 3, 5, ..., 25.
+//   3 clocks a bit, MSB first: the edge that applies a trial code (bit under test = 1)
+//                  leaves strobe low; the next edge keeps it low (vb and the replica settle
+//                  for two clocks, 50 ns: one clock left vb up to 4 mV off, doc/design_notes.md);
+//                  the edge after raises strobe and the comparator decides; the edge after
+//                  that reads cmp, decides the bit, lowers strobe and applies the next trial
+//                  code. Strobe is high after edges 4, 7, ..., 37.
 //                  Pass A (chop 0): cmp = 1 means gm ABOVE target, so the bit is cleared.
 //                  Pass B (chop 1): cmp = 1 means gm BELOW target, so the bit is kept.
-//   edge 14        last decision of pass A: code_a, chop 1, first trial of pass B (32)
-//   edge 26        last decision of pass B: code_b; code = code_b for one clock
-//   edge 27        code = (code_a + code_b + 1) >> 1 (7-bit sum), cal_en 0, done 1, clip;
+//   edge 20        last decision of pass A: code_a, chop 1, first trial of pass B (32)
+//   edge 38        last decision of pass B: code_b; code = code_b for one clock
+//   edge 39        code = (code_a + code_b + 1) >> 1 (7-bit sum), cal_en 0, done 1, clip;
 //                  strobe stays low, chop stays 1; all holds until the next reset.
 // Registers: 31 flip-flops, all on the asynchronous reset.
 module nowla_cal (
@@ -48,6 +50,7 @@ module nowla_cal (
     typedef enum logic [2:0] {
         S_WAIT   = 3'd0,   // settling clocks after reset
         S_TRIAL  = 3'd1,   // trial code applied, strobe low
+        S_SETTLE = 3'd5,   // second settling clock, strobe low
         S_STROBE = 3'd2,   // strobe high, comparator deciding
         S_AVG    = 3'd3,   // both passes done: apply the mean next
         S_DONE   = 3'd4    // final code held
@@ -99,6 +102,9 @@ module nowla_cal (
                     end
                 end
                 S_TRIAL: begin
+                    state  <= S_SETTLE;
+                end
+                S_SETTLE: begin
                     state  <= S_STROBE;
                     strobe <= 1'b1;
                 end

@@ -93,7 +93,7 @@ def draw(out):
 
     # the logic
     box(ax, 4.5, 0.9, 4.0, 1.55, "nowla_cal (rtl/nowla_cal.sv)",
-        "chopped two-pass 6-bit SAR\n31 flip-flops, 40 MHz\ndone at clock 27", LOGIC)
+        "chopped two-pass 6-bit SAR\n31 flip-flops, 40 MHz\ndone at clock 39", LOGIC)
 
     # RF path
     port(ax, 0.5, 10.35, "rfin")

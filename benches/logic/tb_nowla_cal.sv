@@ -18,9 +18,9 @@
 // Checks, each counted in `checks` and, when it fails, in `failures` with a message:
 //   - values during reset (code 32, chop 0, cal_en 1, strobe 0, done 0, clip 0, passes 0),
 //     immediately after an asynchronous reset, also in the middle of a search
-//   - the strobe pattern: high exactly at edges 3, 5, ..., 25 after reset release, one
-//     clock each; chop 0 through edge 13 and 1 from edge 14; the code steady while strobe
-//     is high; every trial code = the pass's final upper bits, the bit under test set,
+//   - the strobe pattern: high exactly at edges 4, 7, ..., 37 after reset release, one
+//     clock each; chop 0 through edge 19 and 1 from edge 20; the code steady for the two
+//     settling clocks before strobe and while strobe is high; every trial code = the pass's final upper bits, the bit under test set,
 //     lower bits clear
 //   - cal_en 1 from reset until done, 0 after; done at edge DONE_EDGE (and <= 64 clocks)
 //   - code, code_a, code_b and clip against the reference
@@ -31,7 +31,7 @@
 // Prints `LOGIC name = value` lines and `LOGIC END`, read by benches/logic/run_logic.py.
 module tb_nowla_cal;
 
-    localparam integer DONE_EDGE   = 27;  // designed: 2 wait + 12 + 12 + 1 average
+    localparam integer DONE_EDGE   = 39;  // designed: 2 wait + 18 + 18 + 1 average (3 clocks a bit)
     localparam integer MAX_CLOCKS  = 64;  // specification's limit
     localparam integer HOLD_CLOCKS = 20;
 
@@ -136,8 +136,8 @@ module tb_nowla_cal;
                             input integer stop_at);
         integer ra, rb, rcode, n, k, nstrobe, done_edge, bit_k;
         logic   rclip, pass_b;
-        logic [5:0] prev_code, trial;
-        logic       prev_chop;
+        logic [5:0] prev_code, prev2_code, trial;
+        logic       prev_chop, prev2_chop;
         logic [22:0] held;
         t4 = t; off4 = o; scramble = 1'b0;
         ra = ref_pass(1'b0, t, o);
@@ -145,7 +145,7 @@ module tb_nowla_cal;
         rcode = (ra + rb + 1) >> 1;
         rclip = (ra == 0) || (ra == 63) || (rb == 0) || (rb == 63);
         do_reset(name);
-        prev_code = code; prev_chop = chop;
+        prev_code = code; prev_chop = chop; prev2_code = code; prev2_chop = chop;
         nstrobe = 0; done_edge = 0;
         for (n = 1; n <= MAX_CLOCKS + 4 && done_edge == 0; n = n + 1) begin
             @(posedge clk); #1;
@@ -158,15 +158,16 @@ module tb_nowla_cal;
                 done_edge = n;
             end else begin
                 // strobe pattern and chop sequencing while searching
-                check(strobe === ((n >= 3 && n <= 25 && (n % 2) == 1) ? 1'b1 : 1'b0),
+                check(strobe === ((n >= 4 && n <= 37 && (n % 3) == 1) ? 1'b1 : 1'b0),
                       $sformatf("%s: strobe=%b at edge %0d", name, strobe, n));
-                check(chop === ((n >= 14) ? 1'b1 : 1'b0),
+                check(chop === ((n >= 20) ? 1'b1 : 1'b0),
                       $sformatf("%s: chop=%b at edge %0d", name, chop, n));
                 check(cal_en === 1'b1, $sformatf("%s: cal_en=%b before done (edge %0d)", name, cal_en, n));
                 check(clip === 1'b0, $sformatf("%s: clip=%b before done (edge %0d)", name, clip, n));
                 if (strobe === 1'b1) begin
-                    // the trial code was applied one clock before and stays during strobe
-                    check(code === prev_code && chop === prev_chop,
+                    // the trial code was applied two clocks before and stays during strobe
+                    check(code === prev_code && chop === prev_chop &&
+                          code === prev2_code && chop === prev2_chop,
                           $sformatf("%s: code/chop moved as strobe rose (edge %0d)", name, n));
                     pass_b = (nstrobe >= 6);
                     bit_k = 5 - (nstrobe % 6);
@@ -177,9 +178,10 @@ module tb_nowla_cal;
                     nstrobe = nstrobe + 1;
                 end
                 // the passes' results appear when each pass ends
-                if (n >= 14) check(code_a === ra[5:0],
+                if (n >= 20) check(code_a === ra[5:0],
                                    $sformatf("%s: code_a=%0d after pass A, expected %0d", name, code_a, ra));
             end
+            prev2_code = prev_code; prev2_chop = prev_chop;
             prev_code = code; prev_chop = chop;
         end
         if (done_edge > done_max) done_max = done_edge;
@@ -233,9 +235,9 @@ module tb_nowla_cal;
         // second reset in the middle of a search, in each pass, then a full run
         run_case( 200,   8, "reset in pass A",         9);
         run_case(  60,  -8, "after reset in pass A",   0);
-        run_case( 200,   8, "reset in pass B",        20);
+        run_case( 200,   8, "reset in pass B",        29);
         run_case( 170,  -6, "after reset in pass B",   0);
-        run_case( 100,   4, "reset at the average",   26);
+        run_case( 100,   4, "reset at the average",   38);
         run_case( 100,   4, "after reset at average",  0);
         // random targets and offsets, fixed seed
         for (j = 0; j < 24; j = j + 1) begin

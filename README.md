@@ -144,7 +144,7 @@ and ports, stay). The mismatch row stays on the schematic, as the specification 
   code for a reference that has not settled. The benches release it at exactly that minimum.
   A new calibration while powered needs rst_n low for at least 1 us (Iref' and the bias
   settle within 0.9 us after cal_en rises).
-- clk: 40 MHz from the SoC, full swing. done = 1 about 27 clocks after rst_n rises; clip = 1
+- clk: 40 MHz from the SoC, full swing. done = 1 about 39 clocks after rst_n rises; clip = 1
   says a pass ended at code 0 or 63 (the trim range was not enough).
 - rfin, rfout: 50 ohm, AC coupled inside. Lg, Ls, Ld are the user's coils (2.7, 0.4 and
   2.1 nH with Q = 10 in every bench).
