@@ -51,12 +51,13 @@ unit: all
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/; those that simulate no drawn cell (BESIDE) run beside the
-# others, whose tails leave cores idle; their logs follow once all have ended
+# others at the lowest priority (nice 19), so that they take the cores that the others' tails
+# (their faults, their longest benches) leave idle; their logs follow once all have ended
 BESIDE := signoff/nowla_ends.toml
 signoff: all
 	@mkdir -p build/logs; rm -f build/logs/*.rc; \
 	for c in $(BESIDE); do n=$$(basename $$c .toml); \
-	  ( signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; \
+	  ( nice -n 19 signoff run $$c > build/logs/$$n.log 2>&1; echo $$? > build/logs/$$n.rc ) & done; \
 	rc=0; for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  case " $(BESIDE) " in *" $$c "*) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
