@@ -108,12 +108,12 @@ def sar_pass(cmp_of, chop):
 
 
 def final_code(code_a, code_b):
-    """(code, clip) after both passes: the rounded mean on a 7-bit sum, and clip when either
-    pass ended at 0 or 63."""
+    """(code, clip) after both passes as rtl/nowla_cal.sv gives them: one above the rounded
+    mean, min(63, (a + b + 3) >> 1), and clip when either pass ended at 0 or 63."""
     for c in (code_a, code_b):
         if c != int(c) or not 0 <= c <= TOP:
             raise MeasureError(f"pass code {c!r} out of 0..{TOP}")
-    code = (int(code_a) + int(code_b) + 1) >> 1
+    code = min(TOP, (int(code_a) + int(code_b) + 3) >> 1)
     clip = int(any(c in (0, TOP) for c in (code_a, code_b)))
     return code, clip
 
@@ -131,11 +131,12 @@ def _code_value(name, c):
 def end_figures(code_a, code_b, code, err_pct):
     """The range-end rows' figures of one sample: gm_within_4pct (1 when |gm error| <= 4 %),
     clip_passes (how many of the two passes ended at code 0 or 63) and code_at_end (1 when
-    the final code is 0 or 63). code must be the passes' rounded mean (final_code)."""
+    the final code is 0 or 63). code must be the logic's final code of the passes (final_code)."""
     a, b, c = (_code_value(n, v) for n, v in
                (("code_a", code_a), ("code_b", code_b), ("code", code)))
     if final_code(a, b)[0] != c:
-        raise MeasureError(f"final code {c} is not the mean of the passes {a} and {b}")
+        raise MeasureError(f"final code {c} is not the logic's final code of the passes {a} "
+                           f"and {b}")
     if isinstance(err_pct, bool) or not isinstance(err_pct, (int, float)) \
             or not math.isfinite(err_pct):
         raise MeasureError(f"gm error {err_pct!r} % is not a finite number")

@@ -56,10 +56,7 @@ XMNSC1 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNSC2 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNSC3 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
 XMNSC4 ga ncs nsw vss sg13_lv_nmos w=76u l=0.5u ng=38
-* iref': the same 125 units, gates on nbx, and 1.5 units more (+1.2 %): the search stops
-* half a code low (it keeps the last code under the need) and the core's gm reads 0.7 % under
-* ten replicas (its source moves on ls's loss, its body does not): doc/design_notes.md
-XMNXT nx nbx vss vss sg13_lv_nmos w=3u l=4u ng=1
+* iref': the same 125 units, gates on nbx
 XMNX0 nx nbx vss vss sg13_lv_nmos w=50u l=4u ng=25
 XMNX1 nx nbx vss vss sg13_lv_nmos w=50u l=4u ng=25
 XMNX2 nx nbx vss vss sg13_lv_nmos w=50u l=4u ng=25

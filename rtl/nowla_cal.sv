@@ -7,7 +7,7 @@
 //   cmp    comparator decision, held by its SR latch after the strobe; read at the
 //          rising edge that ends a strobe-high clock
 //   code   6-bit DAC code: 32 during reset, the trial code during the search, the final
-//          code (rounded mean of the two passes) once done
+//          code (one above the passes' rounded mean, at most 63) once done
 //   chop   0 in pass A, 1 in pass B (swaps the replica gates and the side of Iref')
 //   cal_en 1 from reset through both passes (replica and Iref' on), 0 once done
 //   strobe comparator clock: high for the third clock of every bit, low otherwise
@@ -28,7 +28,11 @@
 //                  Pass B (chop 1): cmp = 1 means gm BELOW target, so the bit is kept.
 //   edge 20        last decision of pass A: code_a, chop 1, first trial of pass B (32)
 //   edge 38        last decision of pass B: code_b; code = code_b for one clock
-//   edge 39        code = (code_a + code_b + 1) >> 1 (7-bit sum), cal_en 0, done 1, clip;
+//   edge 39        code = min(63, (code_a + code_b + 3) >> 1) (8-bit sum), cal_en 0, done 1,
+//                  clip; the final code is one above the passes' rounded mean: each pass stops
+//                  at the last code under the need (half a code low on average), and the
+//                  core's gm reads 0.7 % under its replicas' (its source on Ls's loss, about
+//                  0.6 code at mid-range; doc/design_notes.md).
 //                  strobe stays low, chop stays 1; all holds until the next reset.
 // Registers: 31 flip-flops, all on the asynchronous reset.
 module nowla_cal (
@@ -73,9 +77,9 @@ module nowla_cal (
         decided[bit_idx] = keep;
     end
 
-    // Rounded mean of the two passes, on a 7-bit sum.
-    logic [6:0] sum;
-    assign sum = {1'b0, code_a} + {1'b0, code_b} + 7'd1;
+    // One above the rounded mean of the two passes, on an 8-bit sum, held at 63.
+    logic [7:0] sum;
+    assign sum = {2'b0, code_a} + {2'b0, code_b} + 8'd3;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -130,7 +134,7 @@ module nowla_cal (
                     end
                 end
                 S_AVG: begin
-                    code   <= sum[6:1];
+                    code   <= sum[7] ? 6'd63 : sum[6:1];
                     cal_en <= 1'b0;
                     done   <= 1'b1;
                     clip   <= (code_a == 6'd0) || (code_a == 6'd63) ||

@@ -52,20 +52,21 @@ def test_decision_must_be_binary():
 
 # ---- final code and clip ----
 
-def test_final_code_rounds_up_the_mean_in_both_orders():
-    assert md.final_code(20, 27) == (24, 0)
-    assert md.final_code(27, 20) == (24, 0)
-    assert md.final_code(26, 20) == (23, 0)
-    assert md.final_code(20, 26) == (23, 0)
+def test_final_code_one_above_the_rounded_mean_in_both_orders():
+    assert md.final_code(20, 27) == (25, 0)
+    assert md.final_code(27, 20) == (25, 0)
+    assert md.final_code(26, 20) == (24, 0)
+    assert md.final_code(20, 26) == (24, 0)
+    assert md.final_code(62, 63) == (63, 1)   # held at the DAC's top
 
 
 def test_clip_at_either_end_in_either_pass():
-    assert md.final_code(0, 40) == (20, 1)
-    assert md.final_code(40, 0) == (20, 1)
-    assert md.final_code(63, 10) == (37, 1)
-    assert md.final_code(10, 63) == (37, 1)
+    assert md.final_code(0, 40) == (21, 1)
+    assert md.final_code(40, 0) == (21, 1)
+    assert md.final_code(63, 10) == (38, 1)
+    assert md.final_code(10, 63) == (38, 1)
     assert md.final_code(63, 63) == (63, 1)
-    assert md.final_code(1, 62) == (32, 0)
+    assert md.final_code(1, 62) == (33, 0)
 
 
 @pytest.mark.parametrize("bad", [-1, 64, 2.5])
@@ -77,43 +78,47 @@ def test_final_code_out_of_range_fails(bad):
 # ---- the range-end rows' figures ----
 
 def test_end_figures_known_answers():
-    assert md.end_figures(40, 39, 40, 3.0) == {"gm_within_4pct": 1, "clip_passes": 0,
+    assert md.end_figures(40, 39, 41, 3.0) == {"gm_within_4pct": 1, "clip_passes": 0,
                                                "code_at_end": 0}
     assert md.end_figures(63, 63, 63, -5.8) == {"gm_within_4pct": 0, "clip_passes": 2,
                                                 "code_at_end": 1}
-    assert md.end_figures(0, 0, 0, 1.0) == {"gm_within_4pct": 1, "clip_passes": 2,
-                                            "code_at_end": 1}
+    # both passes at 0: the final code is 1 (one above their mean), not at an end
+    assert md.end_figures(0, 0, 1, 1.0) == {"gm_within_4pct": 1, "clip_passes": 2,
+                                            "code_at_end": 0}
     # one pass at an end, the final code inside; 1 and 62 are not ends
-    assert md.end_figures(1, 62, 32, 0.0)["clip_passes"] == 0
+    assert md.end_figures(1, 62, 33, 0.0)["clip_passes"] == 0
 
 
-@pytest.mark.parametrize("a, b, code", [(0, 40, 20), (40, 0, 20), (63, 10, 37), (10, 63, 37)])
+@pytest.mark.parametrize("a, b, code", [(0, 40, 21), (40, 0, 21), (63, 10, 38), (10, 63, 38)])
 def test_one_clipped_pass_in_either_order(a, b, code):
     assert md.end_figures(a, b, code, 0.0) == {"gm_within_4pct": 1, "clip_passes": 1,
                                                "code_at_end": 0}
 
 
 def test_final_code_at_an_end_with_one_pass_clipped():
-    # 62 and 63 round up to 63: the final code is at the end though pass A is not
+    # 62 and 63 give 63 (held at the top): the final code is at the end though pass A is not
     assert md.end_figures(62, 63, 63, 0.0) == {"gm_within_4pct": 1, "clip_passes": 1,
                                                "code_at_end": 1}
     assert md.end_figures(63, 62, 63, 0.0)["code_at_end"] == 1
+    # 61 and 62 give 63 with neither pass at an end
+    assert md.end_figures(61, 62, 63, 0.0) == {"gm_within_4pct": 1, "clip_passes": 0,
+                                               "code_at_end": 1}
 
 
 def test_within_4pct_both_signs():
-    assert md.end_figures(30, 30, 30, 3.99)["gm_within_4pct"] == 1
-    assert md.end_figures(30, 30, 30, -3.99)["gm_within_4pct"] == 1
-    assert md.end_figures(30, 30, 30, 4.01)["gm_within_4pct"] == 0
-    assert md.end_figures(30, 30, 30, -4.01)["gm_within_4pct"] == 0
+    assert md.end_figures(30, 30, 31, 3.99)["gm_within_4pct"] == 1
+    assert md.end_figures(30, 30, 31, -3.99)["gm_within_4pct"] == 1
+    assert md.end_figures(30, 30, 31, 4.01)["gm_within_4pct"] == 0
+    assert md.end_figures(30, 30, 31, -4.01)["gm_within_4pct"] == 0
     # twice the band is outside, whatever the sign
-    assert md.end_figures(30, 30, 30, 8.0)["gm_within_4pct"] == 0
+    assert md.end_figures(30, 30, 31, 8.0)["gm_within_4pct"] == 0
 
 
 @pytest.mark.parametrize("a, b, code, err", [
     (None, 30, 30, 1.0), ("30", 30, 30, 1.0), (30, float("nan"), 30, 1.0),
     (30, 30, 30.5, 1.0), (64, 30, 47, 1.0), (-1, 30, 15, 1.0), (True, 1, 1, 1.0),
     (30, 30, 30, None), (30, 30, 30, float("nan")), (30, 30, 30, "1.0"),
-    (20, 26, 24, 1.0),                    # not the passes' rounded mean (23)
+    (20, 26, 23, 1.0),                    # not the logic's final code (24)
 ])
 def test_end_figures_missing_or_garbled_input_fails(a, b, code, err):
     with pytest.raises(md.MeasureError):
@@ -170,9 +175,10 @@ def synthetic_log(need=40.3, vos=0.5e-3, lsb=1e-3, gm=0.0412, rref=250.0, code=N
 
 
 def test_known_sample():
-    # pass A: cmp = 1 above code 40.8 -> 40; pass B: cmp = 1 below 39.8 -> 39; mean 40
+    # pass A: cmp = 1 above code 40.8 -> 40; pass B: cmp = 1 below 39.8 -> 39; the final
+    # code one above their rounded mean 40
     out = md.figures(synthetic_log())
-    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (40, 39, 40, 0)
+    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (40, 39, 41, 0)
     assert out["cmp_offset_mv"] == pytest.approx(0.5)
     assert out["gm_core_ms"] == pytest.approx(41.2)
     assert out["gm_err_pct"] == pytest.approx(3.0, rel=1e-6)
@@ -185,9 +191,9 @@ def test_known_sample():
 def test_offset_sign_moves_the_passes_apart():
     # a negative offset moves pass A up and pass B down by the same codes
     out = md.figures(synthetic_log(vos=-2.5e-3))
-    assert (out["code_a"], out["code_b"], out["code"]) == (37, 42, 40)
+    assert (out["code_a"], out["code_b"], out["code"]) == (37, 42, 41)
     out = md.figures(synthetic_log(vos=2.5e-3))
-    assert (out["code_a"], out["code_b"], out["code"]) == (42, 37, 40)
+    assert (out["code_a"], out["code_b"], out["code"]) == (42, 37, 41)
 
 
 def test_within_band_both_signs():
@@ -206,10 +212,10 @@ def test_clipped_sample():
 def test_one_pass_clipped_sample():
     # the passes split by the offset: pass B runs past the top, the mean stays below it
     out = md.figures(synthetic_log(need=61.3, vos=-2.5e-3))
-    assert (out["code_a"], out["code_b"], out["code"]) == (58, 63, 61)
+    assert (out["code_a"], out["code_b"], out["code"]) == (58, 63, 62)
     assert (out["clip"], out["clip_passes"], out["code_at_end"]) == (1, 1, 0)
     out = md.figures(synthetic_log(need=2.0, vos=2.5e-3))
-    assert (out["code_a"], out["code_b"], out["code"]) == (4, 0, 2)
+    assert (out["code_a"], out["code_b"], out["code"]) == (4, 0, 3)
     assert (out["clip"], out["clip_passes"], out["code_at_end"]) == (1, 1, 0)
 
 
@@ -236,7 +242,7 @@ def test_lost_or_moving_reference_fails():
 
 def test_deck_code_must_match_the_replay():
     with pytest.raises(md.MeasureError, match="replay"):
-        md.figures(synthetic_log(code=41))
+        md.figures(synthetic_log(code=40))
 
 
 def test_deck_failure_flag_fails():
@@ -279,9 +285,11 @@ def test_missing_or_garbled_trial_fails():
 
 
 def test_recorded_deck_log():
-    # the deck's own echo lines from a run at ss_cold (schematic, sample 2), kept as a case
+    # the deck's own echo lines from a run at ss_cold (schematic, sample 2), kept as a case;
+    # recorded when the final code was the passes' rounded mean (23), its code line since set
+    # to the logic's present rule, one above it (24)
     out = md.figures(CASE.read_text())
-    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (26, 20, 23, 0)
+    assert (out["code_a"], out["code_b"], out["code"], out["clip"]) == (26, 20, 24, 0)
     assert out["cmp_offset_mv"] == pytest.approx(-0.232368, rel=1e-5)
     assert out["gm_err_pct"] == pytest.approx(100 * (0.036811 * 271.952 / 10 - 1), abs=2e-3)
     assert (out["gm_within_4pct"], out["clip_passes"], out["code_at_end"]) == (1, 0, 0)

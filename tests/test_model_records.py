@@ -126,7 +126,7 @@ def test_sar_pass_against_the_bench_replay():
 def test_final_code_hand_cases_both_orders():
     code, clip = rec.final_code(np.array([37, 40, 62, 0, 0, 63, 31]),
                                 np.array([40, 37, 63, 1, 0, 63, 32]))
-    assert code.tolist() == [39, 39, 63, 1, 0, 63, 32]
+    assert code.tolist() == [40, 40, 63, 2, 1, 63, 33]
     assert clip.tolist() == [False, False, True, True, True, True, False]
     with pytest.raises(ValueError):
         rec.final_code(np.array([64]), np.array([3]))
@@ -143,18 +143,18 @@ CAL = dict(k_i=1e-4, i_off=0.0, p=1.0, k_g=1.0)      # gm = 1e-4 * (64 + code)
 
 def test_search_hand_cases():
     gm0 = 1e-4 * (64 + 30.5)
-    # no errors: both passes at 30
+    # no errors: both passes at 30, the final code one above their mean
     a, b, code, clip = rec.search(CAL, gm0, [0.0], [0.0], [0.0])
-    assert (a[0], b[0], code[0], clip[0]) == (30, 30, 30, False)
+    assert (a[0], b[0], code[0], clip[0]) == (30, 30, 31, False)
     # comparator offset o = 3/94.5: pass A settles at gm0(1 - o) (code 27), pass B at
-    # gm0(1 + o) (code 33); the mean is 30 again; the sign of o swaps the passes
+    # gm0(1 + o) (code 33); the mean is 30 again (final 31); the sign of o swaps the passes
     o = 3 / 94.5
     a, b, code, _ = rec.search(CAL, gm0, [o, -o], [0.0, 0.0], [0.0, 0.0])
-    assert a.tolist() == [27, 33] and b.tolist() == [33, 27] and code.tolist() == [30, 30]
+    assert a.tolist() == [27, 33] and b.tolist() == [33, 27] and code.tolist() == [31, 31]
     # pair error e: pass A at gm0/(1 + e), pass B at gm0/(1 - e)
     # (e = 0.12: gm0/(1 + e) at code 20.4, gm0/(1 - e) at code 43.4)
     a, b, code, _ = rec.search(CAL, gm0, [0.0], [0.12], [0.0])
-    assert (a[0], b[0], code[0]) == (20, 43, 32)
+    assert (a[0], b[0], code[0]) == (20, 43, 33)
     # a large offset clips pass A at 0 and pass B at 63
     a, b, code, clip = rec.search(CAL, gm0, [0.6], [0.0], [0.0])
     assert (a[0], b[0], bool(clip[0])) == (0, 63, True)
@@ -162,18 +162,18 @@ def test_search_hand_cases():
     assert (a[0], b[0], bool(clip[0])) == (63, 0, True)
     # a shared current error of +10 % moves the code down, and the core with it
     a, b, code, _ = rec.search(CAL, gm0, [0.0], [0.0], [0.1])
-    assert code[0] == math.floor(94.5 / 1.1 - 64)
+    assert code[0] == math.floor(94.5 / 1.1 - 64) + 1
 
 
 def test_monte_carlo_without_errors_is_the_nominal_code():
     terms = dict(o=(0.0, 0.0), e=(0.0, 0.0), m=(0.0, 0.0), r=(0.0, 0.0))
     mc = rec.monte_carlo(CAL, 30.5, terms, 5, 1)
-    assert mc["code"].tolist() == [30] * 5
-    assert mc["err"] == pytest.approx(100 * (94 / 94.5 - 1))
+    assert mc["code"].tolist() == [31] * 5
+    assert mc["err"] == pytest.approx(100 * (95 / 94.5 - 1))
     # a core 2 % above the replica reads 2 % high
     terms["r"] = (0.02, 0.0)
     mc = rec.monte_carlo(CAL, 30.5, terms, 5, 1)
-    assert mc["err"] == pytest.approx(100 * (94 / 94.5 * 1.02 - 1))
+    assert mc["err"] == pytest.approx(100 * (95 / 94.5 * 1.02 - 1))
 
 
 def test_stats_worst_both_orders():

@@ -27,7 +27,7 @@ def run(code, err, clip=0, a=None, b=None):
 
 def end_run(a, b, err):
     """One sample's printed figures as benches/mismatch_dc.py gives them."""
-    code = (a + b + 1) >> 1
+    code = min(63, (a + b + 3) >> 1)
     ends = sum(x in (0, 63) for x in (a, b))
     return {"code": code, "code_a": a, "code_b": b, "clip": int(ends > 0),
             "gm_err_pct": err, "gm_within_8pct": int(abs(err) <= 8),
@@ -66,7 +66,7 @@ def test_corner_summary_known_answers():
     assert s["err_sigma"] == pytest.approx(math.sqrt(((3.5 ** 2) + 2.5 ** 2 + 6.5 ** 2
                                                        + 5.5 ** 2) / 3))
     assert s["err_worst"] == pytest.approx(-9.0)
-    assert (s["code_min"], s["code_max"]) == (15, 63)
+    assert (s["code_min"], s["code_max"]) == (16, 63)
     assert (s["pass_min"], s["pass_max"]) == (10, 63)
 
 
@@ -81,7 +81,7 @@ def test_code_ranges_in_both_orders():
     lo, hi = end_run(2, 8, 0.0), end_run(50, 61, 0.0)
     for runs in ({"a": lo, "b": hi}, {"a": hi, "b": lo}):
         s = re_.corner_summary(runs)
-        assert (s["code_min"], s["code_max"], s["pass_min"], s["pass_max"]) == (5, 56, 2, 61)
+        assert (s["code_min"], s["code_max"], s["pass_min"], s["pass_max"]) == (6, 57, 2, 61)
 
 
 @pytest.mark.parametrize("broken", [

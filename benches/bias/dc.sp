@@ -10,9 +10,8 @@
 *   step_min_ratio  smallest code step over the 63 steps, in units of the mean step (monotonic if > 0)
 *   iref_ua       current through Rref, dV/Rref (Rref from a probe pair of the same rppd halves)
 *   dv_mv         V(gb) - V(ga)
-*   irefp_ratio_a, irefp_ratio_b   Iref'/Iref-sink over the design ratio irefp_design (cal_en = 1;
-*                 chop = 0 from xa, chop = 1 from xb)
-*   irefp_err_pct  the larger |irefp_ratio - 1| of the two, in per cent
+*   irefp_ratio_a, irefp_ratio_b   Iref'/Iref-sink (cal_en = 1; chop = 0 from xa, chop = 1 from xb)
+*   irefp_err_pct  the larger |Iref'/Iref-sink - 1| of the two, in per cent
 *   ierr_ua, ierr_pct   source minus sink current flowing into vb (cal_en = 0), and per cent of Iref
 *   dvb_cal_uv    V(vb) with cal_en = 1 (chop 0) minus V(vb) with cal_en = 0 (chop 1), code 32
 *   ixa_off_na    current drawn from xa with cal_en = 0 (switch open)
@@ -22,9 +21,6 @@
 *   code_need     code at which 76.19*gm(M3)*Rref/N = 1 (interpolated; -1 or 64 if outside 0..63)
 *   units_need    32 + code_need: the current the core needs, in DAC units
 *   ncsx_minus_ncs_mv  cascode bias of Iref' minus that of the Iref sink (code 32, cal_en = 0)
-* the design ratio of Iref' to Iref: 126.5 units to 125 (cells/nowla_gmref.spice, XMNXT)
-.param irefp_design = {126.5/125}
-.csparam c_irefp = {irefp_design}
 vdd_ir vdd_ir 0 {vdd}
 vdd_gm vdd_gm 0 {vdd}
 vdd_da vdd_da 0 {vdd}
@@ -138,7 +134,7 @@ alter vcc dc = 1
 alter vch dc = 0
 op
 let isink = @n.xgm.xmns0.nsg13_lv_nmos[ids] + @n.xgm.xmns1.nsg13_lv_nmos[ids] + @n.xgm.xmns2.nsg13_lv_nmos[ids] + @n.xgm.xmns3.nsg13_lv_nmos[ids] + @n.xgm.xmns4.nsg13_lv_nmos[ids]
-let ra = -i(vxa)/isink/c_irefp
+let ra = -i(vxa)/isink
 let o_sg1 = -i(vdd_gm)*1e6
 let o_dvb = (v(vb) - $vb0s)*1e6
 echo "irefp_ratio_a = $&ra"
@@ -148,7 +144,7 @@ echo "dvb_cal_uv = $&o_dvb"
 alter vch dc = 1
 op
 let isink = @n.xgm.xmns0.nsg13_lv_nmos[ids] + @n.xgm.xmns1.nsg13_lv_nmos[ids] + @n.xgm.xmns2.nsg13_lv_nmos[ids] + @n.xgm.xmns3.nsg13_lv_nmos[ids] + @n.xgm.xmns4.nsg13_lv_nmos[ids]
-let rb = -i(vxb)/isink/c_irefp
+let rb = -i(vxb)/isink
 echo "irefp_ratio_b = $&rb"
 let ea = abs($ras - 1)
 let eb = abs(rb - 1)

@@ -13,7 +13,8 @@
 //
 // Reference (independent of the SAR): a pass ends at the largest code 0..63 whose trial
 // bit would be kept, or 0 if there is none: pass A keeps c while c - T + OFF <= 0,
-// pass B while T - c + OFF > 0. Final code = (A + B + 1) >> 1; clip if A or B is 0 or 63.
+// pass B while T - c + OFF > 0. Final code = min(63, (A + B + 3) >> 1); clip if A or B is 0
+// or 63.
 //
 // Checks, each counted in `checks` and, when it fails, in `failures` with a message:
 //   - values during reset (code 32, chop 0, cal_en 1, strobe 0, done 0, clip 0, passes 0),
@@ -142,7 +143,8 @@ module tb_nowla_cal;
         t4 = t; off4 = o; scramble = 1'b0;
         ra = ref_pass(1'b0, t, o);
         rb = ref_pass(1'b1, t, o);
-        rcode = (ra + rb + 1) >> 1;
+        rcode = (ra + rb + 3) >> 1;
+        if (rcode > 63) rcode = 63;
         rclip = (ra == 0) || (ra == 63) || (rb == 0) || (rb == 63);
         do_reset(name);
         prev_code = code; prev_chop = chop; prev2_code = code; prev2_chop = chop;

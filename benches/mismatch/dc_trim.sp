@@ -14,7 +14,7 @@
 * 2. trim search as rtl/nowla_cal.sv does it: 6-bit successive approximation from the MSB,
 *    pass A (chop 0) keeps a trial bit when cmp = 0, pass B (chop 1) when cmp = 1; each
 *    trial is an operating point, and cmp = 1 when its v(xas) - v(xbs) lies above the offset.
-*    code = (code_a + code_b + 1) >> 1; clip when a pass ends at 0 or 63.
+*    code = min(63, (code_a + code_b + 3) >> 1); clip when a pass ends at 0 or 63.
 * 3. the state after done (final code, cal_en 0, chop 1, strobe low): the core's gm by a
 *    100 MHz AC probe from the 50 ohm input, i_s = the current in Ls (v(s)/Z(Ls)) against
 *    v(gi) - v(s).
@@ -160,7 +160,10 @@ foreach pass 0 1
     set code_b = $base
   end
 end
-let code = floor(($code_a + $code_b + 1)/2)
+let code = floor(($code_a + $code_b + 3)/2)
+if code gt 63
+  let code = 63
+end
 set code = "$&code"
 let clip = (($code_a eq 0) + ($code_a eq 63) + ($code_b eq 0) + ($code_b eq 63)) gt 0
 echo "code_a = $code_a"

@@ -498,14 +498,14 @@ def sar_pass(cmp, chop):
 
 
 def final_code(code_a, code_b):
-    """(code, clip) after both passes: (a + b + 1) >> 1 on a 7-bit sum; clip when either
+    """(code, clip) after both passes: min(63, (a + b + 3) >> 1) as rtl/nowla_cal.sv; clip when either
     pass ended at 0 or 63. Arrays of codes in 0..63."""
     a = np.asarray(code_a)
     b = np.asarray(code_b)
     for c in (a, b):
         if not np.issubdtype(c.dtype, np.integer) or np.any((c < 0) | (c > TOP)):
             raise ValueError(f"pass codes must be integers in 0..{TOP}")
-    code = (a + b + 1) >> 1
+    code = np.minimum((a + b + 3) >> 1, TOP)
     clip = np.isin(a, (0, TOP)) | np.isin(b, (0, TOP))
     return code, clip
 
@@ -910,7 +910,7 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
           "two-pass search of "
           "rtl/nowla_cal.sv in numpy: pass A's comparator says 1 when gm(1 + e) > "
           "gm0(1 − o), pass B's when gm(1 − e) < gm0(1 + o); pass A keeps a trial bit when "
-          "it says 0, pass B when it says 1; code = (a + b + 1) >> 1; clip when a pass ends "
+          "it says 0, pass B when it says 1; code = min(63, (a + b + 3) >> 1); clip when a pass ends "
           "at 0 or 63. gm0 = N/Rref is the calibration part's gm at the replica's need "
           "without mismatch: where the two passes of the model bench's own DC trim search "
           "(on the extracted core, its dc_trim.log) cross 0 V, as x_c below (the calibrated "
