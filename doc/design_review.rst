@@ -257,14 +257,19 @@ at crossings and seeds that CI never uses.
        -40 C, 1.32 V; +2.51 % at ff, 85 C, 1.08 V, extracted) and extraction adds -1 to
        -1.5 %.
      - moderate
-     - not removed: the corner term is found and measured, its fix is open (signoff/pending,
-       systematic_gm). The cal bench now splits the row's error into the replica pair's
-       secant over dV against its slope at vb (the bend of ID(VGS) over +-dV/2: convex in
-       moderate inversion at cold, concave at high current and heat) and the core against
-       ten replicas at one bias (held codes, doc/design_notes.md). The sense and force
-       lines at the RL heads are not built (a second port a side on nowla_core).
-     - the cal bench at every crossing (doc/crossings.md: -3.96 to +0.37 %, schematic); the
-       cal bench's gm_rep and gm_rep_vb figures at the three corners.
+     - in part. The extraction term was vb not settled at the strobe (the comparator's input
+       up to 3.8 mV off its DC value after one settling clock, on the schematic too): three
+       clocks a bit. The constant terms (the search stops half a code low; the core's gm
+       reads 0.7 % under ten replicas through its source loss's body effect): Iref' 1.2 %
+       above Iref. The corner term that remains is the pair's secant over dV against the
+       core's tangent, which bends with temperature: open (signoff/pending, systematic_gm).
+       The sense and force lines at the RL heads: built (nowla_core's xas, xbs), with the
+       5 ohm run (doc/force_line.md). Design notes: "vb not settled at the strobe", "The
+       search stopped half a code low".
+     - the cal bench at every crossing on the extracted core (doc/crossings.md, 2026-12-25:
+       -2.83 to +1.39 %, 3 of 19 points outside +-2 %; it was -3.96 to +0.37 % on the
+       schematic); the cal bench's gm_rep and gm_rep_vb figures at the three corners;
+       make force-line.
    * - E7
      - the replica pair's halves had centroids 12 um apart (MA at 7 and 15, MB at 10 and
        18 of the input row), so a gradient along the row entered the pair's offset.

@@ -26,10 +26,11 @@ follows the code there (doc/sizing.md, "Headroom of M1").
                       |
   nowla_iref (constant-gm, rppd) -pb,nb-> nowla_dac -Idac-> vb (M3 + M3c, Cvb; vc) ---------+
                       ^ code[5:0]                                                           | vb = centre tap
-  nowla_cal (SV) -----' chop, cal_en, strobe, clip <- cmp - nowla_comparator <- xa, xb <- MA/MB replica
+  nowla_cal (SV) -----' chop, cal_en, strobe, clip <- cmp - nowla_comparator <- xas, xbs <- MA/MB replica
                                                                                             ^ ga, gb = vb -/+ dV/2
                                         nowla_gmref: Iref (always on) through Rref, centre at vb;
-                                        Iref' sunk at xa (xb when chopped) while cal_en = 1
+                                        Iref' sunk on the force line xa (xb when chopped) while
+                                        cal_en = 1; the comparator senses the load heads on xas, xbs
 ```
 
 ## Results
@@ -123,7 +124,7 @@ cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb, Rs) and layout/nowla
 (95 units and 74 dummies in a 13 x 13 common-centroid array with its dummy ring, the
 cascode/switch column, the pcs stack). The sub-cells meet across one routing channel (Metal4
 up, Metal5 across); vdd and vss are Metal5 rings, open on the RF side; every port is
-labelled on metal at the edge. 322 x 181 um, 58,282 um2 (area goal 250,000 um2).
+labelled on metal at the edge. 325 x 181 um, 58,825 um2 (area goal 250,000 um2).
 
 signoff/nowla_core.toml (kind analog) signs the drawn core off alone: zero DRC errors in the
 kit's deck, an LVS match against cells/nowla_core.spice, extraction (Magic, capacitance),

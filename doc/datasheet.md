@@ -64,7 +64,9 @@ The calibration compares a replica of the core pair, scaled 1/10 (MA, MB), with 
 resistor Rref. nowla_gmref holds the replica's gates at ga = vb - dV/2 and gb = vb + dV/2,
 where dV = Iref\*Rref is the drop of an always-on reference current across Rref, whose centre
 tap is vb. While cal_en = 1 a copy of that current, Iref', is sunk from one replica drain (xa,
-or xb when chopped), so the sign of V(xa) - V(xb) is the sign of gm\*Rref - 1 (section 6): the
+or xb when chopped), so the sign of V(xa) - V(xb) is the sign of gm\*Rref - 1 (section 6). The
+comparator reads the two load heads on sense lines that carry no DC (xas, xbs), while Iref'
+comes in on the force lines xa, xb, so the force lines' resistance does not enter: the
 StrongARM comparator tells whether the replica's gm is above or below 1/Rref, and the logic
 (rtl/nowla_cal.sv) runs a chopped successive-approximation search of the DAC code in two
 passes and applies their rounded mean. The core's M1 is ten replicas wide at the same bias, so
@@ -190,16 +192,18 @@ edge, so a release from a flip-flop on the same clock meets it.
 50 ohm with 100 ps edges and 5 fF of pin load (a 25 ns period, high for about half of it); the
 flow's constraint gives it 0.1 ns of transition and 0.1 ns of uncertainty, with a 5 % derate
 (flow/nowla_cal.sdc). Everything in nowla_cal moves on the rising edge. The comparator is
-strobed by nowla_cal's strobe (high for the second clock of each bit) through nowla_top's kit
-buffer; cmp is read at the rising edge that ends that clock. With 2 clocks a bit, each trial
-code has one 25 ns clock to settle before the strobe rises, and the comparator the
-strobe-high clock to decide (its SR latch holds q after it).
+strobed by nowla_cal's strobe (high for the third clock of each bit) through nowla_top's kit
+buffer; cmp is read at the rising edge that ends that clock. With 3 clocks a bit, each trial
+code has two 25 ns clocks to settle before the strobe rises, and the comparator the
+strobe-high clock to decide (its SR latch holds q after it). With one settling clock, vb was
+still up to 4 mV from its DC value at the strobe after the search's large steps, enough to
+turn a decision near the end of a pass (doc/design_notes.md, "vb not settled at the strobe").
 
-**Settling.** The final code is applied 27 rising edges after rst_n is released (2 wait
-clocks, 12 for pass A, 12 for pass B, 1 to average); the limit is 64 clocks. Measured from the
-release to done crossing vdd/2: 26 or 27 clocks at every corner (row cal_clocks: 27 at
-ff_hot, 26 to 27, extracted, CI run 1; 26 to 27 at the 16 crossings, schematic). At 40 MHz
-that is 675 ns; from vdd reaching 1.08 V to a calibrated amplifier, about 2.7 us.
+**Settling.** The final code is applied 39 rising edges after rst_n is released (2 wait
+clocks, 18 for pass A, 18 for pass B, 1 to average); the limit is 64 clocks. Measured from the
+release to done crossing vdd/2: 38 or 39 clocks (cal bench, extracted core, tt, ss_cold and
+ff_hot: `signoff sim signoff/nowla.toml cal --corner tt,ss_cold,ff_hot`, 2026-12-25). At
+40 MHz that is 975 ns; from vdd reaching 1.08 V to a calibrated amplifier, about 3.0 us.
 
 **After done.** code holds the final code, the rounded mean (code_a + code_b + 1) >> 1 of the
 two passes; cal_en = 0 (the replica's cascode gates at vss and Iref' off: the replica and
@@ -352,12 +356,13 @@ comparison signal does not fall with the supply.
 
 After rst_n is released: two wait clocks at code 32 (cal_en = 1: replica and Iref' on), then
 pass A (chop = 0) and pass B (chop = 1), each a 6-bit successive approximation from the MSB,
-two clocks a bit: the edge that applies a trial code (the bit under test set) leaves strobe
-low; the next edge raises strobe and the comparator decides; the edge after reads cmp, keeps
-or clears the bit, lowers strobe and applies the next trial. In pass A, cmp = 1 means gm above
+three clocks a bit: the edge that applies a trial code (the bit under test set) leaves strobe
+low, and so does the next (two clocks for vb and the replica to settle); the edge after raises
+strobe and the comparator decides; the edge after that reads cmp, keeps or clears the bit,
+lowers strobe and applies the next trial. In pass A, cmp = 1 means gm above
 target and the bit is cleared; in pass B the replica's gates and Iref''s side are swapped, so
 cmp = 1 means gm below target and the bit is kept. The final code is
-(code_a + code_b + 1) >> 1 on a 7-bit sum, applied at edge 27 with cal_en = 0 and done = 1.
+(code_a + code_b + 1) >> 1 on a 7-bit sum, applied at edge 39 with cal_en = 0 and done = 1.
 
 Why two passes: with e = the pair's VT mismatch over dV and o = the comparator's offset and the
 loads' mismatch over RL\*Iref, pass A settles at gm0\*(1 - o)/(1 + e) and pass B at
@@ -369,45 +374,43 @@ ss_cold), gm error -1.3 and -0.4 % (`make cal-offset`, schematic, doc/cal_offset
 
 ### Codes at the corners and at the crossings
 
-The DAC code that the search finds is the trim the process, supply and temperature need. In
-CI run 1 (extracted) the cal bench found code 19 at tt, and the core's gm ended within 3.02 %
-of N/Rref at all three corners (row replica_gm, worst at ss_cold; limit 5 %; what the row
-judges and the replica's own slope: the next section). At the crossings of the ranges
-(`make crossings`, the cal bench, schematic, 2026-12-24, doc/crossings.md), 16 points
-{ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, each process with its own passives and against them:
+The DAC code that the search finds is the trim the process, supply and temperature need. At
+the crossings of the ranges (`make crossings` with the cal bench on the extracted core:
+`python3 benches/crossings.py -j 5 --extracted cal bias_dc`, 2026-12-25, doc/crossings.md),
+16 points {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, each process with its own passives and
+against them, and tt, sf and fs at 27 C and 1.2 V:
 
 | point | code | code_a / code_b | clip | gm error |
 |---|---|---|---|---|
-| ss_cold, -40 C, 1.08 V | 27 | 27 / 27 | 0 | -1.42 % |
-| ss_cold, -40 C, 1.32 V | 20 | 20 / 20 | 0 | -2.50 % |
-| ss_cold, 85 C, 1.08 V | 44 | 43 / 44 | 0 | +2.19 % |
-| ss_cold, 85 C, 1.32 V | 29 | 29 / 29 | 0 | +0.32 % |
-| ff_hot, -40 C, 1.08 V | 25 | 25 / 25 | 0 | -2.72 % |
-| ff_hot, -40 C, 1.32 V | 21 | 21 / 21 | 0 | -3.16 % |
-| ff_hot, 85 C, 1.08 V | 47 | 47 / 47 | 0 | +2.20 % |
-| ff_hot, 85 C, 1.32 V | 36 | 36 / 36 | 0 | +1.20 % |
-| ss_bcs, -40 C, 1.08 V | 34 | 34 / 34 | 0 | -1.13 % |
-| ss_bcs, -40 C, 1.32 V | 21 | 21 / 21 | 0 | -3.37 % |
-| ss_bcs, 85 C, 1.08 V | **63** | 63 / 63 | **1** | -2.30 % |
-| ss_bcs, 85 C, 1.32 V | 34 | 36 / 31 | 0 | -0.46 % |
-| ff_wcs, -40 C, 1.08 V | 24 | 24 / 24 | 0 | -1.64 % |
-| ff_wcs, -40 C, 1.32 V | 21 | 20 / 21 | 0 | -2.08 % |
-| ff_wcs, 85 C, 1.08 V | 36 | 36 / 36 | 0 | +2.29 % |
-| ff_wcs, 85 C, 1.32 V | 29 | 29 / 29 | 0 | +0.46 % |
+| ff_hot, -40 C, 1.08 V | 21 | 21 / 21 | 0 | **-2.22 %** |
+| ff_hot, -40 C, 1.32 V | 18 | 18 / 18 | 0 | **-2.83 %** |
+| ff_hot, 85 C, 1.08 V | 28 | 27 / 28 | 0 | +0.09 % |
+| ff_hot, 85 C, 1.32 V | 23 | 23 / 23 | 0 | -0.84 % |
+| ff_wcs, -40 C, 1.08 V | 20 | 20 / 20 | 0 | -1.67 % |
+| ff_wcs, -40 C, 1.32 V | 18 | 18 / 18 | 0 | -1.83 % |
+| ff_wcs, 85 C, 1.08 V | 25 | 25 / 25 | 0 | +1.03 % |
+| ff_wcs, 85 C, 1.32 V | 22 | 22 / 22 | 0 | +0.62 % |
+| ss_bcs, -40 C, 1.08 V | 24 | 24 / 24 | 0 | -1.95 % |
+| ss_bcs, -40 C, 1.32 V | 18 | 17 / 18 | 0 | -1.71 % |
+| ss_bcs, 85 C, 1.08 V | 45 | 44 / 45 | 0 | +1.39 % |
+| ss_bcs, 85 C, 1.32 V | 24 | 23 / 25 | 0 | -0.75 % |
+| ss_cold, -40 C, 1.08 V | 21 | 20 / 21 | 0 | -0.91 % |
+| ss_cold, -40 C, 1.32 V | 16 | 16 / 16 | 0 | **-2.12 %** |
+| ss_cold, 85 C, 1.08 V | 29 | 29 / 29 | 0 | +0.71 % |
+| ss_cold, 85 C, 1.32 V | 22 | 22 / 22 | 0 | +0.95 % |
+| fs, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -1.18 % |
+| sf, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -0.95 % |
+| tt, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -0.97 % |
 
 (ss_cold and ff_hot carry their own passives, wcs and bcs; ss_bcs and ff_wcs set the passives
-against the transistors.) Codes 20 to 47 at 15 of 16 points; the replica gm error stays within
-3.37 % (limit 5 %) at every point, the clipped one included, and the clocks are 26 or 27. At
-ss, 85 C, 1.08 V with bcs passives both passes end at 63: the need lies past the DAC's top.
-Its cause, by held-code DC runs (schematic): with bcs resistors Rref is 10 % low, so the target
-N/Rref is 44.4 mS (36.3 mS with wcs); the DAC unit follows Rref's corner, but at 1.08 V vc is
-clamped near 1.05 V, so each step of current raises VGS2 and lowers M1's VDS (0.36 to 0.30 V
-over the codes), and M1's gm flattens (42.0 mS at code 56 in those runs); at code 63, the
-DAC's top, the calibration ends with the core's gm 2.30 % under the target (about 43.4 mS,
-doc/crossings.md). This combination (slow, hot, low supply, low resistors) is not one of the
-locked corners; it is open (signoff/pending: crossings). At the same 16 points the rf bench
-met S21 (15.97 dB least), NF (2.23 dB most), S11 (-14.99 dB most) and K (11.49 least),
-schematic.
+against the transistors.) Every code lies within 16 to 45 (the target: 10 to 53), no pass
+clips, the clocks are 38 or 39, and the core's gm ends within -2.83 to +1.39 % of N/Rref
+(the replica_gm row's limit: 5 %). Three cold points lie outside the +-2 % aimed at
+(signoff/pending, systematic_gm): what is left there is the replica pair's secant over dV
+against the core's tangent, which bends with temperature (section 6, "The systematic gm
+error", and doc/design_notes.md). With the headroom fix (doc/sizing.md, "Headroom of M1"), the
+point ss, 85 C, 1.08 V with bcs passives, which clipped at 63 before, ends at 45. The other
+benches' rows at the crossings (rf, startup, cmp_dec, bias_dc) are in doc/crossings.md.
 
 ### What the replica_gm row judges, and the replica pair's own slope
 
@@ -447,6 +450,25 @@ was doubled, a run of the bench of commit 4b29baf); and the core against N repli
 same bias, -1.1, -1.8 and -0.9 %. A small-signal slope taken at dV itself is not what the
 comparison weighs: at ff_hot it read -4.2 % (a first version of the bench, the core before
 M2 was doubled).
+
+### The systematic gm error
+
+With no mismatch, what is left of the core's gm against N/Rref after the search has four
+parts (doc/design_notes.md has the runs):
+
+| part | size | cause | held by |
+|---|---|---|---|
+| the search's stop | 0 to -1 code (about -0.5 % on average) | each pass keeps the last code under the need | Iref' 1.2 % above Iref: the threshold half a code up |
+| the core's source loss | -0.7 % | the core's gm is read with its source on Ls's 1.38 ohm loss, its body at vss (gmb/gm = 0.124); the replica's shared source resistor carries no difference | the same 1.2 % |
+| vb's settling at the strobe | up to 2 codes, now under 0.5 | vb loaded by the gate network through Rbias (24 ns) and kicked through the Iref stacks' cascode gates | three clocks a bit (two settling clocks) |
+| the pair's bend over dV | +1.0 to -2.4 % | the secant of the pair's currents over dV = 105 to 150 mV against the core's tangent at vb: at 27 C the two devices carry 0.23 and 0.72 mA for the core's 0.43; the bend grows in the cold and at low codes | not held (signoff/pending, systematic_gm) |
+
+The first three are removed at their causes; the last sets what is left at the crossings,
+-2.83 to +1.39 % on the extracted core (table above), and at the cold range ends under
+mismatch, where seeds with low final codes end 5 to 7 % under the target (next section).
+Ways to shrink it that were not tried: a smaller dV with a larger pair (the passes' split in
+codes grows as 1/dV otherwise), a replica with four gate taps whose weights cancel the third
+derivative, or a dV that follows the thermal voltage.
 
 ### Range ends under mismatch
 
@@ -489,9 +511,10 @@ both benches, on the schematic, gave the same codes within one code.
 
 ### Time to done
 
-27 clocks of 25 ns after rst_n's release, 675 ns (section 4), measured as 26 or 27 clocks at
-every corner and crossing. With the contract's 2 us of reset after vdd reaches 1.08 V, the
-amplifier is calibrated about 2.7 us after that point. During the search the replica and Iref'
+39 clocks of 25 ns after rst_n's release, 975 ns (section 4), measured as 38 or 39 clocks at
+tt, ss_cold and ff_hot (extracted core) and at the crossings (doc/crossings.md). With the
+contract's 2 us of reset after vdd reaches 1.08 V, the amplifier is calibrated about 3.0 us
+after that point. During the search the replica and Iref'
 add about 1.7 mA (2 mW, the plan's figure) for under 1 us.
 
 ### Why vc (the supply term of the trim)
@@ -505,7 +528,7 @@ share one VDS (about 0.41 V at 1.32 V, tt), and the codes at the crossings span 
 instead of 16 to 49 (`make crossings`, schematic). What is left at 85 C between 1.08 and
 1.32 V (11 codes at ff, 15 at ss) is the clamp at 1.08 V, where the stack cannot reach its
 value and vc follows vdd, and the DAC's own headroom there. The systematic gm error at the
-crossings is -3.37 to +2.29 % (table above).
+crossings is -2.83 to +1.39 % on the extracted core (table above).
 
 ## 7. The blocks
 
@@ -874,18 +897,18 @@ counts the whole chip: the chip's own check adds the user's MIM.
 
 From signoff/pending (each row there carries its figures and attempts):
 
-- crossings: every nominal code within 10 to 53 (16 to 43) and every row of the five benches
-  met at every crossing, except the gm error (outside +-2 % at 8 of 19 points, systematic_gm)
-  and bias_power, a row set at tt only, which reaches 1.16 mW at ff, 85 C, 1.32 V (bcs) and
-  1.11 mW at ss, 85 C, 1.32 V (bcs) against 1 mW (schematic, `make crossings`).
+- crossings: every nominal code within 10 to 53 (16 to 45) and every row of the five benches
+  met at every crossing, except the gm error (outside +-2 % at 3 of 19 points on the extracted
+  core, systematic_gm) and bias_power, a row set at tt only, which reaches 1.16 mW at ff,
+  85 C, 1.32 V (bcs) and 1.11 mW at ss, 85 C, 1.32 V (bcs) against 1 mW (schematic,
+  `make crossings`).
 - nowla_ends:spec:gm_within_4pct: 27 and 36 of 40 seeds within 4 % at ff, -40 C, 1.32 V with
   bcs and wcs passives against at least 39 (the cold end's systematic error); 40 of 40 at
   ss, 85 C, 1.08 V with wcs passives (schematic, `make range-ends`).
-- systematic_gm: without mismatch the calibrated gm error spans -3.96 to +0.37 % over the
-  crossings (schematic) against +-2 %; its two terms are measured (the replica's secant over
-  dV against its tangent, and the core against ten replicas), not removed.
-- sense_force_lines: the comparator senses xa and xb on the lines that carry Iref'; the
-  Kelvin split at the RL heads is not built.
+- systematic_gm: without mismatch the calibrated gm error spans -2.83 to +1.39 % over the
+  crossings (extracted core) against +-2 %; the dynamic term (vb at the strobe) and the
+  constant terms are removed; the pair's bend over dV remains (section 6, "The systematic gm
+  error").
 - cmp_offset_ff_hot: comparator sigma(offset) 2.1 mV at ff_hot against the plan's 2 mV (a
   design target, not a row).
 - dv_mismatch_ss_cold: dV below the plan's 100 mV in 7 of 20 seeds at ss_cold (least 93 mV; a

@@ -512,9 +512,11 @@ Each entry names the run that showed it (schematic simulations unless said other
   put this bend at +0.2, +0.6 and +1.8 % at tt, ss_cold and ff_hot. (2) The core against ten
   replicas at one bias: -1.1, -1.6 and -0.9 % there (the cascode's and the degeneration's
   share of each). Both move with the corner.
-- Fix: none yet (signoff/pending, systematic_gm). The bend scales with dV squared, so a
-  smaller dV shrinks it, but the passes' split in codes grows as 1/dV unless the pair grows
-  with it (bias power and the drawn input row): not tried.
+- Fix: in part, in the next entries: the constant terms and the dynamic term are removed
+  ("The search stopped half a code low, and the core reads under its replicas"; "vb not
+  settled at the strobe"); the bend remains (signoff/pending, systematic_gm). It scales with
+  dV squared, so a smaller dV shrinks it, but the passes' split in codes grows as 1/dV unless
+  the pair grows with it (bias power and the drawn input row): not tried.
 
 ## The model's S21 drifted to 0.50 dB from the extracted core with M2 doubled
 - Seen: `signoff run signoff/nowla.toml` (2026-12-25, the core redrawn with eight M2 and
@@ -566,3 +568,45 @@ Each entry names the run that showed it (schematic simulations unless said other
   mismatch too, so every device after them in the netlist draws anew for a given seed: the
   mismatch bench's samples are new ones (ss_cold, seeds 1 to 24: gm error -1.76 +- 1.83 %
   against -1.75 +- 1.97 % before, all within 8 %).
+## vb not settled at the strobe: the search's decisions late by up to 2 codes' worth
+- Seen: the cal bench on the extracted core at ss_cold (`signoff sim signoff/nowla.toml cal
+  --corner ss_cold`, 2026-12-25) ended at code 19 (both passes 19, -3.02 %) although the
+  replica's own secant at code 20 was still 0.53 % under 1/Rref, so both passes should have
+  kept 20; with the bench's clock at 20 MHz (a scratch copy of the bench) pass B kept 20
+  (-1.96 %). A scratch probe (v(xa) - v(xb) at each strobe's rise in the calibration
+  transient, against the same trial code's operating point with the logic's levels held)
+  found the comparator's input off its DC value by up to 3.8 mV at the strobe on the
+  extracted core and 3.1 mV on the schematic (one code moves it by about 1.8 mV), and vb off
+  by up to 4.8 mV; at code 20, the last steps' residue turned both passes' decisions.
+- Cause: a trial had one clock (25 ns) between the code's step and the strobe, and vb does
+  not settle in 25 ns: besides its own 2 ns (Cvb over M3), the core's gate network follows vb
+  through Rbias (10 kohm on Cin and Cgs: 24 ns; gi was still 17 mV off at the strobe) and
+  draws its charging current from the DAC's, and the steps of ga and gb kick the Iref stacks'
+  cascode gates ncs and pcs (up to 7 and 3 mV), high-impedance nodes that recover over some
+  100 ns. The probe with Rbias a hundred times larger still showed vb 3.8 mV off: both parts
+  count.
+- Fix: three clocks a bit (rtl/nowla_cal.sv: a second settling clock, S_SETTLE; done at edge
+  39 of the 64 allowed). The same probe on the extracted core at ss_cold: the comparator's
+  input within 1.6 mV of its DC value at every strobe and within 0.9 mV at the passes' last
+  four trials; the cal bench there ends at code 21 (passes 20 and 21), -0.91 % with the next
+  entry's centring (`signoff sim signoff/nowla.toml cal --corner tt,ss_cold,ff_hot`,
+  2026-12-25: -0.97, -0.91 and -0.84 % at tt, ss_cold and ff_hot). The residue comes from
+  ncs and pcs; a capacitor there slows the power-up (an earlier note), so it stays.
+
+## The search stopped half a code low, and the core reads under its replicas
+- Seen: with no mismatch the gm error sat below zero at almost every crossing (-2.04 % at tt,
+  schematic; `make crossings`, 2026-12-25), and two of its parts did not move with the
+  corner: at the final code the replica's secant sat 0 to 1.3 % under 1/Rref, and the core's
+  gm read about 0.7 % under ten replicas'.
+- Cause: (1) each pass keeps the last code whose gm lies under the target, so the code ends
+  between zero and one code under the need: half a code (0.5 to 0.6 %) low on average. (2)
+  The core's gm is the ratio of Ls's current to v(gi) - v(s) at 100 MHz; its source moves on
+  Ls's loss (1.38 ohm) and its body does not, so gmb takes gmb*1.38 ohm off gm: gmb/gm is 0.124
+  at tt, at ff, -40 C, 1.32 V and at ss, 85 C, 1.08 V (the devices' own gm and gmb at held
+  codes, scratch deck, schematic), 0.68 % of gm at 40 mS. The replica's pair shares one
+  source resistor, which carries no difference, so it does not see this.
+- Fix: Iref' is 126.5 of Iref's 125 units (+1.2 %: XMNXT, w = 3 um beside the 2 um fingers),
+  which sets the threshold half a code up and makes up the source's share; the irefp_copy row
+  judges Iref' against that design ratio (benches/bias/dc.sp, irefp_design). The cal bench at
+  tt on the schematic went from -2.04 to -0.90 % (`signoff sim signoff/nowla.toml cal
+  --corner tt --schematic`, 2026-12-25).
