@@ -260,14 +260,14 @@ at crossings and seeds that CI never uses.
      - in part. The extraction term was vb not settled at the strobe (the comparator's input
        up to 3.8 mV off its DC value after one settling clock, on the schematic too): three
        clocks a bit. The constant terms (the search stops half a code low; the core's gm
-       reads 0.7 % under ten replicas through its source loss's body effect): Iref' 1.2 %
-       above Iref. The corner term that remains is the pair's secant over dV against the
+       reads 0.7 % under ten replicas through its source loss's body effect): the final
+       code is one above the passes' rounded mean. The corner term that remains is the pair's secant over dV against the
        core's tangent, which bends with temperature: open (signoff/pending, systematic_gm).
        The sense and force lines at the RL heads: built (nowla_core's xas, xbs), with the
        5 ohm run (doc/force_line.md). Design notes: "vb not settled at the strobe", "The
        search stopped half a code low".
      - the cal bench at every crossing on the extracted core (doc/crossings.md, 2026-12-25:
-       -2.83 to +1.39 %, 3 of 19 points outside +-2 %; it was -3.96 to +0.37 % on the
+       -2.83 to +1.03 %, 3 of 19 points outside +-2 %; it was -3.96 to +0.37 % on the
        schematic); the cal bench's gm_rep and gm_rep_vb figures at the three corners;
        make force-line.
    * - E7

@@ -69,7 +69,7 @@ comparator reads the two load heads on sense lines that carry no DC (xas, xbs), 
 comes in on the force lines xa, xb, so the force lines' resistance does not enter: the
 StrongARM comparator tells whether the replica's gm is above or below 1/Rref, and the logic
 (rtl/nowla_cal.sv) runs a chopped successive-approximation search of the DAC code in two
-passes and applies their rounded mean. The core's M1 is ten replicas wide at the same bias, so
+passes and applies one code above their rounded mean (section 6). The core's M1 is ten replicas wide at the same bias, so
 its gm ends at 10/Rref: about 36.7 mS at ss_cold (Rref near 272 ohm, wcs resistors), 40.0 mS
 at tt, 44.4 mS at 85 C with bcs resistors (Rref 10 % low).
 
@@ -205,8 +205,8 @@ release to done crossing vdd/2: 38 or 39 clocks (cal bench, extracted core, tt, 
 ff_hot: `signoff sim signoff/nowla.toml cal --corner tt,ss_cold,ff_hot`, 2026-12-25). At
 40 MHz that is 975 ns; from vdd reaching 1.08 V to a calibrated amplifier, about 3.0 us.
 
-**After done.** code holds the final code, the rounded mean (code_a + code_b + 1) >> 1 of the
-two passes; cal_en = 0 (the replica's cascode gates at vss and Iref' off: the replica and
+**After done.** code holds the final code, one above the passes' rounded mean,
+min(63, (code_a + code_b + 3) >> 1) (section 6, "The systematic gm error"); cal_en = 0 (the replica's cascode gates at vss and Iref' off: the replica and
 Iref' draw nothing, Rref's string stays on so vb does not move); chop stays 1; strobe stays
 low (the comparator idles with no static current); done = 1; code_a and code_b hold the passes'
 results. All of it holds until the next reset. The change from calibration to run moves V(vb)
@@ -362,7 +362,10 @@ strobe and the comparator decides; the edge after that reads cmp, keeps or clear
 lowers strobe and applies the next trial. In pass A, cmp = 1 means gm above
 target and the bit is cleared; in pass B the replica's gates and Iref''s side are swapped, so
 cmp = 1 means gm below target and the bit is kept. The final code is
-(code_a + code_b + 1) >> 1 on a 7-bit sum, applied at edge 39 with cal_en = 0 and done = 1.
+min(63, (code_a + code_b + 3) >> 1) on an 8-bit sum, one above the passes' rounded mean (each
+pass stops at the last code under the need, half a code low on average, and the core's gm
+reads 0.7 % under its replicas', about 0.6 code at mid-range), applied at edge 39 with
+cal_en = 0 and done = 1.
 
 Why two passes: with e = the pair's VT mismatch over dV and o = the comparator's offset and the
 loads' mismatch over RL\*Iref, pass A settles at gm0\*(1 - o)/(1 + e) and pass B at
@@ -376,41 +379,42 @@ ss_cold), gm error -1.3 and -0.4 % (`make cal-offset`, schematic, doc/cal_offset
 
 The DAC code that the search finds is the trim the process, supply and temperature need. At
 the crossings of the ranges (`make crossings` with the cal bench on the extracted core:
-`python3 benches/crossings.py -j 5 --extracted cal bias_dc`, 2026-12-25, doc/crossings.md),
+`python3 benches/crossings.py -j 4 --extracted cal bias_dc`, 2026-12-25, doc/crossings.md),
 16 points {ss, ff} x {-40, 85 C} x {1.08, 1.32 V}, each process with its own passives and
 against them, and tt, sf and fs at 27 C and 1.2 V:
 
 | point | code | code_a / code_b | clip | gm error |
 |---|---|---|---|---|
-| ff_hot, -40 C, 1.08 V | 21 | 21 / 21 | 0 | **-2.22 %** |
-| ff_hot, -40 C, 1.32 V | 18 | 18 / 18 | 0 | **-2.83 %** |
-| ff_hot, 85 C, 1.08 V | 28 | 27 / 28 | 0 | +0.09 % |
-| ff_hot, 85 C, 1.32 V | 23 | 23 / 23 | 0 | -0.84 % |
-| ff_wcs, -40 C, 1.08 V | 20 | 20 / 20 | 0 | -1.67 % |
-| ff_wcs, -40 C, 1.32 V | 18 | 18 / 18 | 0 | -1.83 % |
-| ff_wcs, 85 C, 1.08 V | 25 | 25 / 25 | 0 | +1.03 % |
-| ff_wcs, 85 C, 1.32 V | 22 | 22 / 22 | 0 | +0.62 % |
-| ss_bcs, -40 C, 1.08 V | 24 | 24 / 24 | 0 | -1.95 % |
-| ss_bcs, -40 C, 1.32 V | 18 | 17 / 18 | 0 | -1.71 % |
-| ss_bcs, 85 C, 1.08 V | 45 | 44 / 45 | 0 | +1.39 % |
-| ss_bcs, 85 C, 1.32 V | 24 | 23 / 25 | 0 | -0.75 % |
-| ss_cold, -40 C, 1.08 V | 21 | 20 / 21 | 0 | -0.91 % |
-| ss_cold, -40 C, 1.32 V | 16 | 16 / 16 | 0 | **-2.12 %** |
-| ss_cold, 85 C, 1.08 V | 29 | 29 / 29 | 0 | +0.71 % |
-| ss_cold, 85 C, 1.32 V | 22 | 22 / 22 | 0 | +0.95 % |
-| fs, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -1.18 % |
-| sf, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -0.95 % |
-| tt, 27 C, 1.20 V | 20 | 20 / 20 | 0 | -0.97 % |
+| ff_hot, -40 C, 1.08 V | 21 | 20 / 20 | 0 | **-2.22 %** |
+| ff_hot, -40 C, 1.32 V | 18 | 17 / 17 | 0 | **-2.83 %** |
+| ff_hot, 85 C, 1.08 V | 28 | 27 / 27 | 0 | +0.09 % |
+| ff_hot, 85 C, 1.32 V | 23 | 22 / 22 | 0 | -0.84 % |
+| ff_wcs, -40 C, 1.08 V | 20 | 19 / 19 | 0 | -1.67 % |
+| ff_wcs, -40 C, 1.32 V | 18 | 16 / 17 | 0 | -1.83 % |
+| ff_wcs, 85 C, 1.08 V | 25 | 23 / 24 | 0 | +1.03 % |
+| ff_wcs, 85 C, 1.32 V | 22 | 21 / 21 | 0 | +0.62 % |
+| ss_bcs, -40 C, 1.08 V | 24 | 23 / 23 | 0 | -1.95 % |
+| ss_bcs, -40 C, 1.32 V | 17 | 16 / 16 | 0 | **-2.77 %** |
+| ss_bcs, 85 C, 1.08 V | 43 | 42 / 42 | 0 | +0.41 % |
+| ss_bcs, 85 C, 1.32 V | 24 | 23 / 23 | 0 | -0.75 % |
+| ss_cold, -40 C, 1.08 V | 21 | 19 / 20 | 0 | -0.91 % |
+| ss_cold, -40 C, 1.32 V | 17 | 16 / 16 | 0 | -0.98 % |
+| ss_cold, 85 C, 1.08 V | 29 | 28 / 28 | 0 | +0.71 % |
+| ss_cold, 85 C, 1.32 V | 21 | 20 / 20 | 0 | -0.01 % |
+| fs, 27 C, 1.20 V | 20 | 19 / 19 | 0 | -1.18 % |
+| sf, 27 C, 1.20 V | 20 | 19 / 19 | 0 | -0.95 % |
+| tt, 27 C, 1.20 V | 20 | 19 / 19 | 0 | -0.97 % |
 
 (ss_cold and ff_hot carry their own passives, wcs and bcs; ss_bcs and ff_wcs set the passives
-against the transistors.) Every code lies within 16 to 45 (the target: 10 to 53), no pass
-clips, the clocks are 38 or 39, and the core's gm ends within -2.83 to +1.39 % of N/Rref
-(the replica_gm row's limit: 5 %). Three cold points lie outside the +-2 % aimed at
-(signoff/pending, systematic_gm): what is left there is the replica pair's secant over dV
-against the core's tangent, which bends with temperature (section 6, "The systematic gm
-error", and doc/design_notes.md). With the headroom fix (doc/sizing.md, "Headroom of M1"), the
-point ss, 85 C, 1.08 V with bcs passives, which clipped at 63 before, ends at 45. The other
-benches' rows at the crossings (rf, startup, cmp_dec, bias_dc) are in doc/crossings.md.
+against the transistors. The final code is one above the passes' rounded mean.) Every code
+lies within 17 to 43 (the target: 10 to 53), no pass clips, the clocks are 38 or 39, and the
+core's gm ends within -2.83 to +1.03 % of N/Rref (the replica_gm row's limit: 5 %). Three cold
+points lie outside the +-2 % aimed at (signoff/pending, systematic_gm): what is left there is
+the replica pair's secant over dV against the core's tangent, which bends with temperature
+(section 6, "The systematic gm error", and doc/design_notes.md). With the headroom fix
+(doc/sizing.md, "Headroom of M1"), the point ss, 85 C, 1.08 V with bcs passives, which
+clipped at 63 before, ends at 43. The other benches' rows at the crossings (rf, startup,
+cmp_dec, bias_dc) are in doc/crossings.md.
 
 ### What the replica_gm row judges, and the replica pair's own slope
 
@@ -458,13 +462,13 @@ parts (doc/design_notes.md has the runs):
 
 | part | size | cause | held by |
 |---|---|---|---|
-| the search's stop | 0 to -1 code (about -0.5 % on average) | each pass keeps the last code under the need | Iref' 1.2 % above Iref: the threshold half a code up |
-| the core's source loss | -0.7 % | the core's gm is read with its source on Ls's 1.38 ohm loss, its body at vss (gmb/gm = 0.124); the replica's shared source resistor carries no difference | the same 1.2 % |
+| the search's stop | 0 to -1 code (about -0.5 % on average) | each pass keeps the last code under the need | the final code one above the passes' rounded mean |
+| the core's source loss | -0.7 % | the core's gm is read with its source on Ls's 1.38 ohm loss, its body at vss (gmb/gm = 0.124); the replica's shared source resistor carries no difference | the same code (about 0.6 code at mid-range) |
 | vb's settling at the strobe | up to 2 codes, now under 0.5 | vb loaded by the gate network through Rbias (24 ns) and kicked through the Iref stacks' cascode gates | three clocks a bit (two settling clocks) |
 | the pair's bend over dV | +1.0 to -2.4 % | the secant of the pair's currents over dV = 105 to 150 mV against the core's tangent at vb: at 27 C the two devices carry 0.23 and 0.72 mA for the core's 0.43; the bend grows in the cold and at low codes | not held (signoff/pending, systematic_gm) |
 
 The first three are removed at their causes; the last sets what is left at the crossings,
--2.83 to +1.39 % on the extracted core (table above), and at the cold range ends under
+-2.83 to +1.03 % on the extracted core (table above), and at the cold range ends under
 mismatch, where seeds with low final codes end 5 to 7 % under the target (next section).
 Ways to shrink it that were not tried: a smaller dV with a larger pair (the passes' split in
 codes grows as 1/dV otherwise), a replica with four gate taps whose weights cancel the third
@@ -472,17 +476,26 @@ derivative, or a dV that follows the thermal voltage.
 
 ### Range ends under mismatch
 
-`make range-ends` (the DC mismatch bench, schematic, 40 seeds at each end, 2026-12-24,
-doc/range_ends.md):
+`make range-ends` (the DC mismatch bench, schematic, 40 seeds at each of the four range ends
+of signoff/nowla_ends.toml, 2026-12-25, doc/range_ends.md; the final code one above the
+passes' rounded mean):
 
-| end | within 8 % | gm error | worst | final codes | clipped passes |
-|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs | 40 of 40 | +1.72 +- 1.15 % | +4.13 % | 26 to 59, none at 0 or 63 | 5 of 40 (target: at most 2) |
-| ff, -40 C, 1.32 V, bcs | 40 of 40 | -2.39 +- 1.72 % | -7.02 % | 4 to 43, none at 0 or 63 | 1 of 40 |
+| end | within 8 % | within 4 % | gm error | worst | final codes | clipped passes (of 80) |
+|---|---|---|---|---|---|---|
+| ss, 85 C, 1.08 V, wcs | 40 of 40 | 39 of 40 | +1.16 +- 1.26 % | +4.84 % | 15 to 43 | 0 |
+| ss, 85 C, 1.08 V, bcs | 40 of 40 | 40 of 40 | +0.22 +- 1.04 % | +3.49 % | 29 to 54 | **3** (target: at most 2) |
+| ff, -40 C, 1.32 V, bcs | 40 of 40 | **35 of 40** | -2.07 +- 1.70 % | -5.42 % | 5 to 34 | 0 |
+| ff, -40 C, 1.32 V, wcs | 40 of 40 | **37 of 40** | -1.00 +- 1.99 % | -5.27 % | 4 to 35 | 2 |
 
-Every seed ended within 8 %, but at the slow, hot, low-supply end 5 runs clipped a pass at 63
-against the target of at most 2 (signoff/pending: trim_range_ends). With mismatch the final
-codes spread by 8 to 9 codes (sigma); the cause is not separated yet.
+No final code sits at 0 or 63. Both hot ends meet the +-4 % target (at least 39 of 40); the
+cold ends miss it (signoff/pending: nowla_ends:spec:gm_within_4pct): the pair's bend over dV
+pulls their mean under zero, and seeds whose mismatch pushes the code low end 4 to 5.5 % under
+the target. At the slow, hot, low-supply end with bcs passives 3 of 80 passes clipped at 63
+(signoff/pending: nowla_ends:spec:clipped_passes): the passes' split, mostly the replica
+pair's mismatch over dV, reaches the top there, where gm per code is smallest; moving every
+code two down (a DAC base of 34 units) moved the clipping to the cold end (4 of 40 passes at 0
+at ff, -40 C, 1.32 V with wcs passives, seeds 1 to 20). CI runs seeds 1 to 20 of these
+(signoff/nowla_ends.toml).
 
 ### Mismatch at ss_cold
 
@@ -528,7 +541,7 @@ share one VDS (about 0.41 V at 1.32 V, tt), and the codes at the crossings span 
 instead of 16 to 49 (`make crossings`, schematic). What is left at 85 C between 1.08 and
 1.32 V (11 codes at ff, 15 at ss) is the clamp at 1.08 V, where the stack cannot reach its
 value and vc follows vdd, and the DAC's own headroom there. The systematic gm error at the
-crossings is -2.83 to +1.39 % on the extracted core (table above).
+crossings is -2.83 to +1.03 % on the extracted core (table above).
 
 ## 7. The blocks
 
@@ -789,10 +802,11 @@ doc/design_review.rst R6; 328 uV at most in CI run 1). Decisions:
 rtl/nowla_cal.sv: the chopped two-pass successive-approximation search of section 6, 31
 flip-flops, all on the asynchronous reset. During reset: code 32, chop 0, cal_en 1, strobe 0,
 done 0, clip 0, code_a and code_b 0. Its states are wait (two clocks), trial (code applied,
-strobe low), strobe (strobe high, the comparator deciding), average, and done (everything held;
-any unused state goes there). The decision for the bit under test is keep = cmp xor not chop:
-pass A keeps a bit when cmp = 0, pass B when cmp = 1. The average is a 7-bit sum
-(code_a + code_b + 1) with its top six bits taken.
+strobe low), settle (a second clock, strobe low), strobe (strobe high, the comparator
+deciding), average, and done (everything held; any unused state goes there). The decision for
+the bit under test is keep = cmp xor not chop: pass A keeps a bit when cmp = 0, pass B when
+cmp = 1. The final code is an 8-bit sum (code_a + code_b + 3) with its top seven bits taken,
+held at 63.
 
 Checks (CI run 1, RTL): a self-checking bench around a model of the loop in Icarus with 0
 failures (benches/logic), a reset test that fails on any unknown output (0 unknowns), and the
@@ -897,15 +911,18 @@ counts the whole chip: the chip's own check adds the user's MIM.
 
 From signoff/pending (each row there carries its figures and attempts):
 
-- crossings: every nominal code within 10 to 53 (16 to 45) and every row of the five benches
+- crossings: every nominal code within 10 to 53 (17 to 43) and every row of the five benches
   met at every crossing, except the gm error (outside +-2 % at 3 of 19 points on the extracted
   core, systematic_gm) and bias_power, a row set at tt only, which reaches 1.16 mW at ff,
   85 C, 1.32 V (bcs) and 1.11 mW at ss, 85 C, 1.32 V (bcs) against 1 mW (schematic,
   `make crossings`).
-- nowla_ends:spec:gm_within_4pct: 27 and 36 of 40 seeds within 4 % at ff, -40 C, 1.32 V with
-  bcs and wcs passives against at least 39 (the cold end's systematic error); 40 of 40 at
-  ss, 85 C, 1.08 V with wcs passives (schematic, `make range-ends`).
-- systematic_gm: without mismatch the calibrated gm error spans -2.83 to +1.39 % over the
+- nowla_ends:spec:gm_within_4pct: 35 and 37 of 40 seeds within 4 % at ff, -40 C, 1.32 V with
+  bcs and wcs passives against at least 39 (the pair's bend over dV in the cold); 39 and 40 of
+  40 at the hot ends (schematic, `make range-ends`); CI's 20 seeds ask all 20.
+- nowla_ends:spec:clipped_passes: 3 of 80 passes clipped at 63 at ss, 85 C, 1.08 V with bcs
+  passives (3 of 40 in CI's seeds) against at most 2: met before the sense taps changed the
+  mismatch draws; the passes' split reaches both ends of the DAC's range.
+- systematic_gm: without mismatch the calibrated gm error spans -2.83 to +1.03 % over the
   crossings (extracted core) against +-2 %; the dynamic term (vb at the strobe) and the
   constant terms are removed; the pair's bend over dV remains (section 6, "The systematic gm
   error").

@@ -588,10 +588,11 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Fix: three clocks a bit (rtl/nowla_cal.sv: a second settling clock, S_SETTLE; done at edge
   39 of the 64 allowed). The same probe on the extracted core at ss_cold: the comparator's
   input within 1.6 mV of its DC value at every strobe and within 0.9 mV at the passes' last
-  four trials; the cal bench there ends at code 21 (passes 20 and 21), -0.91 % with the next
-  entry's centring (`signoff sim signoff/nowla.toml cal --corner tt,ss_cold,ff_hot`,
-  2026-12-25: -0.97, -0.91 and -0.84 % at tt, ss_cold and ff_hot). The residue comes from
-  ncs and pcs; a capacitor there slows the power-up (an earlier note), so it stays.
+  four trials; with the next entry's first centring the cal bench there ended at code 21
+  (passes 20 and 21), -0.91 % (`signoff sim signoff/nowla.toml cal --corner
+  tt,ss_cold,ff_hot`, 2026-12-25: -0.97, -0.91 and -0.84 % at tt, ss_cold and ff_hot). The
+  residue comes from ncs and pcs; a capacitor there slows the power-up (an earlier note), so
+  it stays.
 
 ## The search stopped half a code low, and the core reads under its replicas
 - Seen: with no mismatch the gm error sat below zero at almost every crossing (-2.04 % at tt,
@@ -605,8 +606,14 @@ Each entry names the run that showed it (schematic simulations unless said other
   at tt, at ff, -40 C, 1.32 V and at ss, 85 C, 1.08 V (the devices' own gm and gmb at held
   codes, scratch deck, schematic), 0.68 % of gm at 40 mS. The replica's pair shares one
   source resistor, which carries no difference, so it does not see this.
-- Fix: Iref' is 126.5 of Iref's 125 units (+1.2 %: XMNXT, w = 3 um beside the 2 um fingers),
-  which sets the threshold half a code up and makes up the source's share; the irefp_copy row
-  judges Iref' against that design ratio (benches/bias/dc.sp, irefp_design). The cal bench at
-  tt on the schematic went from -2.04 to -0.90 % (`signoff sim signoff/nowla.toml cal
-  --corner tt --schematic`, 2026-12-25).
+- First fix, replaced: Iref' 126.5 units for Iref's 125 (+1.2 %), which raised the search's
+  threshold. The cal bench at tt went from -2.04 to -0.90 % (schematic), but every pass then
+  searched 1 to 2.5 codes higher, and at ss, 85 C, 1.08 V with bcs passives, where gm per code
+  is half its mid-range value, 5 of 80 passes clipped at 63 (`make range-ends`, 2026-12-25,
+  with the sense taps' new mismatch draws): row clipped_passes, met before, would have failed.
+- Fix: the logic applies one code above the passes' rounded mean, min(63, (code_a + code_b +
+  3) >> 1) (rtl/nowla_cal.sv): half a code for the stop, and 0.7 % is about 0.6 code at
+  mid-range. The passes search as before, so their clipping is unchanged; one code is 1.1 to
+  1.2 % of gm in the cold, where the error was most negative, and 0.5 % at the slow, hot,
+  low-supply top, where it was least. The DC trim deck, its replay, the model's records and
+  the logic bench apply the same rule.

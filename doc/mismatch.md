@@ -23,7 +23,7 @@ at its logic ports. In one ngspice run:
 2. The search as rtl/nowla_cal.sv does it: six trials a pass from the MSB, each an
    operating point at the trial code; cmp = 1 when the trial's v(xa) - v(xb) lies above the
    offset. Pass A (chop 0) keeps a bit when cmp = 0, pass B (chop 1) when cmp = 1;
-   code = (code_a + code_b + 1) >> 1; clip when a pass ends at 0 or 63. The Python step
+   code = min(63, (code_a + code_b + 3) >> 1); clip when a pass ends at 0 or 63. The Python step
    replays the deck's trial records with the same rule and fails unless they give the
    deck's codes; it also fails unless dV = V(gb) - V(ga) is above 50 mV and within 1 % in
    every trial (the self-biased reference running in every operating point).
