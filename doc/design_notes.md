@@ -610,10 +610,36 @@ Each entry names the run that showed it (schematic simulations unless said other
   threshold. The cal bench at tt went from -2.04 to -0.90 % (schematic), but every pass then
   searched 1 to 2.5 codes higher, and at ss, 85 C, 1.08 V with bcs passives, where gm per code
   is half its mid-range value, 5 of 80 passes clipped at 63 (`make range-ends`, 2026-12-25,
-  with the sense taps' new mismatch draws): row clipped_passes, met before, would have failed.
+  with the sense taps' new mismatch draws), against 3 of 80 with the passes where they were
+  (next entries).
 - Fix: the logic applies one code above the passes' rounded mean, min(63, (code_a + code_b +
   3) >> 1) (rtl/nowla_cal.sv): half a code for the stop, and 0.7 % is about 0.6 code at
   mid-range. The passes search as before, so their clipping is unchanged; one code is 1.1 to
   1.2 % of gm in the cold, where the error was most negative, and 0.5 % at the slow, hot,
   low-supply top, where it was least. The DC trim deck, its replay, the model's records and
   the logic bench apply the same rule.
+
+## The passes clip at the slow, hot top with the sense taps' draws
+- Seen: `make range-ends` (2026-12-25, the final code one above the passes' mean, the sense
+  taps RSa and RSb in nowla_replica): 3 of 80 passes at code 63 at ss, 85 C, 1.08 V with bcs
+  passives (seeds 6, 8 and 14 of CI's 20: passes 20/63, 40/63 and 63/43), against at most 2;
+  the CI run before the sense taps had 0 of 40 there. At ff, -40 C, 1.32 V with wcs passives,
+  2 of 80 at code 0.
+- Cause: the two rsil at the load heads take their own mismatch draws, so every device after
+  them in the netlist draws anew for a given seed: the samples are new ones, not the old
+  ones moved. They show that the passes' split reaches both ends of the DAC's range. In
+  seed 8 the comparator's input at code 32 reads -12.9 mV in pass A and +35.4 mV in pass B:
+  about 11 mV common to both, which the chop moves apart in codes, mostly the replica pair's
+  mismatch current through RL (about 29 uA, a VT step of some 8 mV); at the top the input
+  moves 0.45 to 0.75 mV a code, so the passes split by 20 to 40 codes there.
+- Tried: a DAC base of 34 units for 32 (every code two down; drawn, DRC and LVS clean):
+  seeds 1 to 20 gave 2 of 40 clipped passes at the top but 4 of 40 at code 0 at ff, -40 C,
+  1.32 V with wcs passives (`signoff sim signoff/nowla_ends.toml mismatch --corner C --samples
+  20 -j 2`, 2026-12-25). Reverted: the range is too narrow for the split at both ends at once.
+- Fix: none yet (signoff/pending, nowla_ends:spec:clipped_passes): a wider trim span (a larger
+  step, with the DAC redrawn) or a smaller split (a larger replica pair or a larger dV, within
+  the bias budget).
+- Also seen in that run: one sample at ff, -40 C, 1.32 V (bcs, seed 18) stopped the DC bench
+  with its offset bisection at 50.2 uV against the 50 uV it needs: the bisection steps by the
+  injected current with a slope taken at code 32, and there the steps came out a little short
+  of halving. It did not recur with base 32; the bench's bisection still counts 11 fixed steps.
