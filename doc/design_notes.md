@@ -622,9 +622,9 @@ Each entry names the run that showed it (schematic simulations unless said other
 ## The passes clip at the slow, hot top with the sense taps' draws
 - Seen: `make range-ends` (2026-12-25, the final code one above the passes' mean, the sense
   taps RSa and RSb in nowla_replica): 3 of 80 passes at code 63 at ss, 85 C, 1.08 V with bcs
-  passives (seeds 6, 8 and 14 of CI's 20: passes 20/63, 40/63 and 63/43), against at most 2;
-  the CI run before the sense taps had 0 of 40 there. At ff, -40 C, 1.32 V with wcs passives,
-  2 of 80 at code 0.
+  passives against at most 2 (seeds 6, 8 and 14 of CI's 20: passes 20/63, 40/63 and 63/43,
+  where the row allows 1); the CI run before the sense taps had none there. At ff, -40 C,
+  1.32 V with wcs passives, 2 of 80 at code 0.
 - Cause: the two rsil at the load heads take their own mismatch draws, so every device after
   them in the netlist draws anew for a given seed: the samples are new ones, not the old
   ones moved. They show that the passes' split reaches both ends of the DAC's range. In
@@ -633,8 +633,8 @@ Each entry names the run that showed it (schematic simulations unless said other
   mismatch current through RL (about 29 uA, a VT step of some 8 mV); at the top the input
   moves 0.45 to 0.75 mV a code, so the passes split by 20 to 40 codes there.
 - Tried: a DAC base of 34 units for 32 (every code two down; drawn, DRC and LVS clean):
-  seeds 1 to 20 gave 2 of 40 clipped passes at the top but 4 of 40 at code 0 at ff, -40 C,
-  1.32 V with wcs passives (`signoff sim signoff/nowla_ends.toml mismatch --corner C --samples
+  seeds 1 to 20 gave 1 clipped pass at the top (the row allows 1 in 20 seeds) but 2 at code 0
+  at ff, -40 C, 1.32 V with wcs passives (`signoff sim signoff/nowla_ends.toml mismatch --corner C --samples
   20 -j 2`, 2026-12-25). Reverted: the range is too narrow for the split at both ends at once.
 - Fix: none yet (signoff/pending, nowla_ends:spec:clipped_passes): a wider trim span (a larger
   step, with the DAC redrawn) or a smaller split (a larger replica pair or a larger dV, within
@@ -643,3 +643,19 @@ Each entry names the run that showed it (schematic simulations unless said other
   with its offset bisection at 50.2 uV against the 50 uV it needs: the bisection steps by the
   injected current with a slope taken at code 32, and there the steps came out a little short
   of halving. It did not recur with base 32; the bench's bisection still counts 11 fixed steps.
+
+## CI over its 30 minutes with the range ends beside it
+- Seen: the clean-clone CI runs of commits f1f329c and 2ff5ac5 (2026-12-25) took 1898 and
+  2000 s against the 1800 s aimed at: nowla.toml's spec took 1498 to 1542 s beside
+  nowla_ends.toml (1099 to 1128 s) and the unit tests, against 872 s alone, and then its
+  faults ran 363 to 419 s with most cores idle.
+- Cause: the three ran at one priority, so the range ends (about 59 CPU-minutes) slowed
+  nowla.toml's spec and were done before its faults began; the faults' few runs (the model
+  bench at three corners) then left five or six cores idle.
+- Fix: make check runs nowla_ends.toml at nice 19 (the Makefile's BESIDE), so that it takes
+  the cores nowla.toml leaves idle, and its bench may take 30 minutes of wall time
+  (signoff/nowla_ends.toml). The clean-clone CI run of commit 091e279: nowla.toml's spec in
+  1070 s (the logic's third clock adds some 8 % to the calibrating benches), faults in 458 s,
+  nowla_ends.toml's spec in 1670 s beside them, 1700 s in all. A shorter strobe transient in
+  the DC bench's bisection (6 ns for 10 ns) was tried before and refused: at ss, 85 C it moved
+  a seed's offset from 0.38 to -0.01 mV, the comparator not yet decided.
