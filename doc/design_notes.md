@@ -643,6 +643,12 @@ Each entry names the run that showed it (schematic simulations unless said other
   with its offset bisection at 50.2 uV against the 50 uV it needs: the bisection steps by the
   injected current with a slope taken at code 32, and there the steps came out a little short
   of halving. It did not recur with base 32; the bench's bisection still counts 11 fixed steps.
+- Also seen, in the range-end run with Iref' at 126.5 units (the first centring, replaced):
+  one sample at ss, 85 C, 1.08 V (wcs, seed 25) failed: an operating point of pass B found the
+  matrix singular at the comparator's tail (xtop.xcmp.tail) during gmin stepping, which the
+  bench counts as a failed run. The tail floats while the strobe is low. It did not recur in
+  the 160 runs of the final design (`make range-ends`, 2026-12-25); not fixed, and a later
+  draw may meet it again.
 
 ## CI over its 30 minutes with the range ends beside it
 - Seen: the clean-clone CI runs of commits f1f329c and 2ff5ac5 (2026-12-25) took 1898 and
