@@ -23,8 +23,14 @@ XMA1 ma qa sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMA2 ma qa sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMB1 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMB2 mb qb sr vss sg13_lv_nmos w=8u l=0.13u ng=4
-* rs: shared, n*r(ls)/2 = 6.9 ohm of rsil: ls's dc drop, no differential degeneration
-XRs sr vss vss rsil w=10u l=8u
+* rs: shared, ls's dc drop for the pair (no differential degeneration): 7.8 ohm, n*r(ls)/2 =
+* 6.9 ohm and 0.9 ohm more for the core's body term and the search's half code (doc/sizing.md).
+* rppd, four in parallel, w 10 um l 0.93 um: within -8..+8 % over the passives' corners and
+* -40..85 c, as ls's r is (rsil moved -31..+32 %: 2 % of gm at cold, bcs)
+XRs1 sr vss vss rppd w=10u l=0.93u
+XRs2 sr vss vss rppd w=10u l=0.93u
+XRs3 sr vss vss rppd w=10u l=0.93u
+XRs4 sr vss vss rppd w=10u l=0.93u
 * cascodes: 32 um, m2's density (2 x ma); their gates are the cut (vc on, vss off)
 XMA2c xa cg ma vss sg13_lv_nmos w=32u l=0.13u ng=16
 XMB2c xb cg mb vss sg13_lv_nmos w=32u l=0.13u ng=16

@@ -2,7 +2,7 @@
 (cells/nowla_replica.spice without MA1, MA2, MB1, MB2, MA2c, MB2c).
 
 Floorplan (north edge faces the input and cascode rows):
-  north band, west to east: Rs (rsil, under the replica's sources), RLa/RLb
+  north band, west to east: Rs (four rppd, under the replica's sources), RLa/RLb
   interdigitated (rppd), the logic (inverters, chop transmission gates, cg driver);
   north of the load heads, between the xa and xb lines: the sense resistors RSa and RSb
   (rsil, one orientation, symmetric about the middle of the two pins);
@@ -64,6 +64,7 @@ TRACK_W = 0.3
 LOGIC_X, LOGIC_Y = 37.6, 30.0
 MIM_X, MIM_Y, MIM_GAP = 0.6, 2.0, 2.0
 RS_X, RS_Y = 1.0, 31.0
+RS_L, RS_PITCH = 0.93, 2.6    # XRs1..XRs4: rppd w=10u l=0.93u, stacked north
 RL_X, RL_Y, RL_PITCH = 13.0, 30.2, 4.0
 RL_ORDER = ["dummy", "a", "b", "b", "a", "dummy"]   # two w=3u segments per load
 NORTH = 46.9     # north edge (pins clear of the gate stubs below)
@@ -371,20 +372,38 @@ def draw_sense(d, ly):
 
 
 def draw_rs(d, ly):
-    """Rs: rsil w=10u l=8u at the north edge, under the replica's sources; sr at its
-    north head, vss at its south head with a ptap strip beside it"""
-    d.inst(pcell(ly, "rsil", w="10u", l="8u"), RS_X, RS_Y)   # XRs: north edge, shortest sr strap
-    top = (RS_Y + 8.07, RS_Y + 8.33)
-    bot = (RS_Y - 0.33, RS_Y - 0.07)
-    # sr: wide Metal2 from the north head to the edge
-    d.rect(M2, RS_X + 2.0, top[0] - 0.1, RS_X + 8.0, NORTH)
-    d.cuts(V1, RS_X + 2.0, top[0] + 0.02, RS_X + 8.0, top[1] - 0.02)
+    """Rs: four rppd w=10u l=0.93u in parallel (XRs1..XRs4), stacked north from RS_Y at
+    RS_PITCH in one orientation (vss head south, sr head north). Each head lies under a
+    Metal2 plate with a row of Via1 along its width; the sr plates meet on a Metal3 strap at
+    the east end, the vss plates on one at the west end. sr leaves the top device north on
+    wide Metal2 to its pin; vss leaves the lowest south on Metal2 to the vss bar, with a
+    ptap strip beside its head"""
+    res = pcell(ly, "rppd", w="10u", l=f"{RS_L}u")
+    ys = [RS_Y + k * RS_PITCH for k in range(4)]
+    heads = {"vss": [], "sr": []}
+    for y in ys:
+        d.inst(res, RS_X, y)   # XRs1..XRs4: one orientation, one pitch
+        heads["vss"].append((y - 0.43, y - 0.13))
+        heads["sr"].append((y + RS_L + 0.13, y + RS_L + 0.43))
+    for net, hs in heads.items():
+        for h in hs:
+            d.rect(M2, RS_X + 0.02, h[0] - 0.05, RS_X + 9.98, h[1] + 0.05)
+            d.cuts(V1, RS_X + 0.1, h[0] + 0.02, RS_X + 9.9, h[1] - 0.02)
+    # straps: vss at the west end, sr at the east end, Metal3 over the plates of the other net
+    for net, (x1, x2) in (("vss", (RS_X + 0.2, RS_X + 2.2)), ("sr", (RS_X + 7.8, RS_X + 9.8))):
+        hs = heads[net]
+        d.rect(M3, x1, hs[0][0] - 0.05, x2, hs[-1][1] + 0.05)
+        for h in hs:
+            d.cuts(V2, x1 + 0.05, h[0] + 0.01, x2 - 0.05, h[1] - 0.01)
+    # sr: wide Metal2 from the top device's north plate to the edge
+    top = heads["sr"][-1]
+    d.rect(M2, RS_X + 2.0, top[0] - 0.05, RS_X + 8.0, NORTH)
     d.pin(M2, "sr", RS_X + 2.0, NORTH - 1.0, RS_X + 8.0, NORTH)
-    # vss: the south head down on Metal2 (under the caps) to the south vss bar
+    # vss: the lowest south head down on Metal2 (under the caps) to the south vss bar
+    bot = heads["vss"][0]
     d.inst(pcell(ly, "ptap1", w="10u", l="1u"), RS_X, RS_Y - 2.1)   # body tie beside the vss head
     d.rect(M1, RS_X + 4.0, RS_Y - 1.6, RS_X + 6.0, bot[1])
-    d.rect(M2, RS_X + 4.0, 0.0, RS_X + 6.0, bot[1])
-    d.cuts(V1, RS_X + 4.0, bot[0] + 0.02, RS_X + 6.0, bot[1] - 0.02)
+    d.rect(M2, RS_X + 4.0, 0.0, RS_X + 6.0, bot[1] + 0.05)
     d.cuts(V1, RS_X + 4.1, RS_Y - 2.0, RS_X + 5.9, RS_Y - 1.2)
     d.cuts(V2, RS_X + 4.1, 0.1, RS_X + 5.9, 1.1)
     return RS_X + 4.0

@@ -277,10 +277,10 @@ def _draw(layout):
     vias(top, VIA[M4], X0 + 8, YF + 1.25, X0 + 22, Y5 + 0.45)
     # M3 (nowla_mirror): beside M5, same orientation (gate on top, on the vb track);
     # sources to the vss bar, drains down to the m3 line
-    m3 = pcell(layout, "nmos", w="2.1u", l="0.13u", ng="3")
+    m3 = pcell(layout, "nmos", w="1.4u", l="0.13u", ng="2")
     x3, y3 = fend + 0.7, Y5 + 1.3      # 0.7 um fingers: gate contacts inside the vb track
     place(top, m3, x3, y3)
-    gate_bar(top, x3, y3, 3, top=True, fh=0.7)
+    gate_bar(top, x3, y3, 2, top=True, fh=0.7)
     for k in (0, 2):                     # sources to the vss bar
         sx = strip_x(x3, k) + 0.08
         rect(top, M1, sx - 0.145, Y5 + 1.405, sx + 0.145, Y5 + 1.695)
@@ -348,20 +348,20 @@ def _mirror(layout, top, pins, x3, y3, fend):
     """nowla_mirror beside M3 (placed by the caller): M3c, Mik (n-well, ntap), Mka, Mkb."""
     # M3c: beside M3, M3's finger, twice its width; gate (vc) below on a poly stem, drains
     # up to the vb track, sources (m3) and M3's drains on a short Metal1 line under both
-    m3c = pcell(layout, "nmos", w="4.2u", l="0.13u", ng="6")
+    m3c = pcell(layout, "nmos", w="2.8u", l="0.13u", ng="4")
     x3c = x3 + 2.6
     place(top, m3c, x3c, y3)
     ml = (y3 - 0.7, y3 - 0.4)
-    for k in (1, 3):                     # M3's drains: m3
+    for k in (1,):                       # M3's drain: m3
         rect(top, M1, strip_x(x3, k), ml[0], strip_x(x3, k) + 0.16, y3)
-    for k in (0, 2, 4, 6):               # M3c's sources: m3
+    for k in (0, 2, 4):                  # M3c's sources: m3
         rect(top, M1, strip_x(x3c, k), ml[0], strip_x(x3c, k) + 0.16, y3)
-    rect(top, M1, strip_x(x3, 1), ml[0], strip_x(x3c, 6) + 0.16, ml[1])
-    for k in (1, 3, 5):                  # M3c's drains up to the vb track
+    rect(top, M1, strip_x(x3, 1), ml[0], strip_x(x3c, 4) + 0.16, ml[1])
+    for k in (1, 3):                     # M3c's drains up to the vb track
         rect(top, M1, strip_x(x3c, k), y3 + 0.7, strip_x(x3c, k) + 0.16, Y5 + VB_TRACK[0] + 0.1)
-    gate_bar(top, x3c, y3, 6, contacts=False)
-    gate_stem(top, x3c, y3, 6, (-1.35, -1.05))
-    cx = x3c + (FP * 6 + 0.3) / 2
+    gate_bar(top, x3c, y3, 4, contacts=False)
+    gate_stem(top, x3c, y3, 4, (-1.35, -1.05))
+    cx = x3c + (FP * 4 + 0.3) / 2
     mid = y3 - 1.2
     rect(top, M1, cx - 0.3, mid - 0.15, cx + 0.3, mid + 0.15)
     # vc: M3c's gate down to the vc line (Metal2, below); the vc line down to the vc track

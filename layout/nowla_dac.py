@@ -2,9 +2,9 @@
 
 Floorplan (um; origin at the first unit's active corner; cell -4.5..100.6 x -31.6..60):
 - unit array of 13 x 13 sites (x -0.3..55.2, y -0.3..56.3): 11 x 11 inner sites hold the
-  95 units (XU_*) and 26 dummies, with a full dummy ring; the binary groups are placed
+  79 units (XU_*) and 42 dummies, with a full dummy ring; the binary groups are placed
   common-centroid about the centre site (b0). The base group has 48 sites, of which it
-  uses 32: its 8 outermost point-symmetric pairs are dummies, so that every group keeps
+  uses 16: its 16 outermost point-symmetric pairs are dummies, so that every group keeps
   the sites that balance it. Every row carries the same Metal2 tracks:
   the seven drain nets (d_base, d_b0..d_b5, in TRACK_ORDER: two bits side by side always
   include one of 8 units or more, which recovers fast from the kick of the other switching
@@ -41,7 +41,7 @@ PITCH_X = 4.0     # um, unit site pitch
 PITCH_Y = 4.5
 # sites of each group (b0 takes the centre); the base uses BASE_UNITS of its sites
 GROUPS = [("b5", 32), ("base", 48), ("b4", 16), ("b3", 8), ("b2", 4), ("b1", 2)]
-BASE_UNITS = 32   # cells/nowla_dac.spice: Idac = (32 + code) * Iu
+BASE_UNITS = 16   # cells/nowla_dac.spice: Idac = (16 + code) * Iu
 N_DUMMY_INNER = 10
 TAP_GAP = 2.6     # um, extra room for an ntap strip between columns 3|4 and 8|9
 
@@ -62,7 +62,7 @@ VB_X = 88.3       # Metal3 vb bus
 X_SW = 93.0       # switch slices
 Y_SW = 6.6        # slice of b0; one a bit, 8.5 um apart
 SW_PITCH = 8.5
-CAS = [("base", 16, 16), ("b0", 0.5, 1), ("b1", 1, 1), ("b2", 2, 2), ("b3", 4, 4),
+CAS = [("base", 8, 8), ("b0", 0.5, 1), ("b1", 1, 1), ("b2", 2, 2), ("b3", 4, 4),
        ("b4", 8, 8), ("b5", 16, 16)]      # (group, w um, ng), l = 0.5 um
 TOP_Y = 60.0      # top edge (pb and vb pins)
 # pcs stack: Metal4 channel lines

@@ -20,8 +20,8 @@ def test_unit_counts_per_group():
     counts = {}
     for m in re.finditer(r"^XU_(\w+?)_(\d+) ", text, re.M):
         counts[m.group(1)] = counts.get(m.group(1), 0) + 1
-    assert counts == {"base": 32, "b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "b5": 32}
-    assert sum(counts.values()) == 95
+    assert counts == {"base": 16, "b0": 1, "b1": 2, "b2": 4, "b3": 8, "b4": 16, "b5": 32}
+    assert sum(counts.values()) == 79
 
 
 def test_msb_is_b5_and_ports_in_order():

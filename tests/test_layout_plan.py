@@ -32,8 +32,8 @@ def test_dac_sites_hold_the_netlists_units():
         placed[g] = placed.get(g, 0) + 1
     dummies = placed.pop("dummy")
     assert placed == netlist_groups()
-    assert placed["base"] == 32 and placed["b5"] == 32 and placed["b0"] == 1
-    assert dummies == 121 - 95
+    assert placed["base"] == 16 and placed["b5"] == 32 and placed["b0"] == 1
+    assert dummies == 121 - 79
 
 
 def test_dac_groups_are_point_symmetric_about_the_centre():
@@ -47,12 +47,12 @@ def test_dac_groups_are_point_symmetric_about_the_centre():
 
 def test_dac_base_keeps_the_other_groups_sites(monkeypatch):
     """The base's unused sites are its own, as dummies: against the plan with all 48 of the
-    base's sites in use, only 16 base sites change (to dummies) and no binary group moves."""
+    base's sites in use, only 32 base sites change (to dummies) and no binary group moves."""
     site = nowla_dac.assign_sites()
     monkeypatch.setattr(nowla_dac, "BASE_UNITS", 48)
     full = nowla_dac.assign_sites()
     changed = {p: (full[p], site[p]) for p in site if site[p] != full[p]}
-    assert len(changed) == 16
+    assert len(changed) == 48 - 16
     assert set(changed.values()) == {("base", "dummy")}
 
 

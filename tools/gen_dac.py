@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out cells/nowla_dac.spice: 32 always-on PMOS units plus binary groups of 1..32 units.
+"""Type out cells/nowla_dac.spice: 16 always-on PMOS units plus binary groups of 1..32 units.
 
 Each unit is its own instance (no m=, so every unit draws its own mismatch). Usage:
     python3 tools/gen_dac.py [output]      (default: cells/nowla_dac.spice)
@@ -7,7 +7,7 @@ Each unit is its own instance (no m=, so every unit draws its own mismatch). Usa
 import sys
 
 BITS = 6
-BASE = 32                               # always-on units: the needed codes centre in the range (doc/sizing.md)
+BASE = 16                               # always-on units: with M3 1.4 um the needs' spread fits the range (doc/sizing.md)
 UNIT = "sg13_lv_pmos w=2u l=1u ng=1"    # the pb unit of nowla_iref: ~1 uA at tt
 CASC_W_PER_UNIT = 0.5                   # um of l=0.5u cascode per unit: 2 uA/um, as the bias diode
 

@@ -1,7 +1,7 @@
 * Bias DC bench: nowla_iref + nowla_gmref + nowla_dac, with the core's mirror diode at vb.
-* M3 stand-in: one L = 0.13 um NMOS diode of M3's size, W = 2.1 um in 3 fingers (with the
-* DAC's 32-unit base, the needed code sits near 20 at tt); M1/M3 = 160/2.1 = 76.19, so
-* 76.19*gm(M3) estimates the core gm (M3's VDS is VGS here, not the core's: an estimate). Replica drains xa, xb held at vdd - 0.3 V by the bench.
+* M3 stand-in: one L = 0.13 um NMOS diode of M3's size, W = 1.4 um in 2 fingers (with the
+* DAC's 16-unit base, the needed code sits near 19 at tt); M1/M3 = 160/1.4 = 114.29, so
+* 114.29*gm(M3) estimates the core gm (M3's VDS is VGS here, not the core's: an estimate). Replica drains xa, xb held at vdd - 0.3 V by the bench.
 * Logic (code bits, cal_en, chop) reaches the blocks through kit buffers (sg13g2_buf_1).
 * Prints, at the corner being run:
 *   iu_ua         mean DAC unit current, (Idac(63) - Idac(0))/63
@@ -17,9 +17,9 @@
 *   ixa_off_na    current drawn from xa with cal_en = 0 (switch open)
 *   isup_iref_ua isup_gmref_cal0_ua isup_gmref_cal1_ua isup_dac_c32_ua   supply current by block
 *   bias_mw       (iref + gmref + dac at code 32) supply power, cal_en = 0
-*   gm_ratio_c32  76.19*gm(M3)*Rref/N at code 32, N = 10 (1 = on target)
-*   code_need     code at which 76.19*gm(M3)*Rref/N = 1 (interpolated; -1 or 64 if outside 0..63)
-*   units_need    32 + code_need: the current the core needs, in DAC units
+*   gm_ratio_c32  114.29*gm(M3)*Rref/N at code 32, N = 10 (1 = on target)
+*   code_need     code at which 114.29*gm(M3)*Rref/N = 1 (interpolated; -1 or 64 if outside 0..63)
+*   units_need    16 + code_need: the current the core needs, in DAC units
 *   ncsx_minus_ncs_mv  cascode bias of Iref' minus that of the Iref sink (code 32, cal_en = 0)
 vdd_ir vdd_ir 0 {vdd}
 vdd_gm vdd_gm 0 {vdd}
@@ -33,7 +33,7 @@ xgm vbg ga gb xa xb chop cal_en pb nb vdd_gm 0 nowla_gmref
 vvbg vbg vb 0
 xda b0 b1 b2 b3 b4 b5 pb vdac vdd_da 0 nowla_dac
 vvda vdac vb 0
-xm3 vb vb 0 0 sg13_lv_nmos w=2.1u l=0.13u ng=3
+xm3 vb vb 0 0 sg13_lv_nmos w=1.4u l=0.13u ng=2
 vxa xa 0 {vdd-0.3}
 vxb xb 0 {vdd-0.3}
 * logic levels: the code (0..63) and control levels 0/1, scaled to vdd, through kit buffers
@@ -70,7 +70,7 @@ save all @n.xm3.nsg13_lv_nmos[gm]
 dc vcd 0 63 1
 let rref = v(rp1)/0.5e-3
 let idac = i(vvda)
-let ratio = 76.19*@n.xm3.nsg13_lv_nmos[gm]*rref/10
+let ratio = 114.29*@n.xm3.nsg13_lv_nmos[gm]*rref/10
 let iu = (idac[63] - idac[0])/63
 let step = (idac[1,63] - idac[0,62])/iu
 let stepmin = vecmin(step)
@@ -121,7 +121,7 @@ echo "isup_gmref_cal0_ua = $&o_sg0"
 echo "isup_dac_c32_ua = $&o_sda"
 echo "bias_mw = $&o_mw"
 echo "gm_ratio_c32 = $&gmr"
-let un = 32 + cn
+let un = 16 + cn
 echo "code_need = $&cn"
 echo "units_need = $&un"
 echo "vb_v = $&vb0"
