@@ -96,7 +96,9 @@ XRPC  vdd pcs vss rppd w=1u l=144u
 XMDP  pc pc pcs vdd sg13_lv_pmos w=6u l=1.5u ng=1
 * pc's sink mirrors the ncb diode (fed from pb alone); l 2.5 um, ~38 um2 for matching
 XMNP  pc ncbd vss vss sg13_lv_nmos w=15.2u l=2.5u ng=2
-* nb: 32 pmos units into a diode of 8 nmos units, large (sigma ~0.35 % each)
+* nb: 64 pmos units into a diode of 16 nmos units, large (sigma ~0.25 % each); 64 and not 32:
+* nb's 1/gm carries the Iref' copy's gate current (6 nA at ff_hot) into the sink only while
+* calibrating, and the sink's step lands on vb (doc/design_notes.md)
 XMPB_0 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMPB_1 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMPB_2 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
@@ -105,10 +107,18 @@ XMPB_4 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMPB_5 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMPB_6 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 XMPB_7 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_8 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_9 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_10 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_11 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_12 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_13 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_14 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
+XMPB_15 p3 pb vdd vdd sg13_lv_pmos w=8u l=1u ng=4
 * cascodes and switch copy nowla_gmref's sink path; widths offset their dibl at nb
-XMPCB nb pc p3 vdd sg13_lv_pmos w=15.2u l=0.5u ng=4
-XMNCB nb ncb n3s vss sg13_lv_nmos w=30.4u l=0.5u ng=15
-XMSWB n3s vdd n3 vss sg13_lv_nmos w=1.28u l=0.13u ng=1
+XMPCB nb pc p3 vdd sg13_lv_pmos w=30.4u l=0.5u ng=8
+XMNCB nb ncb n3s vss sg13_lv_nmos w=60.8u l=0.5u ng=30
+XMSWB n3s vdd n3 vss sg13_lv_nmos w=2.56u l=0.13u ng=2
 XMNB_0 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMNB_1 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMNB_2 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
@@ -117,6 +127,14 @@ XMNB_4 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMNB_5 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMNB_6 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 XMNB_7 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_8 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_9 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_10 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_11 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_12 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_13 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_14 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
+XMNB_15 n3 nb vss vss sg13_lv_nmos w=2u l=4u ng=1
 * ncb: nmos cascode gate = vgs(diode) + 5.6 uA * 68 kohm; large, as ncs in nowla_gmref
 XMPNB ncb pb vdd vdd sg13_lv_pmos w=30u l=3u ng=5
 XRNCB ncb ncbd vss rppd w=1u l=260u
