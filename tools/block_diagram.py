@@ -79,7 +79,7 @@ def draw(out):
     box(ax, 3.6, 5.85, 2.7, 1.3, "nowla_mirror",
         "M3 + M3c: Idac to vb\nvc stack (Mik, Mka, Mkb)\nCvb, Cvc")
     box(ax, 6.75, 5.85, 2.15, 1.3, "nowla_dac",
-        "32 + code units\n6 bits, b5 MSB\ncascode switches")
+        "16 + code units\n6 bits, b5 MSB\ncascode switches")
     box(ax, 9.15, 5.85, 2.25, 1.3, "nowla_replica",
         "MA, MB: M1 / 10, chop\nRL 400 ohm, CL 1 pF\nsense taps RS 23 ohm")
 

@@ -131,7 +131,7 @@ and 18 of 24 as A B B A between dummies, the cascode row (eight M2 with MA2c and
 middle), the follower, the bias mirror with its vc
 branch, Cin, Cout, Cvb, Cvc, RD, Rbias), layout/core_replica.py (chop switches, inverters,
 cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb, Rs) and layout/nowla_dac.py
-(95 units and 74 dummies in a 13 x 13 common-centroid array with its dummy ring, the
+(79 units and 90 dummies in a 13 x 13 common-centroid array with its dummy ring, the
 cascode/switch column, the pcs stack). The sub-cells meet across one routing channel (Metal4
 up, Metal5 across); vdd and vss are Metal5 rings, open on the RF side; every port is
 labelled on metal at the edge. 325 x 181 um, 58,825 um2 (area goal 250,000 um2).

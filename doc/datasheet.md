@@ -367,9 +367,8 @@ lowers strobe and applies the next trial. In pass A, cmp = 1 means gm above
 target and the bit is cleared; in pass B the replica's gates and Iref''s side are swapped, so
 cmp = 1 means gm below target and the bit is kept. The final code is
 min(63, (code_a + code_b + 3) >> 1) on an 8-bit sum, one above the passes' rounded mean (each
-pass stops at the last code under the need, half a code low on average, and the core's gm
-reads 0.7 % under its replicas', about 0.6 code at mid-range), applied at edge 39 with
-cal_en = 0 and done = 1.
+pass stops at the last code under the need, half a code low on average), applied at edge 39
+with cal_en = 0 and done = 1.
 
 Why two passes: with e = the pair's VT mismatch over dV and o = the comparator's offset and the
 loads' mismatch over RL\*Iref, pass A settles at gm0\*(1 - o)/(1 + e) and pass B at
@@ -483,25 +482,23 @@ derivative, or a dV that follows the thermal voltage.
 ### Range ends under mismatch
 
 `make range-ends` (the DC mismatch bench, schematic, 40 seeds at each of the four range ends
-of signoff/nowla_ends.toml, 2026-12-25, doc/range_ends.md; the final code one above the
-passes' rounded mean):
+of signoff/nowla_ends.toml, 2026-12-25, commit 6a7e81c, doc/range_ends.md):
 
 | end | within 8 % | within 4 % | gm error | worst | final codes | clipped passes (of 80) |
 |---|---|---|---|---|---|---|
-| ss, 85 C, 1.08 V, wcs | 40 of 40 | 39 of 40 | +1.16 +- 1.26 % | +4.84 % | 15 to 43 | 0 |
-| ss, 85 C, 1.08 V, bcs | 40 of 40 | 40 of 40 | +0.22 +- 1.04 % | +3.49 % | 29 to 54 | **3** (target: at most 2) |
-| ff, -40 C, 1.32 V, bcs | 40 of 40 | **35 of 40** | -2.07 +- 1.70 % | -5.42 % | 5 to 34 | 0 |
-| ff, -40 C, 1.32 V, wcs | 40 of 40 | **37 of 40** | -1.00 +- 1.99 % | -5.27 % | 4 to 35 | 2 |
+| ss, 85 C, 1.08 V, wcs | 40 of 40 | 40 of 40 | +1.19 +- 1.19 % | +3.67 % | 19 to 35 | 0 |
+| ss, 85 C, 1.08 V, bcs | 40 of 40 | 40 of 40 | +0.54 +- 1.07 % | +2.69 % | 30 to 48 | 1 |
+| ff, -40 C, 1.32 V, bcs | 40 of 40 | 40 of 40 | -0.03 +- 1.65 % | +3.51 % | 10 to 29 | 0 |
+| ff, -40 C, 1.32 V, wcs | 40 of 40 | **37 of 40** | +1.04 +- 1.70 % | +5.61 % | 10 to 29 | 0 |
 
-No final code sits at 0 or 63. Both hot ends meet the +-4 % target (at least 39 of 40); the
-cold ends miss it (signoff/pending: nowla_ends:spec:gm_within_4pct): the pair's bend over dV
-pulls their mean under zero, and seeds whose mismatch pushes the code low end 4 to 5.5 % under
-the target. At the slow, hot, low-supply end with bcs passives 3 of 80 passes clipped at 63
-(signoff/pending: nowla_ends:spec:clipped_passes): the passes' split, mostly the replica
-pair's mismatch over dV, reaches the top there, where gm per code is smallest; moving every
-code two down (a DAC base of 34 units) moved the clipping to the cold end (2 passes at code 0
-at ff, -40 C, 1.32 V with wcs passives in seeds 1 to 20, where CI's row allows 1). CI runs seeds 1 to 20 of these
-(signoff/nowla_ends.toml).
+No final code sits at 0 or 63, and the passes lie within 8 to 63 (one pass at 63, seed 6 at ss,
+85 C, 1.08 V, bcs). Three ends meet the +-4 % target (at least 39 of 40); ff, -40 C, 1.32 V
+with wcs passives misses it with 37 (signoff/pending: nowla_ends:spec:gm_within_4pct): its
+mean sits 1 % high (Rs at its wcs value) and its spread is the widest of the four, so three
+seeds end 4.3 to 5.6 % over the target. Before the replica's source resistor was made of rppd
+and the trim's span widened (doc/sizing.md, "The replica's source resistor and the trim's
+span"), the four ends gave 39, 40, 35 and 37 of 40 within 4 % and 0, 3, 0 and 2 clipped
+passes. CI runs seeds 1 to 20 of these (signoff/nowla_ends.toml).
 
 ### Mismatch at ss_cold
 
@@ -592,7 +589,7 @@ The source follower M4 drives 50 ohm from the cascode's drain; M5 is its current
 | device | size | reason |
 |---|---|---|
 | M4 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, drain at vdd | M1's density and length, so gm4 is near 40 mS: an output resistance 1/(gm + gmb) near 20 ohm against the 50 ohm load; voltage gain into 50 ohm near 0.6 (the source is not tied to its bulk) |
-| M5 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, gate at vb | 76 times M3 (2.1 um) at its length, so the follower's current follows the calibration; its VDS is V(fs) = vdd - VGS4, at least 0.35 V at 1.08 V against a saturation voltage near 0.15 V |
+| M5 | 4 x (w 40 um, 20 fingers), l 0.13 um: 160 um, gate at vb | M1's width at vb (114 times M3, 1.4 um, at its length), so the follower's current follows the calibration; its VDS is V(fs) = vdd - VGS4, at least 0.35 V at 1.08 V against a saturation voltage near 0.15 V |
 | Cout | cmim 45 x 45 um, about 3 pF | AC coupling: under 10 ohm at 5.5 GHz |
 
 The plan budgets the follower at about 4.6 mA (5.5 mW) at tt; the measured whole is 12.32 mW
@@ -605,9 +602,9 @@ and, through nowla_gmref's centre tap, of the replica. The same block makes vc.
 
 | device | size | reason |
 |---|---|---|
-| M3 | w 2.1 um, 3 fingers, l 0.13 um | 1/76 of M1 at its length; with the DAC's 32-unit base it puts the needs of every crossing of the ranges inside codes 10 to 53 (doc/crossings.md); 2.76 um with a 48-unit base before M2 was doubled |
-| M3c | w 4.2 um, 6 fingers, l 0.13 um, gate at vc | M3's cascode at M2's density (twice M3): VDS3 = VDS1, so M3 and M1 share one drain voltage |
-| Cvb | cmim 36 x 36 um, about 2 pF | bypass: with M3's 1/gm (near 1 kohm) a 2 ns time constant, so a code step settles in a fraction of a 25 ns clock; M3's noise is filtered above 80 MHz |
+| M3 | w 1.4 um, 2 fingers of 0.7 um, l 0.13 um | 1/114 of M1 at its length: one code is 1.5 times the step of the 2.1 um M3 before it, and with the DAC's 16-unit base the range spans the needs of every crossing with the passes' mismatch spread at both ends (doc/sizing.md, "The replica's source resistor and the trim's span"; doc/crossings.md, doc/range_ends.md); history: 2.76 um with a 48-unit base before M2 was doubled, then 2.1 um with 32 units |
+| M3c | w 2.8 um, 4 fingers, l 0.13 um, gate at vc | M3's cascode at M2's density (twice M3): VDS3 = VDS1, so M3 and M1 share one drain voltage |
+| Cvb | cmim 36 x 36 um, about 2 pF | bypass: with M3's 1/gm (near 1.5 kohm) a 3 ns time constant, so a code step settles in a fraction of a 25 ns clock; M3's noise is filtered above 80 MHz |
 | Mik | pmos w 16 um (8 fingers), l 1 um, gate pb | 8 DAC units, about 8 uA into the vc stack |
 | Mka, Mkb | nmos w 1 um, l 0.13 um, diodes in series (Mkb's body at vss as M2's) | vc = two VGS at high density: VDS1 = vc - VGS2 near 0.41 V at 1.32 V, and it tracks VGS over process and temperature; below about 1.15 V Mik runs out of headroom and vc follows vdd |
 | Cvc | cmim 36 x 36 um, about 2 pF | the cascode gates' RF ground: near 15 ohm at 5.5 GHz |
@@ -641,7 +638,7 @@ and the replica draws nothing.
 | XIc1/2, XIe1/2 | pmos 0.6 um, nmos 0.3 um, l 0.13 um | complements of chop and cal_en (full swing from kit buffers): minimum inverters |
 | chop switches XSa\*, XSb\* | nmos 1 um, pmos 2 um, l 0.13 um, transmission gates | ga and gb sit at mid-rail (0.45 to 0.8 V); the switches carry no DC current, so their resistance leaves the gate voltages exact |
 | MA1, MA2, MB1, MB2 | w 8 um, 4 fingers of 2 um, l 0.13 um | M1's instance, two a side: 16 um is 1/10 of M1; W\*L = 2.1 um2 a device, pair sigma(dVT) near 2.7 mV, which the chop takes out |
-| Rs | rsil 10 x 8 um, 6.9 ohm | shared by both sides: N\*R(Ls)/2 gives the core's DC drop on Ls's loss (1.38 ohm at 4.3 mA), while the difference current, which carries gm, sees no degeneration (the pair's sum does not move with dV to first order); a 20 % error moves gm under 1 % |
+| Rs (XRs1..XRs4) | four rppd in parallel, w 10 um, l 0.93 um: 7.8 ohm | shared by both sides: N\*R(Ls)/2 = 6.9 ohm gives the core's DC drop on Ls's loss (1.38 ohm at 4.3 mA), and 0.9 ohm more takes up the core's body term (gmb\*R(Ls)) and the search's half code; the difference current, which carries gm, sees no degeneration (the pair's sum does not move with dV to first order). rppd with a third of its value in the heads stays within 7.15 to 8.44 ohm over the passives' corners and -40 to 85 C, as the coil's fixed R does; the first Rs, rsil 10 x 8 um, moved from 4.5 to 8.6 ohm and the calibrated gm with it, about 1 % an ohm in the cold (doc/sizing.md) |
 | MA2c, MB2c | w 32 um, 16 fingers, l 0.13 um | the cascodes at M2's density (twice MA, MB); their gates are the cut |
 | XIg1, XIg2 (cut driver) | pmos 2 um from vc, nmos 1 um to vss | cal_en = 1: the cascode gates at vc exactly (the PMOS carries no DC current), as M2's; cal_en = 0: at vss, which stops both drains with no switch in series |
 | RLa, RLb | rppd 6 x 8.9 um, about 400 ohm | RL\*Iref = 200 mV at tt is the comparator's full scale, 100 times its 2 mV offset budget; their mismatch times the 0.4 V across them enters as comparator offset, so they are wide (a first cut of 2 um gave sigma near 6 mV) and lie side by side |
@@ -664,16 +661,16 @@ chop, gave an error that flips with the input and so survives the averaging.
 
 ### nowla_dac
 
-A 6-bit binary current DAC into vb: Idac = (32 + code)\*Iu, code = b5..b0, Iu about 1 uA at tt.
-95 PMOS units (the nowla_iref unit, w 2 um, l 1 um), each its own instance so that every unit
-draws its own mismatch: 32 always on, and groups of 1, 2, 4, 8, 16 and 32 switched by b0..b5.
+A 6-bit binary current DAC into vb: Idac = (16 + code)\*Iu, code = b5..b0, Iu about 1 uA at tt.
+79 PMOS units (the nowla_iref unit, w 2 um, l 1 um), each its own instance so that every unit
+draws its own mismatch: 16 always on, and groups of 1, 2, 4, 8, 16 and 32 switched by b0..b5.
 cells/nowla_dac.spice is typed out by tools/gen_dac.py (`python3 tools/gen_dac.py`); edit the
 script, never the netlist.
 
 | device | size | reason |
 |---|---|---|
 | units XU_\* | pmos w 2 um, l 1 um | the reference's pb unit, so the DAC's current follows the reference's, which follows N/Rref |
-| base (32 units) | | with M3 at 2.1 um the needed code sits near 20 at tt and within 16 to 43 at every crossing of the ranges (doc/crossings.md): the smaller base widens the trim's span, (32 + 63)/32 = 3.0 in current against 2.3 with 48 units, for the larger span of needs that the doubled M2 leaves at 1.08 V; history: 64, then 48 units with M3 at 2.55 and 2.76 um |
+| base (16 units) | | with M3 at 1.4 um the needed code sits near 19 at tt (doc/crossings.md gives every crossing): the span, (16 + 63)/16 = 4.9 in current, holds the needs of the crossings with the passes' spread under mismatch at both ends (doc/range_ends.md); history: 64, 48 and 32 units with M3 at 2.55, 2.76 and 2.1 um; 32 units spanned 3.0, and passes clipped at both ends (doc/sizing.md) |
 | cascodes XC_\* | pmos l 0.5 um, 0.5 um of width a unit (2 uA/um, as the bias diode) | each group drains into its own cascode, and the cascode is the switch: its gate goes to pcs (on) through a transmission gate or to vdd (off) through a PMOS pull-up, so nothing sits in series but the cascode; an off group draws nothing and its units sit at VSD = 0 until switched on |
 | XTN, XTP, XPU | 0.5 um, l 0.13 um | the transmission gate to pcs and the pull-up to vdd |
 | XI_\* | kit inverter sg13g2_inv_1 | the complement of each bit |
@@ -681,8 +678,8 @@ script, never the netlist.
 | XCPC | cmim 26 x 26 um, about 1 pF | holds pcs while gates switch |
 
 The units keep VSD near 0.15 V (as in nowla_iref) and the cascode 0.15 V or more at the worst
-case (ss, 1.08 V, -40 C, vb up to about 0.75 V). One LSB is 1/(32 + code) of the trimmed
-current: 1.9 % at code 20, 2.9 % at code 3, 1.1 % at code 63. The DAC draws (32 + code)\*Iu
+case (ss, 1.08 V, -40 C, vb up to about 0.75 V). One LSB is 1/(16 + code) of the trimmed
+current: 2.9 % at code 19, 5.3 % at code 3, 1.3 % at code 63. The DAC draws (16 + code)\*Iu
 into vb plus 9 uA for its bias stack.
 
 ### nowla_iref
@@ -711,13 +708,13 @@ moves the cascode gate, hence the unit's VSD and current (1 mV of VSD moves a un
 | Rs | rppd 1 x 37.7 um, 9.8 kohm | the same material as Rref, so gm(MN1)\*Rs is constant and Iu follows N/Rref; Iu = 1.0 uA at tt |
 | nc stack: XMPN, XRNC, XMDN | pmos 10/1 um (5 uA), rppd 0.5 x 116 um (60 kohm), diode 1/0.13 um | the NMOS cascode gate: VGS of a diode at the cascodes' density plus 5 uA \* 60 kohm |
 | pc stack: XRPC, XMDP, XMNP | rppd 1 x 144 um (37.5 kohm), pmos diode 6/1.5 um, sink 15.2/2.5 um (4.7 uA) | the PMOS cascode gate: vdd - 4.7 uA \* 37.5 kohm - VSG; the same stack sets the VSD of nowla_gmref's Iref source and of the DAC units, so its devices are large (sigma of pc near 2 mV); the sink mirrors the ncb diode, fed from pb alone, so pc cannot wait on nb |
-| nb branch: XMPB (32 pmos units), XMNB (8 nmos units), XMPCB, XMNCB, XMSWB | pmos 8 x (8/1 um); nmos 8 x (2/4 um); cascodes 15.2/0.5 um pmos and 30.4/0.5 um nmos; switch 1.28/0.13 um | nb's diode and its feeder against nowla_gmref's Iref source and sink set the error current into vb, so they are large (sigma near 0.35 % each); the cascode bias (ncb) and the series switch copy those in front of nowla_gmref's sinks, so nb's devices and the sinks see one VDS (about 0.23 V); the two cascodes are 5 % narrower (PMOS) and 25 % wider (NMOS) than scaled copies, since their drains sit at nb (about 0.44 V) and not at gb or ga: this offsets their DIBL (source minus sink within 0.5 % of Iref, no mismatch) |
+| nb branch: XMPB (64 pmos units), XMNB (16 nmos units), XMPCB, XMNCB, XMSWB | pmos 16 x (8/1 um); nmos 16 x (2/4 um); cascodes 30.4/0.5 um pmos and 60.8/0.5 um nmos; switch 2.56/0.13 um | nb's diode and its feeder against nowla_gmref's Iref source and sink set the error current into vb, so they are large (sigma near 0.25 % each); 64 units and not 32 for nb's 1/gm (about 2 kohm at ff_hot): while calibrating nb also carries the Iref' copy's gate current (about 6 nA at ff_hot, 1000 um2 of gate), which lowers nb and the Iref sink's current, and the sink's step lands on vb at done (row vb_step_at_done; doc/design_notes.md); the cascode bias (ncb) and the series switch copy those in front of nowla_gmref's sinks, so nb's devices and the sinks see one VDS (about 0.23 V); the two cascodes are 5 % narrower (PMOS) and 25 % wider (NMOS) than scaled copies, since their drains sit at nb (about 0.44 V) and not at gb or ga: this offsets their DIBL (source minus sink within 0.5 % of Iref, no mismatch) |
 | ncb stack: XMPNB, XRNCB, XMDNB | pmos 30/3 um (90 um2), rppd 1 x 260 um (68 kohm, 260 um2), diode 19/2.5 um (48 um2) | the NMOS cascode gate VGS + 5.6 uA \* 68 kohm, the same stack as ncs in nowla_gmref; 1 mV on ncb moves the diode's VDS, hence In, by about 0.035 % |
 | start-up: XMSU, XMSD, XMK1, XMK2 | pmos 0.15/10 um; nmos 1/1 um; kicks 1/0.13 and 0.5/0.13 um | with no current, nc (a diode stack that cannot float high) stays near vss, XMSU pulls st high and XMK1, XMK2 pull pb and pc low; once nc is up XMSD (several uA) holds st near vss and the kicks let go; XMSU, l = 10 um, passes well under 1 uA |
 
 Currents at tt, 1.2 V (benches/bias/dc.sp): two core branches of 20 uA, the nc and ncb
-stacks 5.3 and 5.6 uA, the pc stack 4.7 uA, the nb branch 32 uA, the start-up pull-up 0.6 uA:
-89 uA (107 uW). Mismatch at tt (20 seeds): sigma(Iu) 5.4 %, set by MN1 against MN2 over the
+stacks 5.3 and 5.6 uA, the pc stack 4.7 uA, the nb branch 64 uA, the start-up pull-up 0.6 uA:
+121 uA (145 uW). Mismatch at tt (20 seeds): sigma(Iu) 5.4 %, set by MN1 against MN2 over the
 0.2 V on Rs. Start-up: benches/startup.sp (a 1 us supply ramp from 0 V on every node, with the
 DAC, nowla_gmref and the mirror as loads): 100 % at every corner and crossing. Two first cuts
 started into dead states (one cascode-bias branch waited for current from another that waited
@@ -870,8 +867,8 @@ assembled in layout/nowla_core.py from three sub-cells, with the RF side to the 
 | sub-cell | file | contents | matching and rules |
 |---|---|---|---|
 | core_signal | layout/core_signal.py, layout/core_input.py | the input row (the 24 copies of the 8 um 4-finger device: M1a..M1t and MA1, MA2, MB1, MB2, two dummies at each end), the cascode row (M2a..M2d, MA2c, MB2c, M2e..M2h), the follower's M4 and M5 rows with M3 and M3c beside M5, the vc stack (Mik in its own n-well, Mkb, Mka), Cin, Cout, Cvb, Cvc, RD, Rbias | one row, one orientation; the replica as A B B A at positions 7, 10, 15 and 18 of 24 (MA at 7 and 18, MB at 10 and 15), so that each half's centroid is the row's; the cascode row centred on the input row, with the replica's cascodes in its middle and four M2 on each side, so that m and d are symmetric about the centre; ma and mb Metal3 lines over one span, qa and qb Metal1 tracks of one length, xa and xb leaving on Metal4 risers that are mirror images about the centre (extracted wiring: ma 26.4 / mb 26.6 fF, qa 34.5 / qb 35.7 fF, xa 42.1 / xb 43.2 fF); M1's gate bus on Metal1 under the row (gi to s coupling 11.8 fF); a ptap strip 3 um below and one 4.5 um above the row for LU.b |
-| core_replica | layout/core_replica.py | chop switches, inverters, the cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb side by side, Rs under the replica's sources | RL mismatch enters as comparator offset |
-| nowla_dac | layout/nowla_dac.py | 95 units and 74 dummies in a 13 x 13 common-centroid array with a full dummy ring (11 x 11 inner sites: 95 units and 26 dummies), the cascode and switch column, the pcs stack | each binary group's centroid at the array's centre; the base's 48 sites hold its 32 units, its 8 outermost point-symmetric pairs are dummies; the row's drain tracks ordered base, b0, b5, b1, b4, b2, b3; one n-well with an ntap ring and two inner ntap columns |
+| core_replica | layout/core_replica.py | chop switches, inverters, the cut driver, RLa/RLb interdigitated as D A B B A D, CLa/CLb side by side, Rs (four rppd stacked, each head under a Metal2 plate, Metal3 straps for sr and vss) under the replica's sources | RL mismatch enters as comparator offset |
+| nowla_dac | layout/nowla_dac.py | 79 units and 90 dummies in a 13 x 13 common-centroid array with a full dummy ring (11 x 11 inner sites: 79 units and 42 dummies), the cascode and switch column, the pcs stack | each binary group's centroid at the array's centre; the base's 48 sites hold its 16 units, its 16 outermost point-symmetric pairs are dummies; the row's drain tracks ordered base, b0, b5, b1, b4, b2, b3; one n-well with an ntap ring and two inner ntap columns |
 
 The sub-cells meet across one routing channel (Metal4 up and down, Metal5 across) that
 carries the replica's nets, vb, vc and pb. vdd and vss are Metal5 rings, open on the RF side.
@@ -891,9 +888,9 @@ input row is A B B A (MA at 7 and 18, MB at 10 and 15): ma and mb are two Metal3
 the same span, each joined by Metal4 drops to its two devices and its cascode; qa and qb are
 Metal1 tracks of one length; xa and xb leave the cascodes on Metal4 risers that are mirror
 images about the centre and run east north of the d plate, so that d couples to them by
-4.3 fF. M3 (2.1 um) and M3c (4.2 um, 6 fingers) sit beside M5. In the DAC the base group
-keeps its 48 sites and its 32 units use the inner ones; its 8 outermost point-symmetric pairs
-are dummies (gate, source and drain at vdd), so that no binary group moved; XC_base is 16 um.
+4.3 fF. M3 (1.4 um, 2 fingers) and M3c (2.8 um, 4 fingers) sit beside M5. In the DAC the base group
+keeps its 48 sites and its 16 units use the inner ones; its 16 outermost point-symmetric pairs
+are dummies (gate, source and drain at vdd), so that no binary group moved; XC_base is 8 um.
 Each row's drain tracks run base, b0, b5, b1, b4, b2, b3, so that two bits side by side
 always include one of 8 units or more: with the tracks in the order base, b0, b1, ..., the
 165 fF between b0 and b1 let b0's switching kick b1, which at 2 uA recovers too slowly, and

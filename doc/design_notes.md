@@ -15,7 +15,8 @@ Each entry names the run that showed it (schematic simulations unless said other
 ## Replica source resistor (design review case: replica source resistors lower the slope)
 - Seen in the plan, not simulated: one source resistor per replica device degenerates the
   pair's difference current by 1/(1 + gm*Rs), 5.5 % for 11 ohm at 5 mS.
-- Fix: MA and MB share one source resistor of N*R(Ls)/2 = 6.9 ohm (rsil), which copies Ls's DC
+- Fix: MA and MB share one source resistor of N*R(Ls)/2 = 6.9 ohm (rsil; later four rppd, 7.8 ohm:
+  "The calibrated gm followed the passives' corner and temperature through Rs"), which copies Ls's DC
   drop without degenerating the difference. Simulated at tt: source node 6.9 mV against the
   core's 6.2 mV (the 0.7 mV difference moves gm by about 0.6 %; the resistor's heads were left
   as they are).
@@ -636,9 +637,9 @@ Each entry names the run that showed it (schematic simulations unless said other
   seeds 1 to 20 gave 1 clipped pass at the top (the row allows 1 in 20 seeds) but 2 at code 0
   at ff, -40 C, 1.32 V with wcs passives (`signoff sim signoff/nowla_ends.toml mismatch --corner C --samples
   20 -j 2`, 2026-12-25). Reverted: the range is too narrow for the split at both ends at once.
-- Fix: none yet (signoff/pending, nowla_ends:spec:clipped_passes): a wider trim span (a larger
-  step, with the DAC redrawn) or a smaller split (a larger replica pair or a larger dV, within
-  the bias budget).
+- Fix: a wider trim span, in the entry "The trim's span and the replica's source resistor":
+  M3 1.4 um with a DAC base of 16 units (seeds 1 to 20: 1 clipped pass at the top, none at
+  code 0).
 - Also seen in that run: one sample at ff, -40 C, 1.32 V (bcs, seed 18) stopped the DC bench
   with its offset bisection at 50.2 uV against the 50 uV it needs: the bisection steps by the
   injected current with a slope taken at code 32, and there the steps came out a little short
@@ -665,3 +666,71 @@ Each entry names the run that showed it (schematic simulations unless said other
   nowla_ends.toml's spec in 1670 s beside them, 1700 s in all. A shorter strobe transient in
   the DC bench's bisection (6 ns for 10 ns) was tried before and refused: at ss, 85 C it moved
   a seed's offset from 0.38 to -0.01 mV, the comparator not yet decided.
+
+## The calibrated gm followed the passives' corner and temperature through Rs
+- Seen: without mismatch the gm error at the crossings (`python3 benches/crossings.py -j 4
+  --extracted cal bias_dc`, 2026-12-25, doc/crossings.md) lay at -2.2 to -2.8 % at the three
+  cold points with bcs passives and at +0.6 to +1.0 % at the hot points with wcs passives;
+  the replica's own small-signal slope at vb (replica_vb_err) and the core's gm parted by
+  2.4 to 3.7 % at bcs and by -0.4 % at hot wcs, while the pair's secant sat within 0.6 % of
+  1/Rref at every point: not the search and not the pair's bend, but the core against its
+  replicas at one bias.
+- Cause: Rs, rsil 10 x 8 um, gives the replica pair the DC drop that Ls's loss gives M1's
+  source, but the coil's model holds a fixed 1.38 ohm while rsil moves with the passives'
+  corner (-14 / +14 %) and its +3100 ppm/K: from 4.53 ohm (bcs, -40 C) to 8.59 ohm (wcs,
+  85 C) about its 6.49 ohm at tt (ngspice op on the kit's models). With less drop the
+  replicas carry more current at vb than a tenth of M1, the search stops low, and the core's
+  gm ends under target: about 1 % an ohm in the cold. A scratch copy of the netlist with Rs
+  an ideal 6.9 ohm took the four points of the table in doc/sizing.md ("The replica's source
+  resistor and the trim's span") from -1.86, +0.67, -0.90 and -2.78 % to -0.07, -0.35, -0.90
+  and -1.67 % (cal bench, schematic).
+- Fix: Rs of four rppd in parallel (w 10 um, l 0.93 um), 7.8 ohm, within 7.15 to 8.44 ohm
+  over the passives' corners and -40 to 85 C: the heads, a third of it, carry no sheet
+  corner and the body's tempco is +170 ppm/K. The 0.9 ohm over N*R(Ls)/2 takes up the core's
+  body term and the search's half code (an ideal 7.8 ohm gave -0.07, +0.67, +0.16 and
+  -0.57 %). Built with the next entry's span: +0.88, +0.79, -0.67 and -0.15 %. Drawn in the
+  same place (layout/core_replica.py): four devices stacked, each head under a Metal2 plate,
+  Metal3 straps for sr and vss; `signoff run signoff/nowla_core.toml` SIGNOFF PASS.
+
+## The trim's span and the passes' spread: one code 1.5 steps, a base of 16 units
+- Seen: the passes' spread under mismatch reached both ends of the DAC's range (previous
+  entries): at ss, 85 C, 1.08 V with bcs passives 3 of 80 passes at 63, at ff, -40 C, 1.32 V
+  with wcs passives 2 of 80 at 0 (`make range-ends`, 2026-12-25), and a base of 34 units only
+  moved the clipping from one end to the other.
+- Cause: the range spanned 32 to 95 units (a ratio of 3.0), while the passes at the four ends
+  need about 26 to over 100: the nominal needs move by 1.5 times in current over the ranges,
+  the bias chain's mismatch (M3 against M1, the DAC's units) moves both passes of a seed, and
+  the replica pair's offset parts them; at the slow, hot, low-supply top the core's gm per
+  code is also at its lowest, so a pass's offset there costs the most codes.
+- Fix: M3 at two of its 0.7 um fingers (1.4 um, M1/114; its cascode M3c 2.8 um) and a DAC
+  base of 16 units: one code is 1.5 of the former steps and the range spans 24 to 118.5 of
+  the former units. `signoff sim signoff/nowla_ends.toml mismatch --corner
+  ss_hot_wcs,ss_hot_bcs,ff_cold_bcs,ff_cold_wcs --samples 20 -j 4` (schematic, 2026-12-25):
+  within 4 %: 20, 20, 20 and 19 of 20 (were 19, 20, 17 and 18); clipped passes: 0, 1, 0 and
+  0 of 40 (were 0, 3, 0 and 1). The cost is resolution: one code is about 1.7 % of gm at tt
+  (1.1 % before). The DAC's layout keeps its 48 base sites, of which 16 hold units; the core's
+  M3 and M3c are redrawn with fewer fingers.
+
+
+## vb's step at done grew past its row with the smaller M3
+- Seen: `signoff run signoff/nowla.toml` on commit c22ee67 (2026-12-25, M3 1.4 um): row
+  vb_step_at_done missed at ff_hot, -132.5 uV 100 ns after cal_en falls against at most
+  110 uV (-81.7 uV in the CI run of commit 091e279); -253 uV after 1 us, and the same step
+  the other way when a calibration starts: a DC difference between the two states, not a
+  transient. The bias blocks alone show it (bias_dc, dvb_cal_uv: 202 uV at ff_hot, 146 uV
+  before).
+- Cause: a scratch copy of the bias DC deck printing both states at ff_hot (schematic): with
+  cal_en = 1 the switch joins nbx to nb, and nb then also carries the Iref' copy's gate
+  current (1.3 nA an instance of 200 um2, 6.4 nA in all at 85 C, through the switch); nb,
+  the diode of 8 units in nowla_iref with a 1/gm near 3.9 kohm, falls 25 uV, the Iref sink
+  draws 96 nA less, and the difference flows into vb through M3's 1/gm: +202 uV. With cal_en
+  = 0 the keeper feeds the copy's gates instead. M3 at 1.4 um has 1.5 times the 1/gm of the
+  2.1 um M3, so the same current moved vb 1.5 times as far (in codes the step is the same
+  0.08 LSB, but the row holds vb in uV).
+- Fix: nb's diode and feeder doubled in nowla_iref (64 PMOS units into 16 NMOS units, the
+  cascodes and the switch at twice their width, so the density and nb's level are as before):
+  nb's 1/gm halves and the bias blocks' step with it, 202 to 101 uV at ff_hot (the same
+  scratch deck). The cost: 32 uA more from vdd in nowla_iref (about 38 uW at 1.2 V).
+  `signoff run signoff/nowla.toml` on commit 6a7e81c (2026-12-25, extracted core): the row
+  reads 25.7, 10.1 and -48.0 uV at tt, ss_cold and ff_hot; bias_power 0.846 mW at tt (0.827
+  before).
