@@ -43,7 +43,7 @@ schematic = "{d.relative_to(ROOT)}/{name}.spice"
 options = "reltol=1e-4"
 [[bench]]
 name = "cal"
-command = "python3 benches/nowla_bench.py cal"
+command = "build/venv/bin/python benches/nowla_bench.py cal"
 cell = {CELLS!r}
 """.replace("'", '"')
 

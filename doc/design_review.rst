@@ -29,9 +29,9 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        clipped pass (clip).
      - the mismatch bench (gm_mismatch row) prints code_a, code_b, clip per seed: 40 of 40
        within 8 % at ss_cold (doc/mismatch.md); ``make cal-offset`` (one comparator input
-       shifted by +-5 mV, ss_cold and tt/1.08 V: the passes split by 12 and 9 codes, their
-       mean lands at 35 and 34 (36 unshifted at ss_cold), gm error -1.3 and -0.4 %;
-       doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 200 of 200
+       shifted by +-5 mV, ss_cold and tt/1.08 V, 2026-12-25, commit 7ea252d: the passes
+       split by 4 codes, the final code 21 at ss_cold as unshifted, gm error +0.28 and
+       +0.44 %; doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 200 of 200
        within 8 % (-1.07 +- 1.51 %, worst -4.97 %), 2 clipped passes, after an initial
        guess for the comparator latch's output let one seed's operating point converge
        (doc/mismatch_200.md, doc/design_notes.md).
@@ -245,31 +245,37 @@ at crossings and seeds that CI never uses.
        at its density: at that point M1's VDS at the need is 0.378 V against 0.242 V
        (135 mV of margin), gm slope 0.220 mS a code against 0.266 at mid-range; the range
        re-centred by the DAC's base (48 to 32 units) and M3 (2.76 to 2.1 um); Ld 2.1 nH
-       re-tunes the drain, whose capacitance M2 raised.
+       re-tunes the drain, whose capacitance M2 raised. Then, for the passes' spread under
+       mismatch, which reached both ends of that range: the span widened, M3 1.4 um (one code
+       1.5 former steps) with a base of 16 units (codes 0 to 63 span 24 to 118.5 of the
+       former units).
      - ``make sizing`` (doc/sizing.md, "Headroom of M1"); the cal bench prints the gm slope
        at the final code and at mid-range (gm_slope_final_ms, gm_slope_mid_ms);
-       ``make crossings`` (doc/crossings.md: nominal codes 16 to 43 at every crossing and
+       ``make crossings`` (doc/crossings.md: nominal codes 17 to 39 at every crossing and
        at tt, sf, fs, none clipped); ``make range-ends`` and signoff/nowla_ends.toml (no
-       final code at 0 or 63; clipped passes 0, 0, 1 and 1 of 80 at the four ends; both
-       hot ends 40 of 40 within 4 %).
+       final code at 0 or 63; clipped passes 0, 1, 0 and 0 of 80 at the four ends,
+       2026-12-25, commit 6a7e81c).
    * - E2
      - without mismatch the systematic gm error moves with the corner (-4.02 % at ff,
        -40 C, 1.32 V; +2.51 % at ff, 85 C, 1.08 V, extracted) and extraction adds -1 to
        -1.5 %.
      - moderate
-     - in part. The extraction term was vb not settled at the strobe (the comparator's input
+     - yes. The extraction term was vb not settled at the strobe (the comparator's input
        up to 3.8 mV off its DC value after one settling clock, on the schematic too): three
        clocks a bit. The constant terms (the search stops half a code low; the core's gm
        reads 0.7 % under ten replicas through its source loss's body effect): the final
-       code is one above the passes' rounded mean. The corner term that remains is the pair's secant over dV against the
-       core's tangent, which bends with temperature: open (signoff/pending, systematic_gm).
-       The sense and force lines at the RL heads: built (nowla_core's xas, xbs), with the
-       5 ohm run (doc/force_line.md). Design notes: "vb not settled at the strobe", "The
-       search stopped half a code low".
-     - the cal bench at every crossing on the extracted core (doc/crossings.md, 2026-12-25:
-       -2.83 to +1.03 %, 3 of 19 points outside +-2 %; it was -3.96 to +0.37 % on the
-       schematic); the cal bench's gm_rep and gm_rep_vb figures at the three corners;
-       make force-line.
+       code is one above the passes' rounded mean. The corner term was the replica's source
+       resistor: rsil, whose corner and tempco moved the replicas' VGS against M1's (the
+       coil's model holds a fixed R); Rs is now four rppd, 7.8 ohm, within 8 % over the
+       corners and temperature. The sense and force lines at the RL heads: built
+       (nowla_core's xas, xbs), with the 5 ohm run (doc/force_line.md). Design notes: "vb
+       not settled at the strobe", "The search stopped half a code low", "The calibrated
+       gm followed the passives' corner and temperature through Rs".
+     - the cal bench at every crossing on the extracted core (doc/crossings.md, 2026-12-25,
+       commit 6a7e81c: -1.87 to +0.92 %, every point within +-2 %; it was -2.83 to +1.03 %
+       with Rs of rsil, and -3.96 to +0.37 % on the schematic before the dynamic and
+       constant terms were removed); the cal bench's gm_rep and gm_rep_vb figures at the
+       three corners; make force-line.
    * - E7
      - the replica pair's halves had centroids 12 um apart (MA at 7 and 15, MB at 10 and
        18 of the input row), so a gradient along the row entered the pair's offset.

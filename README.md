@@ -36,12 +36,12 @@ follows the code there (doc/sizing.md, "Headroom of M1").
 ## Results
 
 Every figure below comes from one clean-clone CI run (`bash .ci/run` in a fresh clone in a
-folder with capitals, with an empty HOME, 2026-12-25, commit 091e279 "Design notes: the passes
-clip at the slow hot top with the sense taps' draws"; 1700 s on 8 cores): its `signoff run
+folder with capitals, with an empty HOME, 2026-12-25, commit 7ea252d "Range ends and crossings
+rerun on the new Rs, span and nb diode"; 1521 s on 8 cores): its `signoff run
 signoff/nowla.toml` ended SIGNOFF PASS (spec 25 of 25 rows, faults 3 of 3), and so did
 `signoff run signoff/nowla_core.toml`; `signoff run signoff/nowla_ends.toml` ended SIGNOFF
-OPEN, its two failures on the pending list (the range ends within 4 %, and clipped passes at
-the slow, hot, low-supply end with bcs passives). The datasheet (doc/datasheet.md, section 5)
+OPEN, its one failure on the pending list (within 4 % at ff, -40 C, 1.32 V with wcs
+passives: 19 of 20 seeds). The datasheet (doc/datasheet.md, section 5)
 lists every row at each corner with its limit, value, margin and source, written by
 tools/datasheet_plots.py from that run's folder. Source:
 **extracted** is the drawn core (nowla_core: layout/, Magic extraction, capacitance only)
@@ -55,45 +55,46 @@ they are drawn.) Worst of the three corners
 
 | row | limit | result | source | where / range |
 |---|---|---|---|---|
-| S21 at 5.5 GHz, after calibration | >= 10 dB | 14.83 dB | extracted | tt (14.83 .. 15.03) |
-| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.34 dB | extracted | ff_hot (1.76 .. 2.34) |
-| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -15.23 dB | extracted | ss_cold |
-| least Rollett K, 1 to 15 GHz | > 1 | 11.33 | extracted | ss_cold |
+| S21 at 5.5 GHz, after calibration | >= 10 dB | 14.85 dB | extracted | tt (14.85 .. 15.10) |
+| NF at 5.5 GHz (.noise, T0 = 290 K) | <= 5 dB | 2.33 dB | extracted | ff_hot (1.75 .. 2.33) |
+| largest S11, 5.3 to 5.7 GHz | <= -7 dB | -15.24 dB | extracted | ss_cold |
+| least Rollett K, 1 to 15 GHz | > 1 | 11.27 | extracted | ss_cold |
 | clocks from reset release to the final code | <= 64 | 39 | extracted | ff_hot (38 .. 39) |
-| replica gm error (row replica_gm: the core's \|gm*Rref/N - 1\|, code held) | <= 5 % | 0.97 % | extracted | tt (0.84 .. 0.97) |
-| gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (-0.71 +- 1.71 %, -3.82 to +4.68 %) |
-| supply power after calibration | <= 25 mW | 12.32 mW | extracted | tt |
-| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 14.67 dB | extracted | tt |
-| the same at every corner (function) | >= 10 dB | 14.67 dB | extracted | tt (14.67 .. 14.88) |
+| replica gm error (row replica_gm: the core's \|gm*Rref/N - 1\|, code held) | <= 5 % | 0.75 % | extracted | tt (0.19 .. 0.75) |
+| gm within 8 % after calibration, 40 mismatch seeds (DC trim search) | >= 38 of 40 | 40 of 40 | schematic | ss_cold (+1.07 +- 1.52 %, -2.01 to +4.44 %) |
+| supply power after calibration | <= 25 mW | 12.38 mW | extracted | tt |
+| whole circuit: power-up, calibration by the logic, 5.5 GHz tone (function_tt) | >= 10 dB | 14.68 dB | extracted | tt |
+| the same at every corner (function) | >= 10 dB | 14.68 dB | extracted | tt (14.68 .. 14.92) |
 | reference start-up, 2 us after a 1 us ramp | 95 .. 105 % | 100.0 % | schematic | all corners |
-| model S21 against the transistors | <= 0.5 dB | 0.18 dB | model vs extracted | ff_hot (0.07 .. 0.18) |
-| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 14.72 dB | model | ss_cold (14.72 .. 14.96) |
+| model S21 against the transistors | <= 0.5 dB | 0.18 dB | model vs extracted | ff_hot (0.08 .. 0.18) |
+| model S21 with gm -8 % / +8 %, the lower | >= 10 dB | 14.78 dB | model | tt (14.78 .. 15.04) |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | RTL | Icarus |
 | flow: routing violations / slack slow / slack fast (5 % derate) | 0 / >= 0 / >= 0 | 0 / 0.321 ns / 0.078 ns | RTL | OpenROAD, ihp-sg13g2 |
-| stretch: two-tone IIP3 | >= -12 dBm | -6.72 dBm | schematic | tt |
+| stretch: two-tone IIP3 | >= -12 dBm | -6.69 dBm | schematic | tt |
 
-S21 is about 1 dB under that of two releases back (15.92 dB at worst): M2 is twice M1's
+S21 is about 1 dB under that of three releases back (15.92 dB at worst): M2 is twice M1's
 width for headroom at 1.08 V, and its drain capacitance costs that much with Ld re-tuned to
-2.1 nH (doc/design_notes.md). Against the previous CI run (commit f1f329c) the calibration
-takes 39 clocks for 27 (a second settling clock a bit: vb had not settled at the strobe), its
-final code is one above the passes' rounded mean, and the comparator reads the replica's load
-heads on sense lines that carry no DC: the replica gm error fell from 3.02 % to 0.97 % at
-worst (doc/design_notes.md). The project's own rows (the same run): the comparator decides
-+-1 mV correctly at every corner; its input noise is 328 uV at most (ss_cold; limit 500 uV,
-an estimate from .noise); V(vb) moves by at most 82 uV when cal_en falls (ff_hot; limit
-110 uV, 0.1 LSB); the bias and calibration blocks draw 0.827 mW after calibration at tt
-(limit 1 mW); the held code's static state equals the end of the calibration run within
-7 uV; Iref' copies Iref within 0.49 % (ff_hot; limit 1 %). The range ends
-(signoff/nowla_ends.toml, 20 seeds at each of four corners, DC trim search, schematic, the
-same CI run): every seed within 8 %, no final code at 0 or 63; within 4 %: 19, 20, 17 and 18
-of 20 at ss_hot_wcs, ss_hot_bcs, ff_cold_bcs and ff_cold_wcs, where the row asks all 20;
-clipped passes: 3 at ss_hot_bcs against at most 1, at most 1 at the others (both on
-signoff/pending). The drawn core alone (signoff/nowla_core.toml, same run): 0 DRC errors, LVS
-match, extraction (2708 fF of wiring), 58,825 um2 (goal 250,000), LU.b distance 13.9 um
-(limit 20), 0 wide-line space violations. The faults (tests/faults/: one of Iref''s mirror
-devices left out, caught by irefp_copy; the drain coil mistyped, caught by the model's row
-model_gm_error; the logic's chop polarity, caught by the logic bench; a layout slip, caught
-by LVS) were all caught in that run.
+2.1 nH (doc/design_notes.md). Against the previous CI run (commit 091e279) the replica's
+source resistor Rs is four rppd (7.8 ohm) for an rsil that moved with the passives' corner and
+temperature, M3 is 1.4 um with a DAC base of 16 units (one code 1.5 of the former steps, for a
+wider trim span), and nowla_iref's nb diode is doubled: the replica gm error fell from 0.97 %
+to 0.75 % at worst, and the systematic gm error at the crossings from -2.83 .. +1.03 % to
+-1.87 .. +0.92 % (doc/sizing.md, "The replica's source resistor and the trim's span"). The
+project's own rows (the same run): the comparator decides +-1 mV correctly at every corner;
+its input noise is 328 uV at most (ss_cold; limit 500 uV, an estimate from .noise); V(vb)
+moves by at most 48 uV when cal_en falls (ff_hot; limit 110 uV, 0.1 LSB); the bias and
+calibration blocks draw 0.846 mW after calibration at tt (limit 1 mW); the held code's static
+state equals the end of the calibration run within 2 uV; Iref' copies Iref within 0.46 %
+(ss_cold; limit 1 %). The range ends (signoff/nowla_ends.toml, 20 seeds at each of four
+corners, DC trim search, schematic, the same CI run): every seed within 8 %, no final code at
+0 or 63; within 4 %: 20, 20, 20 and 19 of 20 at ss_hot_wcs, ss_hot_bcs, ff_cold_bcs and
+ff_cold_wcs, where the row asks all 20 (on signoff/pending); clipped passes: 1 of 40 at
+ss_hot_bcs (at most 1), none at the others. The drawn core alone (signoff/nowla_core.toml,
+same run): 0 DRC errors, LVS match (199 devices, 23 ports), extraction (2698 fF of wiring),
+58,825 um2 (goal 250,000), LU.b distance 13.9 um (limit 20), 0 wide-line space violations.
+The faults (tests/faults/: one of Iref''s mirror devices left out, caught by irefp_copy; the
+drain coil mistyped, caught by the model's row model_gm_error; the logic's chop polarity,
+caught by the logic bench; a layout slip, caught by LVS) were all caught in that run.
 
 ![S-parameters after calibration, extracted core (doc/datasheet/plots.md names the run)](doc/datasheet/sparams.png)
 
@@ -105,19 +106,20 @@ the RF path; doc/model.md: its equations, fit and records).
 Runs outside CI, each recorded with its command: `make crossings` (cal, rf, startup, cmp_dec,
 bias_dc at {ss, ff} x {-40, 85 C} x {1.08, 1.32 V} with each corner's passives and against
 them, and the cal bench at tt, sf and fs, 2026-12-25; the cal bench on the extracted core and
-bias_dc rerun after the logic's changes: nominal codes 17 to 43 everywhere, none clipped; gm
-error -2.83 to +1.03 %; doc/crossings.md); `make range-ends` (the DC mismatch bench,
-schematic, 40 seeds at each of the four range ends of signoff/nowla_ends.toml, 2026-12-25: 40
-of 40 within 8 % at each, 0, 3, 0 and 2 clipped passes of 80, no final code at 0 or 63;
-within 4 %: 39, 40, 35 and 37 of 40 (ss, 85 C, 1.08 V with wcs and bcs passives; ff, -40 C,
-1.32 V with bcs and wcs); doc/range_ends.md); `make force-line` (the cal bench at tt with 5 ohm
-added to each force line: gm moves by +0.00 % with the sense lines, +1.07 % with the
-comparator on the force lines; schematic, before the logic's changes; doc/force_line.md);
-`make mismatch-200` (DC mismatch bench, schematic, 2026-12-24: 200 of 200 within 8 %;
-doc/mismatch_200.md), `make model-records` (the model with parameters fitted to the extracted
-core, against the transistor runs it names; doc/model.md) and `make cal-offset`
-(doc/cal_offset.md), the three run before M2 was doubled, the range re-centred and the logic
-changed, not rerun since; doc/sizing.md (`make sizing`). The open items, with their best
+bias_dc rerun on commit 6a7e81c (Rs of rppd, the widened span, nb's doubled diode): nominal
+codes 17 to 39 everywhere, none clipped; gm error -1.87 to +0.92 %; doc/crossings.md);
+`make range-ends` (the DC mismatch bench, schematic, 40 seeds at each of the four range ends
+of signoff/nowla_ends.toml, 2026-12-25, commit 6a7e81c: 40 of 40 within 8 % at each, 0, 1, 0
+and 0 clipped passes of 80, no final code at 0 or 63; within 4 %: 40, 40, 40 and 37 of 40
+(ss, 85 C, 1.08 V with wcs and bcs passives; ff, -40 C, 1.32 V with bcs and wcs);
+doc/range_ends.md); `make force-line` (the cal bench at tt with 5 ohm added to each force
+line: gm moves by +0.00 % with the sense lines, +1.56 % (one code; +1.30 % by the comparator
+input's zero crossings) with the comparator on the force lines; schematic, commit 7ea252d;
+doc/force_line.md); `make mismatch-200` (DC
+mismatch bench, schematic, 2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md), `make
+model-records` (the model with parameters fitted to the extracted core, against the
+transistor runs it names; doc/model.md), both run before M2 was doubled, the logic changed,
+Rs changed and the span widened, not rerun since, and `make cal-offset` (doc/cal_offset.md); doc/sizing.md (`make sizing`). The open items, with their best
 figures, are on signoff/pending.
 
 ## Layout
@@ -179,16 +181,15 @@ Two commands do all the set-up on a fresh machine:
 
 `.ci/run` installs what these use and runs `make check`. The latest clean-clone CI run
 (empty HOME, `git clone` of the repository into a new folder with capitals and `bash .ci/run`
-there, 2026-12-25, commit 091e279 "Design notes: the passes clip at the slow hot top with the
-sense taps' draws", with the core drawn and extracted) ended SIGNOFF PASS on
-signoff/nowla.toml (spec 25 of 25 in 1070 s, faults 3 of 3 in 458 s) and
-signoff/nowla_core.toml, SIGNOFF OPEN on signoff/nowla_ends.toml (spec 2 of 4 in 1670 s, the
-other two on the pending list), and 373 unit tests passed: exit 0 in 1700 s on 8 cores, within
-the 30 minutes aimed at. The range-end configuration runs beside nowla.toml at nice 19 and
-takes the cores that nowla.toml's tails leave idle; the unit tests run beside it at the normal
-priority. The CI run before (commit f1f329c), with both beside at the normal priority, took
-1898 s. On a 2-core machine this would take about 95 minutes (an estimate from the CPU time,
-not run).
+there, 2026-12-25, commit 7ea252d "Range ends and crossings rerun on the new Rs, span and nb
+diode", with the core drawn and extracted) ended SIGNOFF PASS on signoff/nowla.toml (spec 25
+of 25 in 997 s, faults 3 of 3 in 422 s) and signoff/nowla_core.toml, SIGNOFF OPEN on
+signoff/nowla_ends.toml (spec 3 of 4 in 1496 s, the other on the pending list), and 373 unit
+tests passed: exit 0 in 1521 s on 8 cores, within the 30 minutes aimed at. The range-end
+configuration runs beside nowla.toml at nice 19 and takes the cores that nowla.toml's tails
+leave idle; the unit tests run beside it at the normal priority. The CI run before (commit
+091e279) took 1700 s. On a 2-core machine this would take about 100 minutes (an estimate from the
+run's 197 minutes of CPU time, not run).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
 `make layout` (the drawn core's GDS, also built by `make`), `make layout-png`

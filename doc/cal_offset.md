@@ -5,7 +5,7 @@ bench with the comparator's input device XM1 shifted by +-5 mV.
 
 | shift | run | code_a | code_b | code | clip | gm error (%) |
 |---|---|---|---|---|---|---|
-| plus5mv | ss_cold | 29 | 41 | 35 | 0 | -1.34 |
-| plus5mv | tt_vdd_1.08 | 29 | 38 | 34 | 0 | -0.36 |
-| minus5mv | ss_cold | 41 | 29 | 35 | 0 | -1.31 |
-| minus5mv | tt_vdd_1.08 | 38 | 29 | 34 | 0 | -0.36 |
+| plus5mv | ss_cold | 18 | 22 | 21 | 0 | +0.28 |
+| plus5mv | tt_vdd_1.08 | 19 | 23 | 22 | 0 | +0.44 |
+| minus5mv | ss_cold | 22 | 18 | 21 | 0 | +0.28 |
+| minus5mv | tt_vdd_1.08 | 23 | 19 | 22 | 0 | +0.44 |

@@ -4,20 +4,20 @@
 
 ![S-parameters](sparams.png)
 
-*S-parameters.* S21 (solid), S11 (dashed) and S22 (dotted) from 1 to 15 GHz with the calibrated code held, at tt, ss_cold, ff_hot; the S11 band 5.3-5.7 GHz shaded. Bench rf (spec/rf/CORNER/sp.txt), extracted core; the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
+*S-parameters.* S21 (solid), S11 (dashed) and S22 (dotted) from 1 to 15 GHz with the calibrated code held, at tt, ss_cold, ff_hot; the S11 band 5.3-5.7 GHz shaded. Bench rf (spec/rf/CORNER/sp.txt), extracted core; the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
 
 ![Noise figure](nf.png)
 
-*Noise figure.* Noise figure (IEEE, T0 = 290 K) from .noise with the calibrated code held, at tt, ss_cold, ff_hot. Bench rf (spec/rf/CORNER/nf_sweep.txt): tt, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)); ss_cold, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)); ff_hot, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
+*Noise figure.* Noise figure (IEEE, T0 = 290 K) from .noise with the calibrated code held, at tt, ss_cold, ff_hot. Bench rf (spec/rf/CORNER/nf_sweep.txt): tt, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)); ss_cold, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)); ff_hot, extracted core: the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
 
 ![gm and gain against the DAC code](gm_gain_code.png)
 
-*gm and gain against the DAC code.* The core's gm (AC at 100 MHz, as the cal bench measures it) and S21 at 5.5 GHz with the DAC code held at 0, 4, ..., 60, 63, no calibration. Bench code_sweep (code_sweep.txt): tt, extracted core: a `signoff sim` of 2026-12-25 13:10 UTC (no report.json: not a sign-off; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/code_sweep/tt (CLONE: another checkout, such as CI's clean clone)); ss_cold, extracted core: a `signoff sim` of 2026-12-25 13:12 UTC (no report.json: not a sign-off; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/code_sweep/ss_cold (CLONE: another checkout, such as CI's clean clone)); ff_hot, extracted core: a `signoff sim` of 2026-12-25 13:15 UTC (no report.json: not a sign-off; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/code_sweep/ff_hot (CLONE: another checkout, such as CI's clean clone)).
+*gm and gain against the DAC code.* The core's gm (AC at 100 MHz, as the cal bench measures it) and S21 at 5.5 GHz with the DAC code held at 0, 4, ..., 60, 63, no calibration. Bench code_sweep (code_sweep.txt): tt, extracted core: a `signoff sim` of 2026-12-25 16:31 UTC (no report.json: not a sign-off; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/code_sweep/tt (CLONE: another checkout, such as CI's clean clone)); ss_cold, extracted core: a `signoff sim` of 2026-12-25 16:31 UTC (no report.json: not a sign-off; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/code_sweep/ss_cold (CLONE: another checkout, such as CI's clean clone)); ff_hot, extracted core: a `signoff sim` of 2026-12-25 16:31 UTC (no report.json: not a sign-off; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/code_sweep/ff_hot (CLONE: another checkout, such as CI's clean clone)).
 
 ![gm error under mismatch](gm_error_hist.png)
 
-*gm error under mismatch.* The core's gm error after calibration for 40 mismatch samples at ss_cold (40 within +-8 %; mean -0.71 %, standard deviation 1.71 %); the +-8 % limits dashed. Bench mismatch (spec/mismatch/*/command.log, gm_err_pct), schematic; the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
+*gm error under mismatch.* The core's gm error after calibration for 40 mismatch samples at ss_cold (40 within +-8 %; mean +1.07 %, standard deviation 1.52 %); the +-8 % limits dashed. Bench mismatch (spec/mismatch/*/command.log, gm_err_pct), schematic; the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
 
 ![Two-tone output spectrum](two_tone.png)
 
-*Two-tone output spectrum.* FFT of v(rfout) over the last 100 ns of the iip3 bench's transient (after 20 ns of settling; 10 MHz bins, rectangular window), power into 50 ohm: fundamentals -19.39 and -19.39 dBm, IM3 -75.97 dBm at 5.49 GHz and -75.95 dBm at 5.52 GHz. Bench iip3 at tt (spec/iip3/tt/two_tone.txt), schematic; the `signoff run signoff/nowla.toml` of 2026-12-25 13:04 UTC (signoff 1.6c, verdict PASS; commit 091e279 ("Design notes: the passes clip at the slow hot top with the sense taps..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
+*Two-tone output spectrum.* FFT of v(rfout) over the last 100 ns of the iip3 bench's transient (after 20 ns of settling; 10 MHz bins, rectangular window), power into 50 ohm: fundamentals -19.34 and -19.33 dBm, IM3 -75.98 dBm at 5.49 GHz and -75.96 dBm at 5.52 GHz. Bench iip3 at tt (spec/iip3/tt/two_tone.txt), schematic; the `signoff run signoff/nowla.toml` of 2026-12-25 16:27 UTC (signoff 1.6c, verdict PASS; commit 7ea252d ("Range ends and crossings rerun on the new Rs, span and nb diode (doc/..."), folder CLONE/build/signoff/nowla (CLONE: another checkout, such as CI's clean clone)).
