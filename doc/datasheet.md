@@ -449,7 +449,7 @@ The cal bench in CI run 1 (extracted core, 2026-12-25, commit 7ea252d; section 5
 
 Without mismatch the two chop states read the same. The three columns split the row's error
 into three parts at the final code, which is one above the passes' rounded mean: the
-comparison's own residue (the pair's slope against 1/Rref: the code step, about 1.7 % of gm
+comparison's own residue (the pair's slope against 1/Rref: the code step, about 1.6 % of gm
 at tt, Iref' against Iref and the loads), -0.21 to +0.29 %; the bend of the pair's current
 difference over dV (the replica's gm at vb against its slope over dV: -0.30, +0.67 and
 -0.19 % at tt, ss_cold and ff_hot; +0.2, +0.6 and +1.8 % on the core before M2 was doubled, a
@@ -473,7 +473,7 @@ parts (doc/design_notes.md has the runs):
 | vb's settling at the strobe | up to 2 codes, now under 0.5 | vb loaded by the gate network through Rbias (24 ns) and kicked through the Iref stacks' cascode gates | three clocks a bit (two settling clocks) |
 | Rs against the coil's loss | -2.8 to +1.0 % with Rs of rsil | the replica's Rs gives the pair the DC drop that Ls's loss gives M1; the coil's model holds a fixed 1.38 ohm while rsil moved -31 to +32 % with the passives' corner and its +3100 ppm/K, so the replicas' VGS moved against M1's (about 1 % of gm an ohm in the cold) | Rs of four rppd, within 7.15 to 8.44 ohm over the corners and temperature |
 | the core's source loss | -0.7 % | the core's gm is read with its source on Ls's 1.38 ohm loss, its body at vss (gmb/gm = 0.124); the replica's shared Rs carries no difference | Rs 0.9 ohm above N\*R(Ls)/2, with the final code's one code up |
-| what is left | -1.87 to +0.92 % at the crossings | the pair's secant over dV against the core's tangent at vb, the code step (about 1.7 % of gm at tt), Rs's own corner (+-8 %) | not held further |
+| what is left | -1.87 to +0.92 % at the crossings | the pair's secant over dV against the core's tangent at vb, the code step (about 1.6 % of gm at tt), Rs's own corner (+-8 %) | not held further |
 
 On the extracted core the crossings now give -1.87 to +0.92 % (table above; -2.83 to
 +1.03 % before Rs was made of rppd and the span widened). Under mismatch the range ends'

@@ -707,7 +707,7 @@ Each entry names the run that showed it (schematic simulations unless said other
   the former units. `signoff sim signoff/nowla_ends.toml mismatch --corner
   ss_hot_wcs,ss_hot_bcs,ff_cold_bcs,ff_cold_wcs --samples 20 -j 4` (schematic, 2026-12-25):
   within 4 %: 20, 20, 20 and 19 of 20 (were 19, 20, 17 and 18); clipped passes: 0, 1, 0 and
-  0 of 40 (were 0, 3, 0 and 1). The cost is resolution: one code is about 1.7 % of gm at tt
+  0 of 40 (were 0, 3, 0 and 1). The cost is resolution: one code is about 1.6 % of gm at tt
   (1.1 % before). The DAC's layout keeps its 48 base sites, of which 16 hold units; the core's
   M3 and M3c are redrawn with fewer fingers.
 

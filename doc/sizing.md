@@ -100,10 +100,10 @@ and a base of 16 units puts code 0 at 24 and code 63 at 118.5 of the former unit
 span grows from a ratio of 3.0 to 4.9. In the 20-seed runs at the range ends (the last
 table) the final codes lie within 10 to 51 and the passes within 8 to 63 (one pass at 63,
 against three at 63 and one at 0 before); doc/crossings.md gives the nominal codes. One code is then 2.9 % of
-the current at tt (1.9 % before) and about 1.7 % of gm; the final code's quantisation adds
+the current at tt (1.9 % before) and about 1.6 % of gm (cal bench, tt: 0.63 mS a code at 39.7 mS); the final code's quantisation adds
 0.5 % (sigma) to the gm error at the cold end, against 0.3 % before. M3's smaller area adds
-about 20 % to the bias chain's share of the needs' spread in current, which the wider step
-more than covers in codes. The DAC draws a third less at the same need (35 units of the
+about 20 % to M3's share of the needs' spread in current (an estimate: sigma(VT) grows as
+one over the square root of the area), which the wider step more than covers in codes. The DAC draws a third less at the same need (35 units of the
 smaller M3's ratio at tt against 52), and vb's pole (Cvb 2 pF over M3's 1/gm, now 1.5 kohm)
 stays at 3 ns.
 
