@@ -187,8 +187,10 @@ of 25 in 997 s, faults 3 of 3 in 422 s) and signoff/nowla_core.toml, SIGNOFF OPE
 signoff/nowla_ends.toml (spec 3 of 4 in 1496 s, the other on the pending list), and 373 unit
 tests passed: exit 0 in 1521 s on 8 cores, within the 30 minutes aimed at. The range-end
 configuration runs beside nowla.toml at nice 19 and takes the cores that nowla.toml's tails
-leave idle; the unit tests run beside it at the normal priority. The CI run before (commit
-091e279) took 1700 s. On a 2-core machine this would take about 100 minutes (an estimate from the
+leave idle; the unit tests run beside it at the normal priority. The same clean-clone run was
+repeated on commit 3aed371 (records, documents and one make target's script changed since;
+2026-12-25): the same verdicts and figures, 373 unit tests, exit 0 in 1431 s. The CI run
+before these (commit 091e279) took 1700 s. On a 2-core machine this would take about 100 minutes (an estimate from the
 run's 197 minutes of CPU time, not run).
 
 Other targets (not CI rows; their results are recorded in doc/ with their commands):
