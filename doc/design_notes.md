@@ -734,3 +734,13 @@ Each entry names the run that showed it (schematic simulations unless said other
   `signoff run signoff/nowla.toml` on commit 6a7e81c (2026-12-25, extracted core): the row
   reads 25.7, 10.1 and -48.0 uV at tt, ss_cold and ff_hot; bias_power 0.846 mW at tt (0.827
   before).
+
+## make cal-offset failed every run: its bench called the machine's python3
+- Seen: `make cal-offset` (2026-12-25, commit 7ea252d) wrote "failed" for all four cases; each
+  run's command.log ended with "ModuleNotFoundError: No module named 'skrf'".
+- Cause: benches/cal_offset.py writes its own copy of the configuration, and its cal bench
+  command was `python3 benches/nowla_bench.py cal`, the machine's interpreter, which has no
+  scikit-rf; signoff/nowla.toml calls the project's build/venv/bin/python.
+- Fix: the copy calls build/venv/bin/python too. The rerun: passes split by 4 codes with the
+  comparator's input shifted by +-5 mV, final code 21 at ss_cold as unshifted, gm error +0.28
+  and +0.44 % (doc/cal_offset.md).
