@@ -128,7 +128,7 @@ drives nowla_cal's cmp.
 | code[5:0] | nowla_cal | out | logic | 32 during reset, the trial code during the search, the final code once done |
 | chop | nowla_cal | out | logic | 0 in pass A, 1 in pass B and after |
 | cal_en | nowla_cal | out | logic | 1 from reset through both passes, 0 once done |
-| strobe | nowla_cal | out | logic | high for the second clock of every bit |
+| strobe | nowla_cal | out | logic | high for the third clock of every bit |
 | done | nowla_cal | out | logic | 1 once the final code is applied |
 | clip | nowla_cal | out | logic | 1 (with done) when either pass ended at code 0 or 63 |
 | code_a[5:0], code_b[5:0] | nowla_cal | out | logic | each pass's result (0 until that pass ends), for test |
