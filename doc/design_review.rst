@@ -186,7 +186,11 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
      - 40 seeds at ss_cold (schematic, 2026-12-24, doc/mismatch.md): 40 of 40 within 8 %,
        -0.81 +- 1.76 %, worst -4.97 %, about 62 CPU-s a seed; seeds 1 and 2 gave the
        transient bench's codes within one code; tests/test_mismatch_dc.py. The transient
-       40-seed run was stopped at 22 seeds (all within 8 %).
+       40-seed run was stopped at 22 seeds (all within 8 %). Rerun on the same seeds on
+       commit 5689ed8 (2026-12-26, schematic; 2 seeds at ss_cold, 8 at ff, -40 C, 1.32 V,
+       wcs; doc/mismatch.md): final codes within one code and the same verdicts against 8 %
+       and 4 %, but 9 of 20 passes on another code, 8 of them lower in the loop (open:
+       signoff/pending, dc_search_vs_loop).
    * - L5
      - the mismatch bench judges gm against a copy of Rref with its own mismatch draw.
      - moderate

@@ -109,12 +109,12 @@ them, and the cal bench at tt, sf and fs, 2026-12-25; the cal bench on the extra
 bias_dc rerun on commit 6a7e81c (Rs of rppd, the widened span, nb's doubled diode): nominal
 codes 17 to 39 everywhere, none clipped; gm error -1.87 to +0.92 %; doc/crossings.md);
 `make range-ends` (the DC mismatch bench, schematic, 40 seeds at each of the four range ends
-of signoff/nowla_ends.toml, 2026-12-25, commit 6a7e81c: 40 of 40 within 8 % at each, 0, 1, 0
+of signoff/nowla_ends.toml, 2026-12-26, commit 08ef060: 40 of 40 within 8 % at each, 0, 1, 0
 and 0 clipped passes of 80, no final code at 0 or 63; within 4 %: 40, 40, 40 and 37 of 40
 (ss, 85 C, 1.08 V with wcs and bcs passives; ff, -40 C, 1.32 V with bcs and wcs);
 doc/range_ends.md); `make force-line` (the cal bench at tt with 5 ohm added to each force
 line: gm moves by +0.00 % with the sense lines, +1.56 % (one code; +1.30 % by the comparator
-input's zero crossings) with the comparator on the force lines; schematic, commit 7ea252d;
+input's zero crossings) with the comparator on the force lines; schematic, commit 08ef060;
 doc/force_line.md); `make mismatch-200` (DC
 mismatch bench, schematic, 2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md), `make
 model-records` (the model with parameters fitted to the extracted core, against the

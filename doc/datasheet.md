@@ -482,7 +482,8 @@ means lie within -0.03 to +1.19 % (next section).
 ### Range ends under mismatch
 
 `make range-ends` (the DC mismatch bench, schematic, 40 seeds at each of the four range ends
-of signoff/nowla_ends.toml, 2026-12-25, commit 6a7e81c, doc/range_ends.md):
+of signoff/nowla_ends.toml, 2026-12-26, commit 08ef060, doc/range_ends.md; the same figures
+as the run of 2026-12-25 on commit 6a7e81c, whose product netlists are the same):
 
 | end | within 8 % | within 4 % | gm error | worst | final codes | clipped passes (of 80) |
 |---|---|---|---|---|---|---|
@@ -523,8 +524,11 @@ codes lie from 3 to 52 (the DAC's base of 32 units then). In the 40-seed row (co
 7ea252d) the comparator's offset is -0.57 +- 1.17 mV and the final codes lie from 12 to 33;
 in an earlier run of it dV ranged from 90 to 128 mV over the trials (under the plan's 100 mV
 in some seeds, signoff/pending: dv_mismatch_ss_cold). The transient run's seeds are not the DC run's draws
-(the extracted core has other devices), so the tables compare as spreads. Two seeds run on
-both benches, on the schematic, gave the same codes within one code.
+(the extracted core has other devices), so the tables compare as spreads. The same seeds through both benches, on the
+schematic (2 at ss_cold and 8 at ff, -40 C, 1.32 V, wcs; commit 5689ed8, doc/mismatch.md, "The
+DC search beside the transient loop"), end within one final code of each other and give the
+same verdict against 8 % and 4 % on every seed, but the loop ends one code lower in 5 of the
+10 seeds and one higher in 1 (signoff/pending: dc_search_vs_loop).
 
 ### Time to done
 
@@ -656,7 +660,7 @@ DC flows in the comparator's lines (design review of the plan, P3): with 5 ohm a
 force line the calibrated gm moves by +0.00 % (the code stays at 19; -0.003 % by the zero
 crossings of the comparator's input over the codes), against +1.56 % (one code; +1.30 % by the
 crossings) with the comparator on the force lines as before (`make force-line`, cal bench,
-schematic, tt, 2026-12-25, commit 7ea252d, doc/force_line.md). The load capacitors came from a calibration that ended
+schematic, tt, 2026-12-26, commit 08ef060, doc/force_line.md). The load capacitors came from a calibration that ended
 one code low at tt: the comparator's kickback, with unequal loads on xa and xb that swap with
 chop, gave an error that flips with the input and so survives the averaging.
 
@@ -928,6 +932,10 @@ From signoff/pending (each row there carries its figures and attempts):
   passives against at least 39 (mean +1.04 %, worst +5.61 %); 40 of 40 at the other three
   ends (schematic, `make range-ends`); CI's 20 seeds ask all 20, and seed 8 there ends at
   +5.61 %. Three attempts are recorded (doc/design_notes.md).
+- dc_search_vs_loop: the DC search that judges the mismatch rows and the transient loop, run
+  on the same seeds (schematic, 2 at ss_cold and 8 at ff, -40 C, 1.32 V, wcs), end within one
+  final code and give the same verdicts, but 9 of 20 passes end on another code, 8 of them
+  lower in the loop (doc/mismatch.md); the cause is not yet found.
 - cmp_offset_ff_hot: comparator sigma(offset) 2.1 mV at ff_hot against the plan's 2 mV (a
   design target, not a row).
 - dv_mismatch_ss_cold: dV below the plan's 100 mV in 7 of 20 seeds at ss_cold (least 93 mV; a

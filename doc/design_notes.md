@@ -744,3 +744,19 @@ Each entry names the run that showed it (schematic simulations unless said other
 - Fix: the copy calls build/venv/bin/python too. The rerun: passes split by 4 codes with the
   comparator's input shifted by +-5 mV, final code 21 at ss_cold as unshifted, gm error +0.28
   and +0.44 % (doc/cal_offset.md).
+
+## The DC search does not decide every trial as the loop does
+- Seen: the same seeds through the DC trim search (bench mismatch) and the transient loop
+  (bench mismatch_tran, the logic in Icarus), both on the schematic (2026-12-26, commit
+  5689ed8; 2 seeds at ss_cold, 8 at ff, -40 C, 1.32 V, wcs; doc/mismatch.md, "The DC search
+  beside the transient loop"): 9 of the 20 passes end on another code, 8 of them lower in the
+  loop (seed 7's pass A at ff_cold_wcs by two codes), and 6 of the 10 final codes differ by
+  one. An earlier cross-check (2026-12-24, before the second settling clock and the DAC base
+  of 16 units) had two seeds within one code. The verdicts against 8 % and 4 % are the same
+  on every seed.
+- Cause: not found yet. Both passes move the same way, so it is not the comparator's static
+  offset, which the chop cancels; the DC search measures that offset once (code 32, chop 0)
+  and takes each trial as an operating point, where the loop decides after two settling
+  clocks with the strobe's own transient.
+- Fix: none yet (signoff/pending, dc_search_vs_loop). Next: the comparator's input at each
+  strobe in the loop against the DC trial's, for the passes that differ.

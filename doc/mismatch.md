@@ -61,11 +61,44 @@ floating probe at ss_cold (schematic, seed 1, final state) read 272.35 ohm from 
 10 MHz and 266.8 ohm at 100 MHz: the string's ends see shunts through the bias stacks. A
 first cut read the step 10 ns after it and got 268.4 ohm, 1.5 % low.
 
-Cross-check of the two benches (ss_cold, both on the schematic with `--schematic` for the
-transient, seeds 1 and 2; both expand nowla_top alike, and the codes agree): seed 2 gave code_a, code_b, code = 26, 20, 23 in both; seed 1
-gave 52, 47, 50 in the DC search and 53, 48, 51 in the transient (one code, about 0.6 % of
-gm, in each pass). The core's gm at the final code: 37.27 mS (DC, code 50) and 37.50 mS
-(transient, code 51).
+### The DC search beside the transient loop
+
+The rows of the calibration under mismatch (gm_mismatch here, the four range ends of
+signoff/nowla_ends.toml) are judged by the DC search, which stands in for the product's loop.
+The same seeds through both, on the schematic (2026-12-26, commit 5689ed8):
+`signoff sim signoff/nowla.toml mismatch --corner ss_cold --samples 2 -j 1` and
+`signoff sim signoff/nowla.toml mismatch_tran --corner ss_cold --samples 2 --schematic -j 1`;
+`signoff sim signoff/nowla_ends.toml mismatch --corner ff_cold_wcs --samples 8 -j 1` and
+`signoff sim signoff/nowla_ends.toml mismatch_tran --corner ff_cold_wcs --samples 8 --schematic -j 1`
+(ff, -40 C, 1.32 V, wcs passives: the end that misses gm_within_4pct). Both expand nowla_top
+alike and read the same Rref to 0.03 ohm.
+
+| corner | seed | DC: code_a, code_b, code | transient: code_a, code_b, code | gm error DC | gm error transient | transient gm / DC gm |
+|---|---|---|---|---|---|---|
+| ss_cold | 1 | 16, 14, 16 | 15, 14, 16 | +1.06 % | +0.95 % | -0.10 % |
+| ss_cold | 2 | 25, 20, 24 | 25, 19, 23 | +0.25 % | -1.28 % | -1.53 % |
+| ff_cold_wcs | 1 | 15, 13, 15 | 15, 13, 15 | +1.35 % | +1.68 % | +0.33 % |
+| ff_cold_wcs | 2 | 20, 17, 20 | 20, 16, 19 | -0.15 % | -1.45 % | -1.30 % |
+| ff_cold_wcs | 3 | 19, 15, 18 | 19, 15, 18 | -0.88 % | -0.56 % | +0.33 % |
+| ff_cold_wcs | 4 | 11, 10, 12 | 11, 9, 11 | -1.59 % | -3.50 % | -1.94 % |
+| ff_cold_wcs | 5 | 22, 22, 23 | 22, 21, 23 | +1.03 % | +1.36 % | +0.32 % |
+| ff_cold_wcs | 6 | 14, 32, 24 | 15, 32, 25 | +1.11 % | +2.99 % | +1.86 % |
+| ff_cold_wcs | 7 | 9, 23, 17 | 7, 23, 16 | +2.55 % | +1.12 % | -1.40 % |
+| ff_cold_wcs | 8 | 8, 15, 13 | 7, 14, 12 | +5.61 % | +4.27 % | -1.26 % |
+
+What the run shows: the two agree to one final code in all 10 seeds, and give the same
+verdict on every seed against 8 % and against 4 % (seed 8 at ff_cold_wcs is outside 4 % in
+both: +5.61 % and +4.27 %). They do not decide alike: 9 of the 20 passes end on another
+code, 8 of them lower in the transient (one by two codes, seed 7's pass A), and 6 of the 10
+final codes differ by one, 5 of them lower. At the same final code the two read the core's gm
+within 0.33 % (the AC probe against the probe tone, 4 seeds). A shift that lowers pass A and
+pass B alike is not the comparator's static offset, which the chop cancels. The DC search
+takes each trial as an operating point and the comparator's offset once (code 32, chop 0);
+the loop decides each trial after two clocks of settling, with the strobe's own transient
+(vb's and the replica heads' residue, the comparator's kickback and its offset at the
+trial's common mode). Not run: other ends, the
+extracted core, more seeds; the cause of the lower decisions is not yet taken apart
+(signoff/pending, dc_search_vs_loop).
 
 Reading of the DC run below (circuit with the cascode bias vc): the final code spreads from 8
 to 52 (median 26), lower than in the transient runs before vc (17 to 62). No pass clipped,
