@@ -369,6 +369,24 @@ def test_make_runs_asks_signoff_for_what_is_missing(tmp_path, monkeypatch):
     assert len(calls) == 5 + 4 + 1 + 1
 
 
+def test_make_runs_takes_a_run_folder_itself(tmp_path, monkeypatch):
+    # a `signoff run` folder's spec/model/tt is a run itself: never simulated into again
+    calls = []
+    monkeypatch.setattr(rec, "signoff_sim",
+                        lambda cfg, bench, out, corner, at=(), extra=(): (
+                            calls.append((bench, corner, str(out))) or (0, "")))
+    model, mism, iip3, bias = rec.default_dirs(tmp_path)
+    mism = {e: tmp_path / f"mismatch_{e}" for e in rec.END_NAMES}
+    run = tmp_path / "Clone" / "build" / "signoff" / "nowla" / "spec" / "model" / "tt"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text("s21_db = 14.8\n")
+    model["tt"] = run
+    rec.make_runs(model, mism, iip3, bias, 2)
+    assert not any(c[0] == "model" and c[1] == "tt" for c in calls)
+    assert ("model", "ss_cold", str(model["ss_cold"])) in calls
+    assert len(calls) == 4 + 5 + 1 + 1
+
+
 def test_other_checkouts_names_clone_runs_by_commit(tmp_path):
     import subprocess
     # folders of this project: nothing to add

@@ -639,6 +639,10 @@ def default_dirs(out):
 
 
 def has_result(out_dir, bench):
+    """A run of `bench` under a signoff --out folder, or the folder is a run itself (a
+    `signoff run` folder's spec/BENCH/CORNER, as run_folder takes it)."""
+    if (Path(out_dir) / "command.log").is_file():
+        return True
     base = Path(out_dir) / "spec" / bench
     return base.is_dir() and any(base.glob("*/command.log"))
 

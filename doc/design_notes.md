@@ -760,3 +760,13 @@ Each entry names the run that showed it (schematic simulations unless said other
   clocks with the strobe's own transient.
 - Fix: none yet (signoff/pending, dc_search_vs_loop). Next: the comparator's input at each
   strobe in the loop against the DC trial's, for the passes that differ.
+
+## make model-records asked signoff to simulate into a CI run's folders
+- Seen: `benches/model/records.py --sim -j 2 --model tt=CLONE/build/signoff/nowla/spec/model/tt`
+  (and ss_cold, ff_hot; 2026-12-26, commit 08ef060) printed "holds files that signoff did not
+  write; give another --out" for the three given folders. signoff refused, so no folder was
+  changed and the records read them as given.
+- Cause: has_result looked only for spec/BENCH/*/command.log under a folder, the layout of a
+  `signoff sim --out` folder; a `signoff run` folder's spec/model/tt is a run itself, which
+  run_folder already took.
+- Fix: has_result also takes a folder that holds command.log; a test gives it such a folder.
