@@ -34,7 +34,9 @@ Figures are from schematic simulations unless a row says otherwise; the runs are
        +0.44 %; doc/cal_offset.md). ``make mismatch-200`` (DC bench, schematic, 2026-12-24): 200 of 200
        within 8 % (-1.07 +- 1.51 %, worst -4.97 %), 2 clipped passes, after an initial
        guess for the comparator latch's output let one seed's operating point converge
-       (doc/mismatch_200.md, doc/design_notes.md).
+       (doc/mismatch_200.md, doc/design_notes.md). Rerun on commit 08ef060 (2026-12-26,
+       Rs of rppd, M3 1.4 um, the DAC base of 16 units): 200 of 200 within 8 % (+1.43 +-
+       1.48 %, worst +5.26 %), no clipped pass.
    * - R2
      - the DAC unit followed the supply while the core's need did not: ss, 85 C, 1.08 V
        needed 145 of 127 units.

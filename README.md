@@ -116,7 +116,8 @@ doc/range_ends.md); `make force-line` (the cal bench at tt with 5 ohm added to e
 line: gm moves by +0.00 % with the sense lines, +1.56 % (one code; +1.30 % by the comparator
 input's zero crossings) with the comparator on the force lines; schematic, commit 08ef060;
 doc/force_line.md); `make mismatch-200` (DC
-mismatch bench, schematic, 2026-12-24: 200 of 200 within 8 %; doc/mismatch_200.md), `make
+mismatch bench, schematic, 2026-12-26, commit 08ef060: 200 of 200 within 8 %, +1.43 +- 1.48 %,
+worst +5.26 %, no clipped pass; doc/mismatch_200.md), `make
 model-records` (the model with parameters fitted to the extracted core, against the
 transistor runs it names; doc/model.md), both run before M2 was doubled, the logic changed,
 Rs changed and the span widened, not rerun since, and `make cal-offset` (doc/cal_offset.md); doc/sizing.md (`make sizing`). The open items, with their best

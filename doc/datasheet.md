@@ -222,9 +222,10 @@ done the RF path is static: the amplifier's figures are those of a fixed bias.
 **clip.** clip = 1 (with done) says that pass A or pass B ended at code 0 or 63: the trim range
 was not enough for that pass. The final code is still the mean of the two passes and is
 applied; the user decides what a clipped calibration means for the system. Where it was seen:
-the crossing ss, 85 C, 1.08 V with bcs passives (both passes at 63, gm -2.30 %, schematic,
-`make crossings`), 5 of 40 seeds at ss, 85 C, 1.08 V (wcs) and 1 of 40 at ff, -40 C, 1.32 V
-(bcs) with mismatch (`make range-ends`), 2 of 200 seeds at ss_cold (`make mismatch-200`).
+one pass of 80 at ss, 85 C, 1.08 V with bcs passives under mismatch (seed 6, pass B at 63,
+gm +2.69 %; `make range-ends`, schematic, 2026-12-26, commit 08ef060). None clipped at the
+crossings (`make crossings`, doc/crossings.md) or in 200 seeds at ss_cold (`make
+mismatch-200`, schematic, 2026-12-26, commit 08ef060).
 
 **RF ports.** rfin and rfout are 50 ohm and AC coupled inside (Cin, Cout). Lg, Ls and Ld are
 the user's coils; every figure here was simulated with 2.7, 0.4 and 2.1 nH, Q = 10 at
@@ -512,15 +513,15 @@ with its own strobe, the logic's two passes replayed at held codes, and the core
 | run | seeds | within 8 % | gm error | worst | clipped passes | source |
 |---|---|---|---|---|---|---|
 | the row: fixed seeds 1..40 (`signoff sim signoff/nowla.toml mismatch --corner ss_cold --samples 40`, doc/mismatch.md; CI run 1 met the row with the same figures, 2026-12-25, commit 7ea252d; new draws with Rs of rppd and the narrower M3) | 40 | 40 of 40 | +1.07 +- 1.52 % | +4.44 % | 0 | schematic |
-| `make mismatch-200` (doc/mismatch_200.md) | 200 | 200 of 200 | -1.07 +- 1.51 % | -4.97 % | 2 | schematic |
+| `make mismatch-200` (doc/mismatch_200.md; 2026-12-26, commit 08ef060, the same product netlists as the row's run) | 200 | 200 of 200 | +1.43 +- 1.48 % | +5.26 % | 0 | schematic |
 | `make mismatch-tran` (the transient calibration with the logic in Icarus; stopped after 22 of 40 seeds) | 22 | 22 of 22 | -1.18 +- 1.23 % | -3.18 % | 0 | extracted |
 
 In a first 200-seed run, seed 48 stopped without a figure: one trial's operating point found
 no solution at the comparator's SR latch, which holds either state while the strobe is low.
 The deck now gives the latch's output an initial guess, and the run repeated with it has a
-figure for every seed (`make mismatch-200`, schematic, 2026-12-24; seed 48: code 21,
--1.64 %; doc/design_notes.md). The run's final
-codes lie from 3 to 52 (the DAC's base of 32 units then). In the 40-seed row (commit
+figure for every seed (`make mismatch-200`, schematic, 2026-12-24; doc/design_notes.md). Its
+rerun on the present design (2026-12-26, commit 08ef060) has a figure for every seed, 189 of
+200 within 4 %, and final codes from 8 to 43. In the 40-seed row (commit
 7ea252d) the comparator's offset is -0.57 +- 1.17 mV and the final codes lie from 12 to 33;
 in an earlier run of it dV ranged from 90 to 128 mV over the trials (under the plan's 100 mV
 in some seeds, signoff/pending: dv_mismatch_ss_cold). The transient run's seeds are not the DC run's draws
