@@ -405,3 +405,25 @@ def test_other_checkouts_names_clone_runs_by_commit(tmp_path):
     assert "CLONE/build/signoff/nowla" in s and '("The clone\'s commit")' in s
     assert "OUTSIDE/Loose" in s and "commit unknown" in s
     assert str(tmp_path) not in s and "doc" not in s.replace("OUTSIDE", "")
+
+
+def test_recorded_refs_read_the_summary_lines(tmp_path):
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "mismatch.md").write_text(
+        "x\n**39 of 40 seeds within 8 %** (row met: at least 95%); error -1.07 % +- 1.52 % "
+        "(mean, sigma), worst +4.44 %; 3 runs with a clipped pass; 0 final codes at 0 or 63\n")
+    (tmp_path / "doc" / "mismatch_200.md").write_text(
+        "200 of 200 within 8 %; 0 final codes at 0 or 63; 2 runs with a clipped pass; 0 failed "
+        "runs. gm error +1.43 +- 1.48 % (mean +- sigma), worst -5.26 %; final codes 8 to 43.\n")
+    r40, r200 = rec.recorded_refs(tmp_path)
+    assert (r40["n"], r40["within"], r40["mean"], r40["sigma"], r40["worst"], r40["clipped"]) \
+        == (40, 39, -1.07, 1.52, 4.44, 3)
+    assert (r200["n"], r200["within"], r200["mean"], r200["sigma"], r200["worst"],
+            r200["clipped"]) == (200, 200, 1.43, 1.48, -5.26, 2)
+    # a summary line that is missing or garbled fails
+    (tmp_path / "doc" / "mismatch_200.md").write_text("200 of 200 within 8 %; gm error n/a\n")
+    with pytest.raises(rec.RecordError):
+        rec.recorded_refs(tmp_path)
+    (tmp_path / "doc" / "mismatch_200.md").unlink()
+    with pytest.raises(OSError):
+        rec.recorded_refs(tmp_path)

@@ -105,8 +105,18 @@ N_SEEDS = 1000
 SEED = 20261225
 LIMIT_PCT = 8.0
 FIT_TRIALS = 4                      # the last trials of a pass (within 8 codes) set its line
-REF_40 = ("doc/mismatch.md, 40 seeds", -0.81, 1.76, -4.97, "40 of 40", 0)
-REF_200 = ("doc/mismatch_200.md, 200 seeds", -1.07, 1.51, -4.97, "199 of 200", 2)
+# the summaries that benches/mismatch_doc.py and benches/mismatch_200.py write: read from
+# the docs as they stand, so that the side-by-side table follows the recorded runs
+NUM = r"([+-]?\d+(?:\.\d+)?)"
+REF_DOCS = (
+    ("doc/mismatch.md", "40 seeds",
+     re.compile(r"\*\*(\d+) of (\d+) seeds within 8 %\*\*.*?error " + NUM + r" % \+- " + NUM
+                + r" % \(mean, sigma\), worst " + NUM + r" %; (\d+) runs with a clipped pass")),
+    ("doc/mismatch_200.md", "200 seeds",
+     re.compile(r"(\d+) of (\d+) within 8 %; \d+ final codes at 0 or 63; (\d+) runs with a "
+                r"clipped pass; \d+ failed runs\. gm error " + NUM + r" \+- " + NUM
+                + r" % \(mean \+- sigma\), worst " + NUM + r" %")),
+)
 
 
 class RecordError(RuntimeError):
@@ -625,6 +635,26 @@ def stats(err, clip, code):
                 at_end=int(np.sum((code == 0) | (code == TOP))), n=int(err.size))
 
 
+def recorded_ref(text, doc, label, pattern):
+    """{doc, label, n, within, mean, sigma, worst, clipped} from a mismatch record's summary
+    line; RecordError when it is not there."""
+    m = pattern.search(text)
+    if not m:
+        raise RecordError(f"{doc}: no summary line of the mismatch runs")
+    g = m.groups()
+    if doc == "doc/mismatch.md":
+        within, n, mean, sigma, worst, clipped = g
+    else:
+        within, n, clipped, mean, sigma, worst = g
+    return dict(doc=doc, label=label, n=int(n), within=int(within), mean=float(mean),
+                sigma=float(sigma), worst=float(worst), clipped=int(clipped))
+
+
+def recorded_refs(root=ROOT):
+    return [recorded_ref((Path(root) / doc).read_text(), doc, label, pat)
+            for doc, label, pat in REF_DOCS]
+
+
 def tran_stats(runs, names=None):
     sel = [r for k, r in runs.items() if r is not None and (names is None or k in names)]
     return stats([r["gm_err_pct"] for r in sel], [r["clip"] for r in sel],
@@ -998,14 +1028,18 @@ def records(a, model_dirs, mm_dirs, iip3_dir, bias_dir):
     m_ss = mc["ss_cold"]
     tail = np.abs(m_ss["err"]) > 5.0
     edge = m_ss["clip"] | (m_ss["code"] == 0) | (m_ss["code"] == TOP)
+    n_edge = int(np.sum(tail & edge))
     reading = (f"At ss_cold {int(np.sum(tail))} of the model's {s['n']} seeds lie beyond ±5 %, "
-               f"{int(np.sum(tail & edge))} of them with a clipped pass or a final code at 0 "
-               f"or 63: there the normal draws of the shared current error m carry the need "
-               f"to the DAC's ends. The transistors' {sall['n']} seeds here: "
+               f"{n_edge} of them with a clipped pass or a final code at 0 or 63"
+               + (": there the normal draws of the shared current error m carry the need "
+                  "to the DAC's ends." if n_edge else ".")
+               + f" The transistors' {sall['n']} seeds here: "
                f"{sall['clipped']} clipped passes, {sall['at_end']} final codes at 0 or 63.")
-    for ref in (REF_40, REF_200):
-        L.append(f"| transistors, {ref[0]} (as recorded there) | {ref[0].split(', ')[1].split()[0]} | "
-                 f"{ref[1]:+.2f} | {ref[2]:.2f} | {ref[3]:+.2f} | {ref[4]} | {ref[5]} |")
+    for ref in recorded_refs():
+        L.append(f"| transistors, {ref['doc']}, {ref['label']} (as recorded there; clipped: "
+                 f"runs with a clipped pass) | {ref['n']} | {ref['mean']:+.2f} | "
+                 f"{ref['sigma']:.2f} | {ref['worst']:+.2f} | {ref['within']} of {ref['n']} | "
+                 f"{ref['clipped']} |")
     L += ["", reading]
     if a.png:
         draw_png(a.png, lin["tt"], mc["ss_cold"],

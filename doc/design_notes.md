@@ -770,3 +770,16 @@ Each entry names the run that showed it (schematic simulations unless said other
   `signoff sim --out` folder; a `signoff run` folder's spec/model/tt is a run itself, which
   run_folder already took.
 - Fix: has_result also takes a folder that holds command.log; a test gives it such a folder.
+
+## The DC bench's offset bisection ended coarser than 50 uV in 3 of 80 seeds
+- Seen: `make model-records` (2026-12-26, commit 08ef060): the mismatch bench failed seeds 4
+  and 38 at tt and seed 4 at ff_hot ("offset bisection resolution 5.18e-05 V", 5.38e-05 and
+  5.10e-05 against at most 50 uV); the records count them as failed (doc/model.md). The
+  row's 40 seeds at ss_cold, 200 at ss_cold and 160 at the range ends all resolved.
+- Cause: the deck maps a wanted v(xas) - v(xbs) to the current of Ioff once, by the first
+  point and the slope (vd0, k), and then sets lo or hi to the difference it measures. Each
+  step lands up to about 30 uV from the midpoint (tt seed 4: the step aimed at 0 V read
+  -27 uV, the last two aimed near -5 uV read -32 and -35 uV), so near the end the interval
+  shrinks by less than half and 11 steps leave it above 50 uV.
+- Fix: not made yet (signoff/pending, dc_offset_bisection): bisect on the current, or correct
+  the map by each step's reading; the bench's rows and records then rerun.
