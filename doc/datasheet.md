@@ -862,11 +862,13 @@ a DC sweep for a2 and a3) and compares the model's S21 with the transistors': wi
 at every corner, and 14.78 dB at the worst with gm moved by -8 % and +8 % (rows model_s21 and
 model_gm_error, extracted core against the model, CI run 1). The model has no noise sources,
 and its nonlinear terms are M1's gm(v) and the follower's (taken as M1's normalised curve):
-at tt and -35 dBm a tone its IIP3 is -9.1 dBm (model, with the parameters that the previous
-CI run's model bench fitted to the extracted core; `make model-records`, not rerun since M2
-was doubled) against -7.3 dBm from that run's iip3 bench (schematic) (doc/model.md, Records). Its calibration part,
-with offset and mismatch terms fitted from the mismatch bench's seeds, runs the two-pass
-search over 1000 seeds a corner in `make model-records`.
+at tt and -35 dBm a tone its IIP3 is -8.4 dBm (model, with the parameters that CI run's model
+bench fitted to the extracted core on commit 08ef060) against -6.7 dBm from that run's iip3
+bench (schematic) (`make model-records`, 2026-12-26; doc/model.md, Records). Its calibration
+part, with offset and mismatch terms fitted from the mismatch bench's seeds, runs the two-pass
+search over 1000 seeds a corner in the same records: at ss_cold +1.67 +- 1.71 % (worst
++7.89 %, 1000 of 1000 within 8 %) against the transistors' +1.43 +- 1.48 % over 200 seeds
+(DC trim search, schematic).
 
 ### The drawn core's floorplan
 
