@@ -192,7 +192,15 @@ tests passed: exit 0 in 1521 s on 8 cores, within the 30 minutes aimed at. The r
 configuration runs beside nowla.toml at nice 19 and takes the cores that nowla.toml's tails
 leave idle; the unit tests run beside it at the normal priority. The same clean-clone run was
 repeated on commit 3aed371 (records, documents and one make target's script changed since;
-2026-12-25): the same verdicts and figures, 373 unit tests, exit 0 in 1431 s. The CI run
+2026-12-25): the same verdicts and figures, 373 unit tests, exit 0 in 1431 s. It was run
+again on commit 08ef060 (2026-12-26, a fresh clone, empty HOME: the same verdicts, 373 unit
+tests, exit 0 in 1762 s) and on commit 2c7da89 (2026-12-26, `git clone` into /tmp/x, empty
+HOME: the same verdicts, SIGNOFF OPEN on nowla_ends.toml with 19 of 20 within 4 % at ff,
+-40 C, 1.32 V, wcs; 375 unit tests; exit 0 in 1860 s, over the 30 minutes aimed at:
+signoff/pending, ci_time). Neither of these two folders had capitals; from a folder with
+capitals (commit 08ef060), `signoff run signoff/nowla_core.toml` called outside make ended
+SIGNOFF PASS and `signoff sim signoff/nowla.toml cal --corner tt --out DIR` (DIR with
+capitals) gave code 19 and replica_gm 0.75 %, as in CI. The CI run
 before these (commit 091e279) took 1700 s. On a 2-core machine this would take about 100 minutes (an estimate from the
 run's 197 minutes of CPU time, not run).
 
