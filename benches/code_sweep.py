@@ -109,7 +109,7 @@ def read_sweep(path):
 
 def sweep(run_dir, inc, vdd, codes=CODES):
     deck = nb.held_deck(inc, codes[0], code_body(codes, vdd))
-    log = nb.run_ngspice(run_dir, "code_sweep", deck, minutes=30)
+    log = nb.run_ngspice(run_dir, "code_sweep", deck, cpu_minutes=30)
     names = [f"code_rb_c{c}" for c in codes] + [f"gm_c{c}" for c in codes]
     fig = nb.figures(log, names)
     rows = []

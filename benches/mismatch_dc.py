@@ -257,7 +257,7 @@ def trim_search(run_dir, schematic_core=True):
             raise MeasureError(f"{name} is not set: this bench runs under signoff")
     write_include(run_dir, schematic_core)
     try:
-        log = run_ngspice(run_dir, "dc_trim", DECK.read_text(), minutes=20)
+        log = run_ngspice(run_dir, "dc_trim", DECK.read_text(), cpu_minutes=20)
     except BenchError as e:
         raise MeasureError(str(e)) from e
     bad = [ln for ln in log.splitlines() if CONTROL_FAULT.search(ln)]

@@ -33,10 +33,11 @@ value exits non-zero.
 import math
 import os
 import re
+import resource
 import shutil
+import signal
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -109,36 +110,41 @@ def setup(run_dir, schematic_core=False):
             f".include {ROOT / 'cells' / 'nowla_top.spice'}\n")
 
 
-def run_ngspice(run_dir, name, deck, minutes=20):
-    """Runs one deck in run_dir; its log goes to NAME.log. Fails on a time-out, a non-zero
-    exit, an error line, and at once when the logic's co-simulator loads with mismatched
-    ports (the .vvp not found: ngspice may then hang, so the run is ended)."""
+def run_ngspice(run_dir, name, deck, cpu_minutes=20):
+    """Runs one deck in run_dir; its log goes to NAME.log. Fails on a non-zero exit, an error
+    line, at once when the logic's co-simulator loads with mismatched ports (the .vvp not
+    found: ngspice may then hang, so the run is ended), and when ngspice has used cpu_minutes
+    of CPU time. The limit counts ngspice's own work (RLIMIT_CPU), not wall time: a run that
+    waits for a core (make check runs signoff/nowla_ends.toml at nice 19) is never ended for
+    waiting; signoff's `minutes` of the bench bounds the wall time."""
     (run_dir / f"{name}.sp").write_text(deck)
     lines = []
     cosim = None
+    limit = max(1, round(60 * cpu_minutes))
+
+    def cpu_limit():
+        # SIGXCPU at the limit, SIGKILL 10 CPU-s later should ngspice catch the first
+        resource.setrlimit(resource.RLIMIT_CPU, (limit, limit + 10))
+
     with subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run_dir, text=True,
                           stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.STDOUT) as proc:
-        timer = threading.Timer(60 * minutes, proc.kill)
-        timer.start()
-        try:
-            for line in proc.stdout:
-                lines.append(line.rstrip("\n"))
-                if re.search(r"mismatched XSPICE/co-simulator", line, re.I):
-                    cosim = line.strip()
-                    proc.kill()
-                    break
-            proc.wait()
-        finally:
-            timed_out = not timer.is_alive() and cosim is None and proc.returncode != 0
-            timer.cancel()
+                          stderr=subprocess.STDOUT, preexec_fn=cpu_limit) as proc:
+        for line in proc.stdout:
+            lines.append(line.rstrip("\n"))
+            if re.search(r"mismatched XSPICE/co-simulator", line, re.I):
+                cosim = line.strip()
+                proc.kill()
+                break
+        proc.wait()
+    over_cpu = cosim is None and proc.returncode in (-signal.SIGXCPU, -signal.SIGKILL)
     log = "\n".join(lines)
     (run_dir / f"{name}.log").write_text(log)
     if cosim:
         raise BenchError(f"ngspice {name}: the calibration logic did not load in d_cosim "
                          f"({cosim}): check the .vvp path (`make rtl`)")
-    if timed_out:
-        raise BenchError(f"ngspice {name}: time-out after {minutes} min")
+    if over_cpu:
+        raise BenchError(f"ngspice {name}: ended at its limit of {cpu_minutes:.3g} CPU-minutes "
+                         f"(signal {-proc.returncode}; log: {run_dir / (name + '.log')})")
     bad = [ln for ln in lines
            if re.search(r"\berror\b|fatal|timestep too small|singular matrix", ln, re.I)]
     if proc.returncode != 0 or bad:
@@ -740,7 +746,8 @@ def bench_iip3(run_dir, inc):
 set wr_vecnames
 wrdata two_tone.txt v(rfout)
 """
-    log = run_ngspice(run_dir, "iip3", held_deck(inc, cal["code"], body, rf=rf), minutes=40)
+    log = run_ngspice(run_dir, "iip3", held_deck(inc, cal["code"], body, rf=rf),
+                      cpu_minutes=40)
     _, vec = meas.read_wrdata(run_dir / "two_tone.txt")
     t = vec.get("time")
     v = vec.get("v(rfout)")

@@ -50,7 +50,7 @@ def capital_dir(tmp_path, monkeypatch):
 
 def test_logic_loads_from_a_path_with_capitals(capital_dir):
     nb.setup(capital_dir)
-    log = nb.run_ngspice(capital_dir, "logic", DECK, minutes=2)
+    log = nb.run_ngspice(capital_dir, "logic", DECK, cpu_minutes=2)
     f = {}
     for line in log.splitlines():
         parts = line.split("=")
@@ -67,7 +67,7 @@ def test_mismatched_cosim_fails_clearly(capital_dir):
     inc.write_text(inc.read_text().replace("./nowla_cal_cosim.vvp",
                                            str(capital_dir / "nowla_cal_cosim.vvp")))
     with pytest.raises(nb.BenchError, match="d_cosim"):
-        nb.run_ngspice(capital_dir, "logic", DECK, minutes=2)
+        nb.run_ngspice(capital_dir, "logic", DECK, cpu_minutes=2)
 
 
 def test_include_names_the_image_by_root():

@@ -425,7 +425,7 @@ def run_tone(work, params, temp, pin, two):
         except (ValueError, KeyError):
             pass                         # garbled: simulate again
     saved.unlink(missing_ok=True)
-    run_ngspice(d, "tone", deck, minutes=5)
+    run_ngspice(d, "tone", deck, cpu_minutes=5)
     out = tone_powers(d / "tone.txt")
     (d / "tone.txt").unlink()            # 4 MB a run; the deck, its log and the powers stay
     saved.write_text("".join(f"{f:g} {p:.12g}\n" for f, p in out.items()))

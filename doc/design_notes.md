@@ -783,3 +783,21 @@ Each entry names the run that showed it (schematic simulations unless said other
   shrinks by less than half and 11 steps leave it above 50 uV.
 - Fix: not made yet (signoff/pending, dc_offset_bisection): bisect on the current, or correct
   the map by each step's reading; the bench's rows and records then rerun.
+
+## The range ends' first samples were ended for waiting
+- Seen: the CI run of commit b09fe1f failed (exit 2 after 2209 s): nowla_ends.toml's spec
+  got no value from 8 of 80 runs, "ngspice dc_trim: time-out after 20 min" at ss_hot_wcs
+  samples 1 to 8. In the clean-clone CI run of commit 2c7da89 (2026-12-26, /tmp/x) the same
+  eight samples had taken 1170 to 1183 s of wall time, started at once with the
+  configuration, against 53 to 86 s for each of the 72 later samples.
+- Cause: make check starts nowla_ends.toml at nice 19 beside nowla.toml; its first eight
+  samples got almost no CPU while nowla.toml's benches held the cores, and run_ngspice's
+  time-out counted wall time, so it ended runs for waiting once nowla.toml's spec ran a
+  little longer.
+- Fix: run_ngspice limits ngspice's CPU time (RLIMIT_CPU; 20 CPU-minutes for dc_trim, about
+  20 times a sample's cost) and no longer its wall time; signoff's wall-time bound on one
+  mismatch run (minutes in signoff/nowla_ends.toml) is 100 minutes, within CI's 120.
+  tests/test_cpu_limit.py: a spinning deck ends at a 2 CPU-s limit, a deck that waits 4 s
+  in a child process under that limit passes. `signoff sim signoff/nowla_ends.toml mismatch
+  --corner ss_hot_wcs --samples 2 -j 2` (2026-12-26) gives seeds 1 and 2 as before. The
+  benches of nowla.toml run at the normal priority and keep signoff's 30 minutes.
