@@ -942,8 +942,9 @@ From signoff/pending (each row there carries its figures and attempts):
 - dc_offset_bisection: the DC mismatch bench's offset bisection ended at 51 to 54 uV against
   its 50 uV limit in 3 of 80 seeds at tt and ff_hot (`make model-records`), which fail as
   runs; every seed at the rows' corners resolved.
-- ci_time: one clean-clone CI run took 1860 s against the 30 minutes aimed at (commit
-  2c7da89; 1431 to 1762 s in the runs before it).
+- ci_time: the clean-clone CI runs of commits 2c7da89 and f0b1727 took 1860 and 2723 s
+  against the 30 minutes aimed at (the second on a machine that ran slower that hour; 1431 to
+  1762 s in the runs before them).
 - cmp_offset_ff_hot: comparator sigma(offset) 2.1 mV at ff_hot against the plan's 2 mV (a
   design target, not a row).
 - dv_mismatch_ss_cold: dV below the plan's 100 mV in 7 of 20 seeds at ss_cold (least 93 mV; a
