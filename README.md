@@ -194,23 +194,29 @@ leave idle; the unit tests run beside it at the normal priority. The same clean-
 repeated on commit 3aed371 (records, documents and one make target's script changed since;
 2026-12-25): the same verdicts and figures, 373 unit tests, exit 0 in 1431 s. It was run
 again on commit 08ef060 (2026-12-26, a fresh clone, empty HOME: the same verdicts, 373 unit
-tests, exit 0 in 1762 s) and on commit 2c7da89 (2026-12-26, `git clone` into /tmp/x, empty
+tests, exit 0 in 1762 s) and on commit 2c7da89 (2026-12-26, `git clone` into a new folder, empty
 HOME: the same verdicts, SIGNOFF OPEN on nowla_ends.toml with 19 of 20 within 4 % at ff,
 -40 C, 1.32 V, wcs; 375 unit tests; exit 0 in 1860 s, over the 30 minutes aimed at:
 signoff/pending, ci_time). The CI run on record of commit b09fe1f then failed (exit 2 after
 2209 s): the first eight range-end samples, started at nice 19, were ended by the bench's
 20-minute wall-time limit while they waited for cores; the bench now limits ngspice's CPU time
 instead (doc/design_notes.md). The clean-clone run of that change (commit f0b1727,
-2026-12-26, `git clone` into /tmp/CiRun, a folder with capitals, empty HOME) ended SIGNOFF
+2026-12-26, `git clone` into a new folder with capitals, empty HOME, `bash .ci/run`) ended SIGNOFF
 PASS on signoff/nowla.toml (spec 25 of 25 in 1772 s, faults 3 of 3 in 685 s) and
 signoff/nowla_core.toml, SIGNOFF OPEN on signoff/nowla_ends.toml (spec 3 of 4 in 2686 s; its
 first eight samples waited 1646 to 1654 s), 378 unit tests passed: exit 0 in 2723 s. The
-machine ran slower that hour: the cal bench at tt took 674 s against 485 s in the run of
-2c7da89, and one DC mismatch sample at ss_hot_wcs 66 CPU-s alone against the 43 recorded on
-2026-12-25. Neither of the folders of 08ef060 and 2c7da89 had capitals; from a folder with
+machine ran slower that hour: the cal bench at tt (extracted core) took 674 s of wall time
+against 485 s in the CI run of 2c7da89, and one DC mismatch sample at ss_hot_wcs (schematic)
+66 CPU-s alone (`signoff sim signoff/nowla_ends.toml mismatch --corner ss_hot_wcs --samples 2
+-j 1`, 133 CPU-s for two, commit f0b1727) against the 43 recorded on 2026-12-25. Neither of the folders of 08ef060 and 2c7da89 had capitals; from a folder with
 capitals (commit 08ef060), `signoff run signoff/nowla_core.toml` called outside make ended
 SIGNOFF PASS and `signoff sim signoff/nowla.toml cal --corner tt --out DIR` (DIR with
-capitals) gave code 19 and replica_gm 0.75 %, as in CI. The CI run
+capitals) gave code 19 and replica_gm 0.75 %, as in CI. The same was run on commit f0b1727
+(2026-12-26) in the clone of its CI run, whose folder has capitals, with PATH holding no
+venv: `signoff run signoff/nowla_core.toml` outside make ended SIGNOFF PASS, the cal bench
+with --out gave code 19 and replica_gm 0.75 % (extracted core), and `signoff sim
+signoff/nowla_ends.toml mismatch --corner ss_hot_wcs --samples 2 -j 2 --out DIR` (schematic)
+gave codes 23 and 27 and gm errors +2.14 and +0.42 %, as in the project's own folder. The CI run
 before these (commit 091e279) took 1700 s. On a 2-core machine this would take about 100 minutes (an estimate from the
 run's 197 minutes of CPU time, not run).
 

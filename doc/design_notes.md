@@ -787,7 +787,7 @@ Each entry names the run that showed it (schematic simulations unless said other
 ## The range ends' first samples were ended for waiting
 - Seen: the CI run of commit b09fe1f failed (exit 2 after 2209 s): nowla_ends.toml's spec
   got no value from 8 of 80 runs, "ngspice dc_trim: time-out after 20 min" at ss_hot_wcs
-  samples 1 to 8. In the clean-clone CI run of commit 2c7da89 (2026-12-26, /tmp/x) the same
+  samples 1 to 8. In the clean-clone CI run of commit 2c7da89 (2026-12-26, `bash .ci/run`) the same
   eight samples had taken 1170 to 1183 s of wall time, started at once with the
   configuration, against 53 to 86 s for each of the 72 later samples.
 - Cause: make check starts nowla_ends.toml at nice 19 beside nowla.toml; its first eight
